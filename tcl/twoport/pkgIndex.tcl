@@ -1,0 +1,1 @@
+package ifneeded twoport 1.0 [list source [file join $dir twoport.tcl]]
