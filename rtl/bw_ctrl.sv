@@ -1,0 +1,145 @@
+// =============================================================================
+// bw_ctrl.sv           wake-up sequencer and offset trim search
+// =============================================================================
+
+`timescale 1ns/1ps
+
+module bw_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cmp,
+    output logic [4:0] trim,
+    output logic       search,
+    output logic       thr_en,
+    output logic       ready,
+    output logic       dout,
+    output logic       wake
+);
+
+    localparam int SETTLE_CLOCKS = 16;
+    localparam int BIT_CLOCKS    = 3;
+    localparam int THRESHOLD_CLOCKS = 2;
+
+    typedef enum logic [2:0] {
+        RESET,
+        SETTLE,
+        SEARCH,
+        RELEASE,
+        THRESHOLD,
+        LISTEN
+    } state_t;
+
+    // -------------------------------------------------------------------------
+    // Reset synchroniser
+    // -------------------------------------------------------------------------
+
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // -------------------------------------------------------------------------
+    // Comparator synchroniser
+    // -------------------------------------------------------------------------
+
+    logic [1:0] cmp_sync;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) cmp_sync <= 2'b00;
+        else          cmp_sync <= {cmp_sync[0], cmp};
+    end
+
+    // -------------------------------------------------------------------------
+    // Sequencer and successive approximation
+    // -------------------------------------------------------------------------
+
+    state_t     state;
+    logic [4:0] count;
+    logic [4:0] trial_bit;
+
+    // A bit set at edge k is judged at edge k+3: the comparator settles
+    // within one clock and the synchroniser takes two more.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state     <= RESET;
+            count     <= '0;
+            trial_bit <= 5'b10000;
+            trim      <= 5'b10000;
+            search    <= 1'b0;
+            thr_en    <= 1'b0;
+            ready     <= 1'b0;
+        end else begin
+            case (state)
+                RESET: begin
+                    state <= SETTLE;
+                    count <= 5'(SETTLE_CLOCKS - 1);
+                end
+
+                SETTLE: begin
+                    if (count == 0) begin
+                        state     <= SEARCH;
+                        search    <= 1'b1;
+                        trim      <= 5'b10000;
+                        trial_bit <= 5'b10000;
+                        count     <= 5'(BIT_CLOCKS - 1);
+                    end else begin
+                        count <= count - 1'b1;
+                    end
+                end
+
+                // keep the bit where the trip point is still below zero
+                SEARCH: begin
+                    if (count == 0) begin
+                        trim <= (cmp_sync[1] ? trim : trim & ~trial_bit) | (trial_bit >> 1);
+                        trial_bit <= trial_bit >> 1;
+                        count     <= 5'(BIT_CLOCKS - 1);
+                        if (trial_bit == 5'b00001) begin
+                            state  <= RELEASE;
+                            search <= 1'b0;
+                        end
+                    end else begin
+                        count <= count - 1'b1;
+                    end
+                end
+
+                // SEARCH falls one clock before THREN rises
+                RELEASE: begin
+                    state  <= THRESHOLD;
+                    thr_en <= 1'b1;
+                    count  <= 5'(THRESHOLD_CLOCKS - 1);
+                end
+
+                THRESHOLD: begin
+                    if (count == 0) begin
+                        state <= LISTEN;
+                        ready <= 1'b1;
+                    end else begin
+                        count <= count - 1'b1;
+                    end
+                end
+
+                LISTEN: ;
+
+                default: state <= RESET;
+            endcase
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Decision output
+    // -------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) dout <= 1'b0;
+        else          dout <= ready & cmp_sync[1];
+    end
+
+    // The pattern decoder is not built yet, so WAKE stays low.
+    assign wake = 1'b0;
+
+endmodule
