@@ -134,10 +134,9 @@ module bw_ctrl (
     // Decision output
     // -------------------------------------------------------------------------
 
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) dout <= 1'b0;
-        else          dout <= ready & cmp_sync[1];
-    end
+    // Taken from the synchroniser without a further register, so a bit
+    // edge reaches DOUT within two to three clocks.
+    assign dout = ready & cmp_sync[1];
 
     // The pattern decoder is not built yet, so WAKE stays low.
     assign wake = 1'b0;

@@ -1,0 +1,30 @@
+* ==============================================================================
+* bw_afe.spice         analog front end, all leaves wired
+* ==============================================================================
+
+.subckt bw_afe VDD VSS RFIN PD BIASOK CMP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ SEARCH THREN READYI DOUTI WAKEI READY DOUT WAKE VDDD
+
+* ------------------------------------------------------------------------------
+* Headers and clamps
+* ------------------------------------------------------------------------------
+
+XPWR VDD VSS PD VDDA VDDD READYI DOUTI WAKEI READY DOUT WAKE bw_pwr
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+
+XBIAS VDDA VSS IBLNA IBDET IBBB IBCMP ITRIM BIASOK bw_bias
+
+* ------------------------------------------------------------------------------
+* Signal path
+* ------------------------------------------------------------------------------
+
+XLNA  VDDA VSS RFIN RFOUT IBLNA bw_lna
+XDET  VDDA VSS RFOUT ENVP ENVN IBDET bw_envdet
+XBB   VDDA VSS ENVP ENVN BBP BBN IBBB bw_bbamp
+XCMP  VDDA VDDD VSS BBP BBN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH THREN CMP IBCMP ITRIM
++ bw_comp
+
+.ends bw_afe
