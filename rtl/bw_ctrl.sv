@@ -16,8 +16,8 @@ module bw_ctrl (
     output logic       wake
 );
 
-    localparam int SETTLE_CLOCKS = 16;
-    localparam int BIT_CLOCKS    = 3;
+    localparam int SETTLE_CLOCKS    = 16;
+    localparam int BIT_CLOCKS       = 3;
     localparam int THRESHOLD_CLOCKS = 2;
 
     typedef enum logic [2:0] {

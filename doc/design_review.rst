@@ -1,0 +1,116 @@
+=====================
+Bleepwake plan review
+=====================
+
+1. Findings
+-----------
+
+The plan was reviewed before design work by readings that had only the
+specification and the plan, and each finding below was fixed in the plan
+before the first circuit. A second reading of the plan added the cases C1 to
+C4. The table gives each failing case, its severity, the fix or the reason
+for none, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A sign-only search truncates. With a 0.33 mV step an offset of
+       +0.45 mV ends at code 16 with 0.285 mV left, and all 20 seeds pass
+       with a probability of only 0.004.
+     - high
+     - While SEARCH is high one more unit sits on one load node and moves
+       the trip point by half a step, so the search rounds to the nearest
+       code. Residual and pre-trim offset are taken with SEARCH and THREN
+       low.
+     - trim bench, residual_mv over 20 seeds. logic bench, offset swept over
+       every step in both directions with a residual of at most half a step.
+   * - R2
+     - One search bit per 2 clocks reads a stale comparator through the
+       two-flop synchroniser. With zero offset the search ends at code 7.
+     - high
+     - 3 clocks per bit, 15 clocks in all, comparator settled within one
+       clock.
+     - logic bench, whose comparator answers one clock after each code
+       change (a 2-clock search fails all 250 of its runs). trim bench runs
+       bw_ctrl itself through d_cosim.
+   * - R3
+     - A trim step of I/gm from one beta multiplier spans 3.2 to 4.3 mV of
+       range across corners, and after 30 dB of gain a weak-inversion pair
+       cannot balance codes 0 and 31.
+     - high
+     - Step held between 0.33 and 0.40 mV at all corners. Comparator pair in
+       strong inversion on the constant-gm current, unit current a voltage
+       over res_high_po, baseband gain 20 dB.
+     - trim bench, range_mv and step_mv at every corner.
+   * - R4
+     - The match gives at most 9.1 dB to the gate, and a follower body on a
+       rail loses 2.3 dB of detector output.
+     - medium
+     - Gate gain budgeted at 9 dB, detector followers with body tied to
+       source.
+     - match bench, av_db. wake bench, env_mv.
+   * - R5
+     - 8 samples a bit decode 1001 as 1010 with a 3.2 MHz clock.
+     - medium
+     - CLK stated as 4 MHz ±10 %, decoder measures run lengths and realigns
+       on each rising edge.
+     - not built yet (pattern decoder)
+   * - R6
+     - A one-slope detector model misses by 2.9 dB at -35 dBm, and a signed
+       error passes a lone maximum.
+     - high
+     - Model detector follows the n U_T ln I0 law, the bench prints the
+       absolute error.
+     - not built yet (model)
+   * - R7
+     - A carrier during the search pins the code or nulls the carrier.
+     - medium
+     - Code check one bit time after the search and one repeat.
+     - not built yet (check and repeat). See C1.
+   * - R8
+     - The wake transient needs about 360k points at 55 ps, 5 to 12 minutes
+       a corner.
+     - medium
+     - Wake budgeted at 12 CPU minutes a corner, carrier only in the
+       pattern, faults aimed at short benches.
+     - CI wall time recorded in the README.
+   * - C1
+     - A call already on the air pins the search and its repeat at code 31,
+       and the threshold then lies above a -45 dBm envelope. At 3.6 MHz the
+       repeat also ends after 20 us.
+     - high
+     - Open. The suggested fix mutes the RF stage while SEARCH is high and
+       drops the check and repeat. It changes the ports of bw_lna and is not
+       built yet.
+     - not built yet, listed as pending (carrier during the search)
+   * - C2
+     - Rows that the specification asks of the extracted core are judged
+       on the schematic alone.
+     - medium
+     - A configuration of kind analog for the drawn core, with sparam and
+       match on the extracted netlist at all five corners.
+     - not built yet (layout), listed as pending
+   * - C3
+     - With a 1 MHz baseband bandwidth a -35 dBm pattern is stretched by
+       0.73 us, and the run-length decoder misreads it at 3.6 and 4.4 MHz.
+     - medium
+     - Baseband bandwidth of at least 2 MHz. WAKE cases at -45 and -35 dBm
+       with CLK at 3.6 and 4.4 MHz in the logic bench around the model.
+     - loop bench prints bw_mhz. Decoder cases not built yet, listed as
+       pending.
+   * - C4
+     - Both power rows leave out the logic domain. A 1.48 mW transistor
+       part passes while the macro takes 1.53 mW, and an unloaded VDDD
+       hides the header's leakage.
+     - medium
+     - active_mw adds the logic's power, labelled as an estimate. The pd
+       bench loads VDDD with 100 kohm to VSS.
+     - wake bench, active_mw with logic_estimate_mw (the plan's figure until
+       the flow's power report exists). pd bench.
