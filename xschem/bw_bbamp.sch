@@ -11,11 +11,11 @@ E {}
 T {Bias} 840 -120 0 0 0.5 0.5 {}
 T {IBBB diode, 10 uA} 1020 -20 0 0 0.25 0.25 {}
 T {first-stage tail, 30 uA} 1020 120 0 0 0.25 0.25 {}
-T {CMFB tail, 5 uA} 1020 260 0 0 0.25 0.25 {}
+T {CMFB tail, 10 uA} 1020 260 0 0 0.25 0.25 {}
 T {output common-mode reference, VDDA divided to about 1.1 V} 1020 400 0 0 0.25 0.25 {}
 T {Feedback network} 1740 -120 0 0 0.5 0.5 {}
-T {35 k, with the 15 k detector source gives 50 k} 1920 -20 0 0 0.25 0.25 {}
-T {500 k, ten times the input side for 20 dB} 1920 260 0 0 0.25 0.25 {}
+T {30 k, with the 15 k detector source 45 k} 1920 -20 0 0 0.25 0.25 {}
+T {450 k, ten times the input side for 20 dB} 1920 260 0 0 0.25 0.25 {}
 T {wire load, estimate} 1920 540 0 0 0.25 0.25 {}
 T {wire load, estimate} 1920 680 0 0 0.25 0.25 {}
 T {First stage} 2640 -120 0 0 0.5 0.5 {}
@@ -32,8 +32,8 @@ T {wire load, estimate} 3720 1100 0 0 0.25 0.25 {}
 T {wire load, estimate} 3720 1240 0 0 0.25 0.25 {}
 T {Common-mode feedback} 4440 -120 0 0 0.5 0.5 {}
 T {sense resistors as long as the feedback resistors} 4620 -20 0 0 0.25 0.25 {}
-T {long, narrow pair lowers the CM loop gain} 4620 260 0 0 0.25 0.25 {}
-T {diode, 1:6 to each first-stage load} 4620 540 0 0 0.25 0.25 {}
+T {W/L of 1 keeps the CM error near 10 mV} 4620 260 0 0 0.25 0.25 {}
+T {diode, 1:3 to each first-stage load} 4620 540 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=ENVP}
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 920 170 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 140 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 280 0 0 {name=MNC
 L=1
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 900 530 0 0 {name=l16 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 900 590 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 560 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1800 0 0 0 {name=RINP
-L=31
+L=29.1
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 1800 -30 0 0 {name=l19 sig_type=std_logic lab=ENVP}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l20 sig_type=std_logic lab=sump}
 C {devices/lab_pin.sym} 1780 0 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1800 140 0 0 {name=RINN
-L=31
+L=29.1
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -191,7 +191,7 @@ C {devices/lab_pin.sym} 2720 140 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 280 0 0 {name=MP1
 L=1
 W=6
-nf=1
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 2720 280 0 0 {name=l46 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 420 0 0 {name=MP2
 L=1
 W=6
-nf=1
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -343,8 +343,8 @@ C {devices/lab_pin.sym} 4500 110 0 0 {name=l84 sig_type=std_logic lab=BBN}
 C {devices/lab_pin.sym} 4500 170 0 0 {name=l85 sig_type=std_logic lab=cmsense}
 C {devices/lab_pin.sym} 4480 140 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 4500 280 0 0 {name=MC1
-L=4
-W=0.5
+L=2
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -360,8 +360,8 @@ C {devices/lab_pin.sym} 4480 280 0 1 {name=l88 sig_type=std_logic lab=cmsense}
 C {devices/lab_pin.sym} 4520 310 0 0 {name=l89 sig_type=std_logic lab=cmtail}
 C {devices/lab_pin.sym} 4520 280 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 4500 420 0 0 {name=MC2
-L=4
-W=0.5
+L=2
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -378,8 +378,8 @@ C {devices/lab_pin.sym} 4520 450 0 0 {name=l93 sig_type=std_logic lab=cmtail}
 C {devices/lab_pin.sym} 4520 420 0 0 {name=l94 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 4500 560 0 0 {name=MPC1
 L=1
-W=1
-nf=1
+W=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -395,8 +395,8 @@ C {devices/lab_pin.sym} 4520 530 0 0 {name=l97 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 4520 560 0 0 {name=l98 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 4500 700 0 0 {name=MPC2
 L=1
-W=1
-nf=1
+W=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
