@@ -63,10 +63,11 @@ save v(bbp) v(bbn) v(xbb.sump) v(xbb.sumn) v(xbb.cmsense) i(VSD) i(VSC)
 alter VIN acmag = 0.5
 ac dec 40 1k 1g
 let gain = db(v(bbp) - v(bbn))
-meas ac gain_db find gain at=10k
-let edge = gain_db - 3
-meas ac bw_hz when gain = edge fall=1
-let bw_mhz = bw_hz / 1e6
+meas ac gain_10k find gain at=10k
+let edge = gain_10k - 3
+meas ac edge_hz when gain = edge fall=1
+let gain_db = gain_10k
+let bw_mhz = edge_hz / 1e6
 echo "gain_db = $&gain_db"
 echo "bw_mhz = $&bw_mhz"
 alter VIN acmag = 0
@@ -124,8 +125,8 @@ let tdm_db = db(tdm)
 let tdm_deg = 180 / pi * cph(tdm)
 let tcm_db = db(tcm)
 let tcm_deg = 180 / pi * cph(tcm)
-meas ac dm_loop_db find tdm_db at=1k
-meas ac cm_loop_db find tcm_db at=1k
+meas ac dm_dc find tdm_db at=1k
+meas ac cm_dc find tcm_db at=1k
 meas ac fc_dm when tdm_db = 0 fall=1
 meas ac fc_cm when tcm_db = 0 fall=1
 meas ac ph_dm find tdm_deg at=fc_dm
@@ -133,6 +134,8 @@ meas ac ph_cm find tcm_deg at=fc_cm
 let pm_dm_deg = 180 + ph_dm
 let pm_cm_deg = 180 + ph_cm
 let pm_deg = min(pm_dm_deg, pm_cm_deg)
+let dm_loop_db = dm_dc
+let cm_loop_db = cm_dc
 let fc_dm_mhz = fc_dm / 1e6
 let fc_cm_mhz = fc_cm / 1e6
 

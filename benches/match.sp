@@ -3,15 +3,7 @@
 * match.sp             S11 over 902 to 928 MHz, gain to the detector input
 * ==============================================================================
 
-* ------------------------------------------------------------------------------
-* Off-chip match, fixed at the typical corner
-* ------------------------------------------------------------------------------
-* The pad's series real part is below 50 ohm, so the shunt capacitor sits on
-* the antenna side of the coil.
-.param lmatch = 25.6n
-.param cmatch = 2.7p
-.param qcoil  = 30
-.param fcarrier = 915meg
+.include $ROOT/benches/match_network.spice
 
 * ------------------------------------------------------------------------------
 * Supply and bias currents
@@ -27,9 +19,7 @@ IDET    vdda    ibdet   2u
 * S11 is v(port) - 1.
 VANT    antenna 0       dc 0 ac 2
 RANT    antenna port    50
-CSHUNT  port    0       {cmatch}
-LCOIL   port    coil    {lmatch}
-RCOIL   coil    rfin    {2*3.14159265*fcarrier*lmatch/qcoil}
+XMATCH  port    rfin    match_network
 
 * ------------------------------------------------------------------------------
 * RF stage and detector

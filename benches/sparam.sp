@@ -47,7 +47,10 @@ op
 let rseries_ohm = v(rseries)
 echo "rseries_ohm = $&rseries_ohm"
 
+* 36 points a decade end at 5.995 GHz, where 40 would stop at 5.96 GHz
 sp dec 36 10meg 6g
+
+* wrs2p needs an Rbase vector, which sp does not make
 let Rbase = 50
 wrs2p lna.s2p
 unlet Rbase

@@ -27,10 +27,10 @@ if {![file readable $shell]} {
 # logic inputs, so the toggle voltages are taken in the same session and
 # with the same mismatch draw as the search.
 set deck [string map [list @HEADER@ $::env(SIGNOFF_HEADER) @NETLIST@ $::env(SIGNOFF_NETLIST) \
-    @SHELL@ $shell @CORNER@ $corner @VDD@ $vdd] {* bleepwake offset trim search at @CORNER@
+    @SHELL@ $shell @CORNER@ $corner @VDD@ $vdd \
+    @HALF@ [expr {$vdd/2.0}]] {* bleepwake offset trim search at @CORNER@
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/netlist/bw_afe.spice
 .model bw_ctrl_shell d_cosim simulation="@SHELL@"
 .model bw_logic_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model bw_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
@@ -89,7 +89,7 @@ BT thren  0 V = v(hold) > 0.5 ? v(ht) : v(ctlt)
 .control
 set num_threads=1
 save v(ready) v(cmp) v(ctl4) v(ctl3) v(ctl2) v(ctl1) v(ctl0)
-let half = @VDD@/2
+let half = @HALF@
 
 * search from PD release
 tran 2n 16u 0 5n
@@ -102,35 +102,52 @@ meas tran b0 find v(ctl0) at=15.9u
 let code = 16*(b4 gt half) + 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
 echo "found_code = $&code"
 
+* found code as levels, kept in variables because each analysis opens a
+* plot of its own
+foreach bit 4 3 2 1 0
+  let level = @VDD@*(b$bit gt @HALF@)
+  set found$bit = "$&level"
+end
+
 * toggle voltage at a held code, SEARCH and THREN low
 alter vhold dc=1
 alter vhs dc=0
 alter vht dc=0
-let codes = vector(4)
-let codes[0] = code
-let codes[1] = 16
-let codes[2] = 31
-let codes[3] = 0
-let toggles = vector(4)*0
-let i = 0
-while i < 4
-  let c = codes[i]
-  let bit = 16
-  foreach name vh4 vh3 vh2 vh1 vh0
-    let level = @VDD@*(floor(c/bit) - 2*floor(c/(2*bit)))
-    alter $name dc=$&level
-    let bit = bit/2
-  end
-  dc vx -15m 15m 20u
-  meas dc toggle when v(cmp)=half cross=1
-  let toggles[i] = toggle
-  destroy dc1
-  let i = i + 1
-end
-echo "toggle_found = $&toggles[0]"
-echo "toggle_16 = $&toggles[1]"
-echo "toggle_31 = $&toggles[2]"
-echo "toggle_0 = $&toggles[3]"
+
+alter vh4 dc=$found4
+alter vh3 dc=$found3
+alter vh2 dc=$found2
+alter vh1 dc=$found1
+alter vh0 dc=$found0
+dc vx -15m 15m 20u
+meas dc toggle when v(cmp)=@HALF@ cross=1
+echo "toggle_found = $&toggle"
+
+alter vh4 dc=@VDD@
+alter vh3 dc=0
+alter vh2 dc=0
+alter vh1 dc=0
+alter vh0 dc=0
+dc vx -15m 15m 20u
+meas dc toggle when v(cmp)=@HALF@ cross=1
+echo "toggle_16 = $&toggle"
+
+alter vh3 dc=@VDD@
+alter vh2 dc=@VDD@
+alter vh1 dc=@VDD@
+alter vh0 dc=@VDD@
+dc vx -15m 15m 20u
+meas dc toggle when v(cmp)=@HALF@ cross=1
+echo "toggle_31 = $&toggle"
+
+alter vh4 dc=0
+alter vh3 dc=0
+alter vh2 dc=0
+alter vh1 dc=0
+alter vh0 dc=0
+dc vx -15m 15m 20u
+meas dc toggle when v(cmp)=@HALF@ cross=1
+echo "toggle_0 = $&toggle"
 .endc
 .end
 }]

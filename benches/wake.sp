@@ -52,7 +52,8 @@ VENV env 0 PWL(0 0 {t0 + t_bit} 0 {t0 + t_bit + t_edge} 1 {t0 + 2*t_bit} 1
 + {t0 + 2*t_bit + t_edge} 0 {t0 + 4*t_bit} 0 {t0 + 4*t_bit + t_edge} 1 {t0 + 5*t_bit} 1
 + {t0 + 5*t_bit + t_edge} 0)
 BRF  src 0 V = {v_open} * v(env) * sin(2*pi*915e6*time)
-XMATCH src rfin match_network
+RSRC src port 50
+XMATCH port rfin match_network
 
 * Time steps of 55 ps while the carrier can be on, forced by breakpoints of
 * an unloaded source, so the start-up and search run at coarse steps.

@@ -54,7 +54,7 @@ mult=1}
 C {devices/lab_pin.sym} 600 -590 0 0 {name=l9 lab=bias}
 C {devices/lab_pin.sym} 600 -530 0 0 {name=l10 lab=signal}
 C {devices/lab_pin.sym} 580 -560 0 0 {name=l11 lab=VSS}
-T {220 kohm, corner well below the envelope band} 620 -580 0 0 0.2 0.2 {}
+T {220 kohm, high-pass corner near 0.5 MHz} 620 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 -560 0 0 {name=R2
 L=200
 model=res_high_po_0p35
@@ -109,7 +109,7 @@ T {matched to M6} 1240 -640 0 0 0.2 0.2 {}
 T {Tail mirror} 240 -440 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 -340 0 0 {name=M1
 L=12
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 340 -340 0 1 {name=l26 lab=VSS}
 T {2 uA in, long L for strong inversion and matching} 380 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -340 0 0 {name=M2
 L=12
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 640 -340 0 1 {name=l30 lab=VSS}
 T {1 uA for the bias diode} 680 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 -340 0 0 {name=M3
 L=12
-W=3
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -163,10 +163,10 @@ C {devices/lab_pin.sym} 940 -370 0 1 {name=l31 lab=ENVP}
 C {devices/lab_pin.sym} 900 -340 0 0 {name=l32 lab=IBDET}
 C {devices/lab_pin.sym} 940 -310 0 1 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 940 -340 0 1 {name=l34 lab=VSS}
-T {3 uA tail, 36 um2 keeps its share of offset near 0.3 mV} 980 -360 0 0 0.2 0.2 {}
+T {3 uA tail, 72 um2 keeps its share of offset near 0.2 mV} 980 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 -340 0 0 {name=M4
 L=12
-W=3
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -188,7 +188,7 @@ T {Envelope filter} 240 -220 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -140 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -170 0 0 {name=l39 lab=ENVP}
 C {devices/lab_pin.sym} 300 -110 0 0 {name=l40 lab=VSS}
-T {1.8 pF on 13 kohm, envelope pole near 6 MHz} 320 -160 0 0 0.2 0.2 {}
+T {1.8 pF on 12 kohm, envelope pole near 7.6 MHz} 320 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -140 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -170 0 0 {name=l41 lab=ENVN}
 C {devices/lab_pin.sym} 600 -110 0 0 {name=l42 lab=VSS}

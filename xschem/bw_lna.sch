@@ -110,8 +110,8 @@ C {devices/lab_pin.sym} 1100 -550 0 1 {name=l20 lab=middle}
 C {devices/lab_pin.sym} 1060 -520 0 0 {name=l21 lab=gate}
 C {devices/lab_pin.sym} 1100 -490 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 1100 -520 0 1 {name=l23 lab=VSS}
-T {440 uA near weak inversion for gm/Id of 21} 1140 -540 0 0 0.2 0.2 {}
-T {its 1.15 pF input gives the match its reactance} 1140 -520 0 0 0.2 0.2 {}
+T {425 uA near weak inversion, gm 9.4 mS} 1140 -540 0 0 0.2 0.2 {}
+T {its gate capacitance gives the match its reactance} 1140 -520 0 0 0.2 0.2 {}
 
 T {Cascode gate} 1000 -400 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -320 0 0 {name=R4
@@ -130,7 +130,7 @@ mult=1}
 C {devices/lab_pin.sym} 1100 -250 0 0 {name=l27 lab=cascode}
 C {devices/lab_pin.sym} 1100 -190 0 0 {name=l28 lab=VSS}
 C {devices/lab_pin.sym} 1080 -220 0 0 {name=l29 lab=VSS}
-T {0.56 VDDA puts M1 drain near the replica's 0.52 V} 1120 -280 0 0 0.2 0.2 {}
+T {0.56 VDDA, M1 drain near 0.3 V and M2 Vds 0.64 V at 1.7 V} 1120 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -260 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -290 0 0 {name=l30 lab=cascode}
 C {devices/lab_pin.sym} 1300 -230 0 0 {name=l31 lab=VSS}
