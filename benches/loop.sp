@@ -33,11 +33,12 @@ XCMP  vdda vdda 0 bbp bbn 0 0 0 0 0 0 0 cmp ibcmp itrim bw_comp
 * Loop breaks
 * ------------------------------------------------------------------------------
 
-* A source v in series with the resistive body of a feedback resistor equals
-* a current v/R drawn from its output end and delivered to its far end. The
-* differential break sits in RFP and RFN, the common-mode break in RCMP and
-* RCMN. Each reference resistor has the length of those resistors, so i(VSD)
-* and i(VSC) are exactly v/R at every corner and the operating point is kept.
+* A source v in series with the resistive body of a resistor equals a current
+* v/R drawn from one end and delivered to the other, so the loops are broken
+* without touching the operating point. The differential break sits in RFP and
+* RFN, the common-mode break in RCMP and RCMN. The reference resistors must
+* keep the length of those resistors, so that i(VSD) and i(VSC) are exactly v/R
+* at every corner.
 VDRVD rd 0 dc 0 ac 0
 XRREFD rd rsd 0 sky130_fd_pr__res_high_po_0p35 L=450 mult=1
 VSD   rsd 0 0

@@ -46,8 +46,9 @@ CWK  wake  0 1p
 * Carrier
 * ------------------------------------------------------------------------------
 
-* Open-circuit peak of a 50 ohm source delivering pin_dbm into a match
-.param v_open = {2*sqrt(2*50*1e-3*pwr(10, {pin_dbm}/10))}
+* Open-circuit peak of a 50 ohm source whose available power is p_in
+.param p_in   = {pin_dbm}
+.param v_open = {2*sqrt(2*50*1e-3*pwr(10, p_in/10))}
 VENV env 0 PWL(0 0 {t0 + t_bit} 0 {t0 + t_bit + t_edge} 1 {t0 + 2*t_bit} 1
 + {t0 + 2*t_bit + t_edge} 0 {t0 + 4*t_bit} 0 {t0 + 4*t_bit + t_edge} 1 {t0 + 5*t_bit} 1
 + {t0 + 5*t_bit + t_edge} 0)
@@ -105,8 +106,9 @@ let active_mw = analog_mw + logic_mw
 let t_on = t0 + 1.5*t_bit
 let t_off = t0 + 0.5*t_bit
 let t2 = t0 + 2*t_bit
-meas tran env_on  avg v(xdut.xafe.envp,xdut.xafe.envn) from=$&t_on to=$&t2
-meas tran env_off avg v(xdut.xafe.envp,xdut.xafe.envn) from=$&t_off to=$&t1
+let envelope = v(xdut.xafe.envp) - v(xdut.xafe.envn)
+meas tran env_on  avg envelope from=$&t_on to=$&t2
+meas tran env_off avg envelope from=$&t_off to=$&t1
 let env_mv = (env_on - env_off)*1e3
 
 echo "errors = $&errors"

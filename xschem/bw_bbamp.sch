@@ -8,12 +8,14 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by xschem/gen/bw_bbamp.py. Edit the device list there, not here.} -300 -160 0 0 0.3 0.3 {}
 T {Bias} 840 -120 0 0 0.5 0.5 {}
 T {IBBB diode, 10 uA} 1020 -20 0 0 0.25 0.25 {}
-T {first-stage tail, 30 uA} 1020 120 0 0 0.25 0.25 {}
-T {CMFB tail, 10 uA} 1020 260 0 0 0.25 0.25 {}
+T {first-stage tail, three times IBBB} 1020 120 0 0 0.25 0.25 {}
+T {CMFB tail, equal to IBBB} 1020 260 0 0 0.25 0.25 {}
 T {output common-mode reference, VDDA divided to about 1.1 V} 1020 400 0 0 0.25 0.25 {}
 T {Feedback network} 1740 -120 0 0 0.5 0.5 {}
+T {Nets sump, sumn and cmsense are probed by the loop bench, so keep their names.} 1740 -80 0 0 0.3 0.3 {}
 T {30 k, with the 15 k detector source 45 k} 1920 -20 0 0 0.25 0.25 {}
 T {450 k, ten times the input side for 20 dB} 1920 260 0 0 0.25 0.25 {}
 T {wire load, estimate} 1920 540 0 0 0.25 0.25 {}
@@ -25,13 +27,13 @@ T {load set by the CMFB diode} 2820 260 0 0 0.25 0.25 {}
 T {matched to MP1} 2820 400 0 0 0.25 0.25 {}
 T {Second stage} 3540 -120 0 0 0.5 0.5 {}
 T {30 uA common source, short L for a far output pole} 3720 -20 0 0 0.25 0.25 {}
-T {30 uA sink} 3720 260 0 0 0.25 0.25 {}
+T {sink, three times IBBB} 3720 260 0 0 0.25 0.25 {}
 T {nulling resistor moves the Miller zero into the left half plane} 3720 540 0 0 0.25 0.25 {}
 T {Miller capacitor, 1 pF} 3720 820 0 0 0.25 0.25 {}
 T {wire load, estimate} 3720 1100 0 0 0.25 0.25 {}
 T {wire load, estimate} 3720 1240 0 0 0.25 0.25 {}
 T {Common-mode feedback} 4440 -120 0 0 0.5 0.5 {}
-T {sense resistors as long as the feedback resistors} 4620 -20 0 0 0.25 0.25 {}
+T {as long as RFP, which the loop bench relies on} 4620 -20 0 0 0.25 0.25 {}
 T {W/L of 1 keeps the CM error near 10 mV} 4620 260 0 0 0.25 0.25 {}
 T {diode, 1:3 to each first-stage load} 4620 540 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDDA}
@@ -142,16 +144,12 @@ C {devices/lab_pin.sym} 1800 450 0 0 {name=l29 sig_type=std_logic lab=sumn}
 C {devices/lab_pin.sym} 1780 420 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 1800 560 0 0 {name=Cwsump
 m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
+value=5f}
 C {devices/lab_pin.sym} 1800 530 0 0 {name=l31 sig_type=std_logic lab=sump}
 C {devices/lab_pin.sym} 1800 590 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 1800 700 0 0 {name=Cwsumn
 m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
+value=5f}
 C {devices/lab_pin.sym} 1800 670 0 0 {name=l33 sig_type=std_logic lab=sumn}
 C {devices/lab_pin.sym} 1800 730 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=M1
@@ -314,16 +312,12 @@ C {devices/lab_pin.sym} 3600 950 0 0 {name=l75 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 3600 1010 0 0 {name=l76 sig_type=std_logic lab=BBN}
 C {devices/capa.sym} 3600 1120 0 0 {name=CwBBP
 m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
+value=10f}
 C {devices/lab_pin.sym} 3600 1090 0 0 {name=l77 sig_type=std_logic lab=BBP}
 C {devices/lab_pin.sym} 3600 1150 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 3600 1260 0 0 {name=CwBBN
 m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
+value=10f}
 C {devices/lab_pin.sym} 3600 1230 0 0 {name=l79 sig_type=std_logic lab=BBN}
 C {devices/lab_pin.sym} 3600 1290 0 0 {name=l80 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4500 0 0 0 {name=RCMP
