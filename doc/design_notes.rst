@@ -1,0 +1,113 @@
+=======================
+Bleepwake design notes
+=======================
+
+1. Design failures
+------------------
+
+Each failure met while building the first transistor cut is listed below
+with its cause and its fix. Figures are from the tt corner on schematic
+netlists unless a corner is named.
+
+1.1 RF stage and detector
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The detector output at -45 dBm was 3.2 mV against the 7.1 mV of the
+       budget (scratch transient of match, bw_lna and bw_envdet).
+     - In the kit model the follower's subthreshold slope with body on
+       source is 36 to 41 mV, not 34 mV, and pfet followers are worse
+       (49 to 63 mV), so nfet_01v8_lvt followers in deep n-well are used.
+       The gain at RFOUT is limited by capacitance, chiefly the 175 fF of
+       the follower gate, so a larger load resistor gains nothing.
+     - A smaller cascode and larger coupling capacitors recovered about
+       2 dB. The remaining shortfall stands: 3.2 mV is still about 6 times
+       the 0.54 mV threshold.
+   * - A 5 pF input coupling capacitor cost 2.8 dB at the gate.
+     - It took 35 ohm of the 139 ohm input reactance.
+     - 9.8 pF of MIM and a smaller series resistor.
+   * - A sweep of 40 points a decade ended at 5.957 GHz and the sparam post
+       step refused it as short of 6 GHz.
+     - The log sweep does not land on its stop frequency.
+     - 36 points a decade, which end at 5.995 GHz.
+   * - At default tolerances a carrier transient showed 13 mV at the
+       detector output where the converged answer is 3.2 mV.
+     - The AC-coupled follower gates, biased through 220 kohm, drift by
+       integration error when reltol is loose.
+     - Carrier transients run at a tight reltol (see the wake bench).
+
+1.2 Baseband amplifier and comparator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The amplifier's output common mode sat at 1.2 to 1.55 V.
+     - The common-mode feedback pair was 0.5/4 and its mirror ratio did
+       not match the loads.
+     - A 2/2 pair, a feedback tail equal to IBBB, and diode and loads made
+       of equal fingers.
+   * - The comparator's input pair sat in triode (Vds 0.18 V).
+     - pfet_01v8 diode loads put the load nodes at 0.65 V.
+     - pfet_01v8_lvt loads, which give the pair 0.69 V.
+   * - The first gain came out low.
+     - res_high_po measures about 1000 ohm a micrometre of length at this
+       width, below the figure that the xschem symbol shows.
+     - Input resistors resized for 20 dB from the simulated value.
+
+1.3 Bias and headers
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The start-up circuit drew 2.7 uA and left its injector on.
+     - Its sense node was pulled down by a leak transistor with its gate
+       at VDDA.
+     - A replica detector that compares 1.25 units of the core current,
+       and a kick inverter.
+   * - On a fast VDDA step the core stayed at zero current.
+     - The sense node coupled high and then floated.
+     - The kick node pulls the sense node low while the core is stuck,
+       with MIM capacitors from the unit node and kick node to VDDA and
+       from the sense node to VSS.
+   * - The references overshot by up to 5 times during start-up.
+     - An injector of L = 4 was too strong.
+     - L = 12, which leaves an overshoot of 1.47 times at tt on a fast step
+       for about 0.1 us.
+   * - nfet_01v8 at W 0.42 and L 20 stopped the simulation at ss.
+     - That bin of the kit model gives "Pclm not positive".
+     - That bin is not used.
+   * - A 60 um VDDA header at L = 0.15 dropped 45 mV and leaked 0.87 uA at
+       fast_hot.
+     - Short-channel leakage of the normal-threshold header.
+     - L = 0.18 and W = 120 um, 31 mV at 700 uA and about 12 nA of leakage.
+
+2. Series stabilising resistor
+------------------------------
+
+The sparam bench (bw_lna loaded by bw_envdet, port 2 behind a DC block,
+10 MHz to 6 GHz) was run at tt on the schematic netlist with a drawn
+resistor of 19.55 ohm (res_high_po, W 30 um and L 0.5 um). After that
+resistor is de-embedded, the source stability circle of the core lies
+outside the constant-resistance circle r = 0 at every frequency, so Rmin is
+0 ohm over the whole band and the rule of at least 1.3 times the largest
+Rmin holds for any value. The resistive drain load and the cascode keep the
+stage unconditionally stable on their own (k_min 2.51 at 100 MHz,
+delta_max 0.946 at 10 MHz, MSG 24.3 dB at 915 MHz). The resistor's value is
+therefore set by the match, where it gives the input its real part. A run
+at fast_cold, made once outside CI, also gave Rmin = 0 ohm (k_min 2.32).
