@@ -29,42 +29,38 @@ VWK  wakei  0 0
 * Macro
 * ------------------------------------------------------------------------------
 
-XPWR vdd 0 pd vdda vddd readyi douti wakei ready dout wake bw_pwr
-XBIAS vdda 0 iblna ibdet ibbb ibcmp itrim biasok bw_bias
+.include $ROOT/netlist/bw_afe.spice
+.include $ROOT/benches/match_network.spice
+
+* The controller's outputs sit at 0 V with its rail off
+XAFE vdd 0 rfin pd biasok cmp 0 0 0 0 0 0 0 readyi douti wakei ready dout wake vddd
++ bw_afe
+
+RSRC port 0 50
+XMATCH port rfin match_network
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
 
-CDA vdda 0 1n
+* The controller's leakage, so the VDDD header sees the full supply
 RDD vddd 0 100k
 
 CRDY ready 0 1p
 CDO  dout  0 1p
 CWK  wake  0 1p
 
-.subckt bias_diode port vss
-XD port port vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-.ends
-
-XLNA iblna 0 bias_diode
-XDET ibdet 0 bias_diode
-XBB  ibbb  0 bias_diode
-XCMP ibcmp 0 bias_diode
-XTRM itrim 0 bias_diode
-
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
 
-.save i(VDD) v(vdda) v(vddd)
+.save i(VDD) v(xafe.vdda) v(vddd)
 
 .control
 tran 20n $&t_stop
 
 meas tran idd_a avg i(VDD) from=$&t_avg to=$&t_stop
-meas tran vdda_end find v(vdda) at=$&t_stop
+meas tran vdda_end find v(xafe.vdda) at=$&t_stop
 meas tran vddd_end find v(vddd) at=$&t_stop
 
 let idd_ua = -idd_a*1e6

@@ -193,3 +193,20 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -140 0 0 {name=C4 model=cap_mim_m3_1 W=30 
 C {devices/lab_pin.sym} 600 -170 0 0 {name=l41 lab=ENVN}
 C {devices/lab_pin.sym} 600 -110 0 0 {name=l42 lab=VSS}
 T {equal to C3} 620 -160 0 0 0.2 0.2 {}
+T {Wire loads} 240 40 0 0 0.4 0.4 {}
+C {devices/capa.sym} 300 120 0 0 {name=Cwsignal value=10f m=1}
+C {devices/lab_pin.sym} 300 90 0 0 {name=l60 lab=signal}
+C {devices/lab_pin.sym} 300 150 0 0 {name=l61 lab=VSS}
+T {wire load, estimate} 320 100 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 120 0 0 {name=Cwreplica value=10f m=1}
+C {devices/lab_pin.sym} 500 90 0 0 {name=l62 lab=replica}
+C {devices/lab_pin.sym} 500 150 0 0 {name=l63 lab=VSS}
+T {wire load, estimate} 520 100 0 0 0.2 0.2 {}
+C {devices/capa.sym} 700 120 0 0 {name=CwENVP value=20f m=1}
+C {devices/lab_pin.sym} 700 90 0 0 {name=l64 lab=ENVP}
+C {devices/lab_pin.sym} 700 150 0 0 {name=l65 lab=VSS}
+T {wire load, estimate} 720 100 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 120 0 0 {name=CwENVN value=20f m=1}
+C {devices/lab_pin.sym} 900 90 0 0 {name=l66 lab=ENVN}
+C {devices/lab_pin.sym} 900 150 0 0 {name=l67 lab=VSS}
+T {wire load, estimate} 920 100 0 0 0.2 0.2 {}
