@@ -24,7 +24,7 @@ XMATCH  port    rfin    match_network
 * ------------------------------------------------------------------------------
 * RF stage and detector
 * ------------------------------------------------------------------------------
-XLNA    vdda 0 rfin rfout iblna bw_lna
+XLNA    vdda 0 rfin rfout iblna 0 bw_lna
 XDET    vdda 0 rfout envp envn ibdet bw_envdet
 
 * baseband amplifier input resistors

@@ -13,7 +13,7 @@ IDET    vdda    ibdet   2u
 * ------------------------------------------------------------------------------
 * RF stage and detector
 * ------------------------------------------------------------------------------
-XLNA    vdda 0 rfin rfout iblna bw_lna
+XLNA    vdda 0 rfin rfout iblna 0 bw_lna
 XDET    vdda 0 rfout envp envn ibdet bw_envdet
 
 * baseband amplifier input resistors

@@ -51,16 +51,15 @@ RCLK clk_s clk 100
 
 XPWR  vdd 0 pd vdda vddd readyi douti wakei ready dout wake bw_pwr
 XBIAS vdda 0 iblna ibdet ibbb ibcmp itrim biasok bw_bias
-XLNA  vdda 0 rfin rfout iblna bw_lna
+XLNA  vdda 0 rfin rfout iblna search bw_lna
 RSRC  rfin 0 50
 XDET  vdda 0 rfout envp_det envn ibdet bw_envdet
-VX    envp envp_det DC 0
 XBB   vdda 0 envp envn bbp bbn ibbb bw_bbamp
 XCMP  vdda vddd 0 bbp bbn trim4 trim3 trim2 trim1 trim0 search thren cmp ibcmp itrim bw_comp
 CRDY  ready 0 1p
 
 * ------------------------------------------------------------------------------
-* Controller and hold multiplexers
+* Controller and code multiplexers
 * ------------------------------------------------------------------------------
 
 AIN  [clk biasok cmp] [clk_d rst_n_d cmp_d] bw_logic_in
@@ -70,88 +69,84 @@ ACTL [clk_d rst_n_d cmp_d]
 AOUT [trim4_d trim3_d trim2_d trim1_d trim0_d search_d thren_d ready_d dout_d wake_d]
 +    [ctl4 ctl3 ctl2 ctl1 ctl0 ctls ctlt readyi douti wakei] bw_logic_out
 
-VHOLD hold 0 DC 0
-VH4 h4 0 DC 0
-VH3 h3 0 DC 0
-VH2 h2 0 DC 0
-VH1 h1 0 DC 0
-VH0 h0 0 DC 0
-VHS hs 0 DC 0
-VHT ht 0 DC 0
-B4 trim4  0 V = v(hold) > 0.5 ? v(h4) : v(ctl4)
-B3 trim3  0 V = v(hold) > 0.5 ? v(h3) : v(ctl3)
-B2 trim2  0 V = v(hold) > 0.5 ? v(h2) : v(ctl2)
-B1 trim1  0 V = v(hold) > 0.5 ? v(h1) : v(ctl1)
-B0 trim0  0 V = v(hold) > 0.5 ? v(h0) : v(ctl0)
-BS search 0 V = v(hold) > 0.5 ? v(hs) : v(ctls)
-BT thren  0 V = v(hold) > 0.5 ? v(ht) : v(ctlt)
+* The search ends by t_found. The found code then stays on with SEARCH
+* and THREN held low, and codes 16, 31 and 0 follow, each for one window
+* in which VX ramps up and down again. The mean of the two crossings
+* cancels the comparator's delay and hysteresis.
+.param t_found  = 16u
+.param t_window = 40u
+.param t_a = {t_found}
+.param t_b = {t_found + t_window}
+.param t_c = {t_found + 2*t_window}
+.param t_d = {t_found + 3*t_window}
+.param t_e = {t_found + 4*t_window}
+.param span_found = 3m
+.param span_wide  = 15m
+.param high = {vdd}
+
+VLOW  low   0 PWL(0 0 {t_a} 0 {t_a + 1n} 1)
+VSEL  sel   0 PWL(0 0 {t_b} 0 {t_b + 1n} 1)
+VH4   h4    0 PWL(0 0 {t_b} 0 {t_b + 1n} {high} {t_d} {high} {t_d + 1n} 0)
+VH3   h3    0 PWL(0 0 {t_c} 0 {t_c + 1n} {high} {t_d} {high} {t_d + 1n} 0)
+VH2   h2    0 PWL(0 0 {t_c} 0 {t_c + 1n} {high} {t_d} {high} {t_d + 1n} 0)
+VH1   h1    0 PWL(0 0 {t_c} 0 {t_c + 1n} {high} {t_d} {high} {t_d + 1n} 0)
+VH0   h0    0 PWL(0 0 {t_c} 0 {t_c + 1n} {high} {t_d} {high} {t_d + 1n} 0)
+B4 trim4  0 V = v(sel) > 0.5 ? v(h4) : v(ctl4)
+B3 trim3  0 V = v(sel) > 0.5 ? v(h3) : v(ctl3)
+B2 trim2  0 V = v(sel) > 0.5 ? v(h2) : v(ctl2)
+B1 trim1  0 V = v(sel) > 0.5 ? v(h1) : v(ctl1)
+B0 trim0  0 V = v(sel) > 0.5 ? v(h0) : v(ctl0)
+BS search 0 V = v(low) > 0.5 ? 0 : v(ctls)
+BT thren  0 V = v(low) > 0.5 ? 0 : v(ctlt)
+
+* ramps at the detector output, in series with ENVP
+VX envp envp_det PWL(0 0 {t_a} {-span_found} {t_a + t_window/2} {span_found}
++ {t_b} {-span_found} {t_b + 1n} {-span_wide} {t_b + t_window/2} {span_wide}
++ {t_c} {-span_wide} {t_c + t_window/2} {span_wide} {t_d} {-span_wide}
++ {t_d + t_window/2} {span_wide} {t_e} {-span_wide})
+.csparam t_a = {t_a}
+.csparam t_b = {t_b}
+.csparam t_c = {t_c}
+.csparam t_d = {t_d}
+.csparam t_e = {t_e}
+.csparam t_window = {t_window}
 
 .control
 set num_threads=1
-save v(ready) v(cmp) v(ctl4) v(ctl3) v(ctl2) v(ctl1) v(ctl0)
-let half = @HALF@
+save v(ready) v(cmp) v(ctl4) v(ctl3) v(ctl2) v(ctl1) v(ctl0) v(envp) v(envp_det)
+tran 5n $&t_e 0 20n
 
-* search from PD release
-tran 2n 16u 0 5n
-meas tran t_ready when v(ready)=half rise=1
-meas tran b4 find v(ctl4) at=15.9u
-meas tran b3 find v(ctl3) at=15.9u
-meas tran b2 find v(ctl2) at=15.9u
-meas tran b1 find v(ctl1) at=15.9u
-meas tran b0 find v(ctl0) at=15.9u
-let code = 16*(b4 gt half) + 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
+meas tran t_ready when v(ready)=@HALF@ rise=1
+let t_code = t_a - 0.1u
+meas tran b4 find v(ctl4) at=$&t_code
+meas tran b3 find v(ctl3) at=$&t_code
+meas tran b2 find v(ctl2) at=$&t_code
+meas tran b1 find v(ctl1) at=$&t_code
+meas tran b0 find v(ctl0) at=$&t_code
+let code = 16*(b4 gt @HALF@) + 8*(b3 gt @HALF@) + 4*(b2 gt @HALF@) + 2*(b1 gt @HALF@) + (b0 gt @HALF@)
 echo "found_code = $&code"
 
-* found code as levels, kept in variables because each analysis opens a
-* plot of its own
-foreach bit 4 3 2 1 0
-  let level = @VDD@*(b$bit gt @HALF@)
-  set found$bit = "$&level"
-end
-
-* toggle voltage at a held code, SEARCH and THREN low
-alter vhold dc=1
-alter vhs dc=0
-alter vht dc=0
-
-alter vh4 dc=$found4
-alter vh3 dc=$found3
-alter vh2 dc=$found2
-alter vh1 dc=$found1
-alter vh0 dc=$found0
-dc vx -15m 15m 20u
-meas dc toggle when v(cmp)=@HALF@ cross=1
-echo "toggle_found = $&toggle"
-
-alter vh4 dc=@VDD@
-alter vh3 dc=0
-alter vh2 dc=0
-alter vh1 dc=0
-alter vh0 dc=0
-dc vx -15m 15m 20u
-meas dc toggle when v(cmp)=@HALF@ cross=1
-echo "toggle_16 = $&toggle"
-
-alter vh3 dc=@VDD@
-alter vh2 dc=@VDD@
-alter vh1 dc=@VDD@
-alter vh0 dc=@VDD@
-dc vx -15m 15m 20u
-meas dc toggle when v(cmp)=@HALF@ cross=1
-echo "toggle_31 = $&toggle"
-
-alter vh4 dc=0
-alter vh3 dc=0
-alter vh2 dc=0
-alter vh1 dc=0
-alter vh0 dc=0
-dc vx -15m 15m 20u
-meas dc toggle when v(cmp)=@HALF@ cross=1
-echo "toggle_0 = $&toggle"
-.endc
+* toggle voltage in each window, rising and falling ramp
+let vx = v(envp) - v(envp_det)
+@WINDOWS@.endc
 .end
 }]
-set deck [string map [list @ROOT@ $root] $deck]
+# one block of measures for each window
+set windows ""
+foreach {window start} {found t_a 16 t_b 31 t_c 0 t_d} {
+    append windows [string map [list @W@ $window @S@ $start @HALF@ [expr {$vdd/2.0}]] {
+let start = @S@
+let middle = @S@ + t_window/2
+let finish = @S@ + t_window
+meas tran t_up_@W@ when v(cmp)=@HALF@ rise=1 from=$&start to=$&middle
+meas tran t_down_@W@ when v(cmp)=@HALF@ fall=1 from=$&middle to=$&finish
+meas tran vx_up_@W@ find vx at=$&t_up_@W@
+meas tran vx_down_@W@ find vx at=$&t_down_@W@
+let toggle = (vx_up_@W@ + vx_down_@W@)/2
+echo "toggle_@W@ = $&toggle"
+}]
+}
+set deck [string map [list @ROOT@ $root @WINDOWS@ $windows] $deck]
 set path [file join $folder trim.sp]
 set channel [open $path w]
 puts $channel $deck
@@ -175,7 +170,7 @@ foreach name {found_code toggle_found toggle_16 toggle_31 toggle_0} {
     }
     set figure($name) $value
 }
-if {[regexp -line {^Error|error: } $log line]} {
+if {[regexp -line {^Error|error: |failed!} $log line]} {
     puts stderr "trim: ngspice reported: $line"
     exit 1
 }

@@ -21,7 +21,7 @@ XBIAS VDDA VSS IBLNA IBDET IBBB IBCMP ITRIM BIASOK bw_bias
 * Signal path
 * ------------------------------------------------------------------------------
 
-XLNA  VDDA VSS RFIN RFOUT IBLNA bw_lna
+XLNA  VDDA VSS RFIN RFOUT IBLNA SEARCH bw_lna
 XDET  VDDA VSS RFOUT ENVP ENVN IBDET bw_envdet
 XBB   VDDA VSS ENVP ENVN BBP BBN IBBB bw_bbamp
 XCMP  VDDA VDDD VSS BBP BBN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH THREN CMP IBCMP ITRIM

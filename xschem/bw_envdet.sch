@@ -47,16 +47,16 @@ C {devices/lab_pin.sym} 300 -560 0 0 {name=l7 lab=bias}
 C {devices/lab_pin.sym} 340 -530 0 1 {name=l8 lab=bias}
 T {1 uA, bias near VDDA - 0.47 V sets ENVP and ENVN near 0.93 V} 380 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 -560 0 0 {name=R1
-L=200
+L=40
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 -590 0 0 {name=l9 lab=bias}
 C {devices/lab_pin.sym} 600 -530 0 0 {name=l10 lab=signal}
 C {devices/lab_pin.sym} 580 -560 0 0 {name=l11 lab=VSS}
-T {220 kohm, high-pass corner near 0.5 MHz} 620 -580 0 0 0.2 0.2 {}
+T {44 kohm, so the gate recovers in 60 ns after a burst} 620 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 -560 0 0 {name=R2
-L=200
+L=40
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}

@@ -14,6 +14,7 @@ C {devices/iopin.sym} 60 -810 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 60 -780 0 0 {name=p3 lab=RFIN}
 C {devices/opin.sym} 60 -750 0 0 {name=p4 lab=RFOUT}
 C {devices/ipin.sym} 60 -720 0 0 {name=p5 lab=IBLNA}
+C {devices/ipin.sym} 60 -690 0 0 {name=p6 lab=SEARCH}
 
 T {Input coupling and series stabiliser} 240 -900 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -780 0 0 {name=C1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
@@ -148,3 +149,99 @@ C {devices/capa.sym} 700 -220 0 0 {name=CwRFOUT value=15f m=1}
 C {devices/lab_pin.sym} 700 -250 0 0 {name=l36 lab=RFOUT}
 C {devices/lab_pin.sym} 700 -190 0 0 {name=l37 lab=VSS}
 T {wire load, estimate} 720 -240 0 0 0.2 0.2 {}
+
+T {Mute while SEARCH is high} 240 -40 0 0 0.4 0.4 {}
+T {The stage is off during the trim search, so a carrier on the air cannot pin the code.} 240 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=M3
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 70 0 1 {name=l80 lab=VDDA}
+C {devices/lab_pin.sym} 280 100 0 0 {name=l81 lab=SEARCH}
+C {devices/lab_pin.sym} 320 130 0 1 {name=l82 lab=search_b}
+C {devices/lab_pin.sym} 320 100 0 1 {name=l83 lab=VDDA}
+T {logic input inverter} 340 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M4
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 170 0 1 {name=l84 lab=search_b}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l85 lab=SEARCH}
+C {devices/lab_pin.sym} 320 230 0 1 {name=l86 lab=VSS}
+C {devices/lab_pin.sym} 320 200 0 1 {name=l87 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=M5
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 70 0 1 {name=l88 lab=VDDA}
+C {devices/lab_pin.sym} 580 100 0 0 {name=l89 lab=search_b}
+C {devices/lab_pin.sym} 620 130 0 1 {name=l90 lab=mute}
+C {devices/lab_pin.sym} 620 100 0 1 {name=l91 lab=VDDA}
+T {second inverter, drives the switch} 640 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M6
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 170 0 1 {name=l92 lab=mute}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l93 lab=search_b}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l94 lab=VSS}
+C {devices/lab_pin.sym} 620 200 0 1 {name=l95 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=M7
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 120 0 1 {name=l96 lab=cascode}
+C {devices/lab_pin.sym} 880 150 0 0 {name=l97 lab=mute}
+C {devices/lab_pin.sym} 920 180 0 1 {name=l98 lab=VSS}
+C {devices/lab_pin.sym} 920 150 0 1 {name=l99 lab=VSS}
+T {pulls the cascode gate to VSS, 70 ns to recover through the divider} 940 130 0 0 0.2 0.2 {}
