@@ -72,8 +72,9 @@ for none, and the test or run that covers it.
    * - R7
      - A carrier during the search pins the code or nulls the carrier.
      - medium
-     - Code check one bit time after the search and one repeat.
-     - not built yet (check and repeat). See C1.
+     - The plan's check and repeat were replaced by the mute of C1, which
+       removes the carrier from the chain while SEARCH is high.
+     - wake_search bench (decode_carrier_in_search, tt)
    * - R8
      - The wake transient needs about 360k points at 55 ps, 5 to 12 minutes
        a corner.
@@ -86,10 +87,12 @@ for none, and the test or run that covers it.
        and the threshold then lies above a -45 dBm envelope. At 3.6 MHz the
        repeat also ends after 20 us.
      - high
-     - Open. The suggested fix mutes the RF stage while SEARCH is high and
-       drops the check and repeat. It changes the ports of bw_lna and is not
-       built yet.
-     - not built yet, listed as pending (carrier during the search)
+     - bw_lna takes SEARCH through an inverter pair that drives a switch
+       pulling its cascode gate to VSS, so the stage is off during the
+       search while the detector stays biased. The stage is back on
+       before THREN rises. The check and repeat are dropped.
+     - wake_search bench, carrier on from 4.5 to 9.25 us after PD release
+       and then the pattern (decode_carrier_in_search, tt)
    * - C2
      - Rows that the specification asks of the extracted core are judged
        on the schematic alone.
