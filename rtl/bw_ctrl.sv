@@ -75,15 +75,17 @@ module bw_ctrl (
             ready     <= 1'b0;
         end else begin
             case (state)
+                // SEARCH also mutes the RF stage, so it rises with the
+                // settling count and the chain settles from the mute's kick.
                 RESET: begin
-                    state <= SETTLE;
-                    count <= 5'(SETTLE_CLOCKS - 1);
+                    state  <= SETTLE;
+                    search <= 1'b1;
+                    count  <= 5'(SETTLE_CLOCKS - 1);
                 end
 
                 SETTLE: begin
                     if (count == 0) begin
                         state     <= SEARCH;
-                        search    <= 1'b1;
                         trim      <= 5'b10000;
                         trial_bit <= 5'b10000;
                         count     <= 5'(BIT_CLOCKS - 1);
