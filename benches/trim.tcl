@@ -100,7 +100,7 @@ BS search 0 V = v(low) > 0.5 ? 0 : v(ctls)
 BT thren  0 V = v(low) > 0.5 ? 0 : v(ctlt)
 
 * ramps at the detector output, in series with ENVP
-VX envp envp_det PWL(0 0 {t_a} {-span_found} {t_a + t_window/2} {span_found}
+VX envp envp_det PWL(0 0 {t_a} 0 {t_a + 1n} {-span_found} {t_a + t_window/2} {span_found}
 + {t_b} {-span_found} {t_b + 1n} {-span_wide} {t_b + t_window/2} {span_wide}
 + {t_c} {-span_wide} {t_c + t_window/2} {span_wide} {t_d} {-span_wide}
 + {t_d + t_window/2} {span_wide} {t_e} {-span_wide})

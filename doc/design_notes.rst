@@ -89,6 +89,14 @@ netlists unless a corner is named.
      - An injector of L = 4 was too strong.
      - L = 12, which leaves an overshoot of 1.47 times at tt on a fast step
        for about 0.1 us.
+   * - BIASOK fell back to low in one of 20 mismatch samples after the
+       bias had started, so the controller stayed in reset (trim bench,
+       sample 12).
+     - The start detector compared 1.25 units of the core current with
+       its replica, a margin that mismatch and the replica's drain voltage
+       used up.
+     - 2 units against the replica's one. The sense node of that sample
+       then sits at 1.72 V instead of 0.32 V.
    * - nfet_01v8 at W 0.42 and L 20 stopped the simulation at ss.
      - That bin of the kit model gives "Pclm not positive".
      - That bin is not used.
@@ -96,6 +104,37 @@ netlists unless a corner is named.
        fast_hot.
      - Short-channel leakage of the normal-threshold header.
      - L = 0.18 and W = 120 um, 31 mV at 700 uA and about 12 nA of leakage.
+
+1.4 Macro and controller
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first wake run at tt read each 0 after a 1 as 1 (2 errors).
+     - At the default reltol the AC-coupled follower gates drifted during
+       the carrier, which raised the envelope to about 8 mV and left a tail
+       that decayed through the 220 kohm gate resistors (0.3 us).
+     - The wake benches run at reltol 1e-5, where the envelope is 3.6 mV,
+       and the gate resistors were lowered to 44 kohm, so the gates recover
+       in about 60 ns. The same run then decoded without error.
+   * - With the RF stage muted during the search, 16 of 20 mismatch
+       samples ended at code 16 whatever their offset (trim bench).
+     - Muting moves RFOUT by about 0.8 V, which the coupling capacitor
+       passes to the signal follower's gate, and the first search bit was
+       judged before the chain had recovered.
+     - SEARCH rises with the 16-clock settling count, so the kick has 4 us
+       to decay before the first bit.
+   * - DC sweeps of the held code stopped with "too many analog and
+       event-driven alternations" in mismatch samples (trim bench).
+     - The controller's bridges stay in the circuit during a DC sweep.
+     - The toggle voltages are taken from slow up and down ramps in the
+       same transient as the search, and the mean of the two crossings
+       cancels the comparator's delay.
 
 2. Series stabilising resistor
 ------------------------------

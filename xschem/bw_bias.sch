@@ -378,7 +378,7 @@ C {lab_pin.sym} 280 750 0 1 {name=l82 lab=VDDA}
 C {lab_pin.sym} 280 780 0 1 {name=l83 lab=VDDA}
 T {unit PMOS diode} 240 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 780 0 0 {name=M14
-W=2.5
+W=4
 L=2
 nf=1
 mult=1
@@ -395,7 +395,7 @@ C {lab_pin.sym} 540 810 0 1 {name=l84 lab=sense}
 C {lab_pin.sym} 500 780 0 0 {name=l85 lab=unit}
 C {lab_pin.sym} 540 750 0 1 {name=l86 lab=VDDA}
 C {lab_pin.sym} 540 780 0 1 {name=l87 lab=VDDA}
-T {1.25 units sets the trip} 500 830 0 0 0.2 0.2 {}
+T {2 units against the replica's 1, a margin for mismatch} 500 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 780 0 0 {name=M15A
 W=0.5
 L=6.25

@@ -40,7 +40,7 @@ startup = [
 detect = [
     n("M12", "unit", "nbias", "VSS", note="copy of M1", **UNIT_N),
     p("M13", "unit", "unit", "VDDA", 2, 2, note="unit PMOS diode"),
-    p("M14", "sense", "unit", "VDDA", 2.5, 2, note="1.25 units sets the trip"),
+    p("M14", "sense", "unit", "VDDA", 4, 2, note="2 units against the replica's 1, a margin for mismatch"),
     n("M15A", "sense", "nbias", "replica", note="replica of M2A to M2D", **UNIT_N),
     n("M15B", "sense", "nbias", "replica", **UNIT_N),
     n("M15C", "sense", "nbias", "replica", **UNIT_N),
