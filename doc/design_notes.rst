@@ -129,6 +129,14 @@ netlists unless a corner is named.
        judged before the chain had recovered.
      - SEARCH rises with the 16-clock settling count, so the kick has 4 us
        to decay before the first bit.
+   * - At slow_cold the wake bench read the 0 after each 1 as 1 (2 errors,
+       signoff run, schematic). Open.
+     - The detector output falls within 0.1 us of the carrier's end, but
+       the baseband output decays with a time constant near 0.5 us (a
+       rerun of the composed slow_cold deck with more nodes saved), so
+       DOUT falls 1.76 us after the edge. The cause of that tail inside
+       bw_bbamp is not traced yet.
+     - None yet, listed as pending.
    * - DC sweeps of the held code stopped with "too many analog and
        event-driven alternations" in mismatch samples (trim bench).
      - The controller's bridges stay in the circuit during a DC sweep.
