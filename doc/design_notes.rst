@@ -134,8 +134,10 @@ netlists unless a corner is named.
      - The detector output falls within 0.1 us of the carrier's end, but
        the baseband output decays with a time constant near 0.5 us (a
        rerun of the composed slow_cold deck with more nodes saved), so
-       DOUT falls 1.76 us after the edge. The cause of that tail inside
-       bw_bbamp is not traced yet.
+       DOUT falls 1.76 us after the edge. bw_bbamp alone, driven through
+       12 kohm and 1.8 pF at slow_cold, settles from a 2 mV step in
+       0.2 us, so the tail comes from the chain around it. Its cause is
+       not traced yet.
      - None yet, listed as pending.
    * - DC sweeps of the held code stopped with "too many analog and
        event-driven alternations" in mismatch samples (trim bench).
