@@ -62,6 +62,7 @@ closed yet, and signoff/pending lists what stays open with its reason.
 | S11, 902 to 928 MHz | match | -19.3 dB | -15.7 dB (slow_cold) | at most -9 dB |
 | Port voltage to detector input | match | 24.0 dB | 22.2 dB (slow_hot) | at least 18 dB (stretch) |
 | Decode errors at -45 dBm | wake | 0 | 2 (slow_cold) | 0 |
+| Decode errors, carrier on during the search | wake_search | 0 | | 0 (tt) |
 | PD release to READY | wake | 9.50 us | 9.76 us (slow_cold) | at most 20 us |
 | Active power, logic estimate included | wake | 1.12 mW | | at most 1.5 mW |
 | Envelope at the detector output, -45 dBm | wake | 2.19 mV | 1.40 mV (slow_hot) | |
@@ -73,7 +74,9 @@ closed yet, and signoff/pending lists what stays open with its reason.
 | Bias start-up from supply and PD ramps | startup | started | started at all five | started |
 | Controller bench and reset test | logic | 0 failures, 0 unknowns | | 0 |
 
-Active power adds 0.054 mW for the controller, the plan's estimate at
+The wake_search row is from `signoff sim signoff/bleepwake.toml wake_search
+--corner tt`, a run of its own, because it joined the configuration after
+the full run. Active power adds 0.054 mW for the controller, the plan's estimate at
 4 MHz, until the flow's power report exists. The envelope at -45 dBm is
 below the 7.1 mV of the plan because the follower's slope in the kit model
 is steeper than budgeted (doc/design_notes.rst), and it is still 4 times the
