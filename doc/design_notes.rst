@@ -7,7 +7,8 @@ Bleepwake design notes
 
 Each failure met while building the first transistor cut is listed below
 with its cause and its fix. Figures are from the tt corner on schematic
-netlists unless a corner is named.
+netlists unless a corner is named. Where no bench is named they come from
+block runs made while designing (scratch decks), not from CI.
 
 1.1 RF stage and detector
 ~~~~~~~~~~~~~~~~~~~~~~~~~
