@@ -1,0 +1,403 @@
+# ==============================================================================
+# bw_envdet.tcl        detector layout, follower cross-quad
+# ==============================================================================
+
+# Follower device, also nfet_01v8 with the same W, L and nf
+set follower_model sky130_fd_pr__nfet_01v8_lvt
+
+set cell   bw_envdet
+set outdir build/layout
+
+drc off
+tech unlock *
+cellname create $cell
+load $cell
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+proc rect {layer x0 y0 x1 y1} {
+    set xa [expr {min($x0, $x1)}]
+    set xb [expr {max($x0, $x1)}]
+    set ya [expr {min($y0, $y1)}]
+    set yb [expr {max($y0, $y1)}]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# A contact with both metals grown around it
+proc cut {type x0 y0 x1 y1 {grow 0.06}} {
+    set metals {mcon {locali metal1} via1 {metal1 metal2}
+                via2 {metal2 metal3} via3 {metal3 metal4}}
+    foreach layer [dict get $metals $type] {
+        rect $layer [expr {$x0 - $grow}] [expr {$y0 - $grow}] \
+                    [expr {$x1 + $grow}] [expr {$y1 + $grow}]
+    }
+    rect $type $x0 $y0 $x1 $y1
+}
+
+# Contacts between two metals on one square
+proc stack {x y from to} {
+    set half 0.2
+    set types {metal1 via1 metal2 via2 metal3 via3 metal4}
+    foreach type [lrange $types [lsearch $types $from] [lsearch $types $to]] {
+        if {[string match via* $type]} {
+            cut $type [expr {$x - $half}] [expr {$y - $half}] \
+                      [expr {$x + $half}] [expr {$y + $half}]
+        }
+    }
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
+
+proc device {name params} {
+    magic::gencell_makecell sky130::$name {*}$params
+}
+
+# Instance origin at x y
+proc place {device x y {orient 0}} {
+    global cell
+    load $cell
+    box values 0 0 0 0
+    getcell $device $orient child 0 0 parent ${x}um ${y}um
+    select clear
+}
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+# Each follower half is W 40 nf 4, with one dummy finger at each end
+set follower [device $follower_model {w 10 l 0.5 nf 6 guard 1}]
+set bias_pfet [device sky130_fd_pr__pfet_01v8_lvt {w 8 l 1 nf 1 guard 1}]
+set mirror_in   [device sky130_fd_pr__nfet_01v8 {w 4 l 12 nf 1 guard 1}]
+set mirror_bias [device sky130_fd_pr__nfet_01v8 {w 2 l 12 nf 1 guard 1}]
+set mirror_tail [device sky130_fd_pr__nfet_01v8 {w 6 l 12 nf 1 guard 1}]
+set gate_res    [device sky130_fd_pr__res_high_po_0p35 {l 10 guard 0}]
+set coupling_cap [device sky130_fd_pr__cap_mim_m3_1 {w 26 l 26}]
+set filter_cap   [device sky130_fd_pr__cap_mim_m3_1 {w 30 l 30}]
+
+# ------------------------------------------------------------------------------
+# Follower cross-quad
+# ------------------------------------------------------------------------------
+
+set qx 50.0
+set qy 70.0
+set px 4.6
+set py 7.0
+set pitch 0.79
+
+# Vertical metal3 lines in the gap between the pocket columns
+set line(signal)  48.95
+set line(ENVP)    49.65
+set line(ENVN)    50.35
+set line(replica) 51.05
+
+proc line_rect {net y0 y1} {
+    global line
+    rect metal3 [expr {$line($net) - 0.2}] $y0 [expr {$line($net) + 0.2}] $y1
+}
+
+proc line_via2 {net y0 y1} {
+    global line
+    cut via2 [expr {$line($net) - 0.14}] $y0 [expr {$line($net) + 0.14}] $y1 0
+}
+
+proc line_via3 {net y} {
+    global line
+    cut via3 [expr {$line($net) - 0.16}] [expr {$y - 0.3}] \
+             [expr {$line($net) + 0.16}] [expr {$y + 0.3}] 0
+}
+
+# One pocket: source and body on the source straps, drain on VDDA
+proc pocket {cx cy} {
+    global follower pitch
+    place $follower $cx $cy
+
+    # body ring to the outer source columns
+    rect locali [expr {$cx - 3.025}] [expr {$cy - 1.0}] [expr {$cx - 2.285}] [expr {$cy + 1.0}]
+    rect locali [expr {$cx + 2.285}] [expr {$cy - 1.0}] [expr {$cx + 3.025}] [expr {$cy + 1.0}]
+
+    # source strap below, drain strap above
+    rect metal2 [expr {$cx - 2.6}] [expr {$cy - 3.7}] [expr {$cx + 2.6}] [expr {$cy - 0.9}]
+    rect metal2 [expr {$cx - 2.6}] [expr {$cy + 0.9}] [expr {$cx + 2.6}] [expr {$cy + 3.7}]
+    foreach column {0 1 2 3 4 5 6} {
+        set x [expr {$cx + ($column - 3) * $pitch}]
+        if {$column == 2 || $column == 4} {
+            cut via1 [expr {$x - 0.13}] [expr {$cy + 1.0}] [expr {$x + 0.13}] [expr {$cy + 3.6}] 0
+        } else {
+            cut via1 [expr {$x - 0.13}] [expr {$cy - 3.6}] [expr {$x + 0.13}] [expr {$cy - 1.0}] 0
+        }
+    }
+
+    # active gates, strapped at both ends
+    rect metal1 [expr {$cx - 1.415}] [expr {$cy + 5.16}] [expr {$cx + 1.415}] [expr {$cy + 5.62}]
+    rect metal1 [expr {$cx - 1.415}] [expr {$cy - 5.39}] [expr {$cx + 1.415}] [expr {$cy - 5.16}]
+    cut via1 [expr {$cx - 1.2}] [expr {$cy + 5.2}] [expr {$cx + 1.2}] [expr {$cy + 5.58}]
+
+    # dummy gates to the source strap
+    foreach finger {0 5} {
+        set x [expr {$cx + ($finger - 2.5) * $pitch}]
+        rect metal1 [expr {$x - 0.23}] [expr {$cy - 5.62}] [expr {$x + 0.23}] [expr {$cy - 5.16}]
+        cut via1 [expr {$x - 0.13}] [expr {$cy - 5.58}] [expr {$x + 0.13}] [expr {$cy - 5.2}] 0
+        rect metal2 [expr {$x - 0.13}] [expr {$cy - 5.58}] [expr {$x + 0.13}] [expr {$cy - 3.6}]
+    }
+}
+
+# A B on top, B A below: A is the signal follower, B the replica
+set top    [expr {$qy + $py}]
+set bottom [expr {$qy - $py}]
+set left   [expr {$qx - $px}]
+set right  [expr {$qx + $px}]
+pocket $left  $top
+pocket $right $top
+pocket $left  $bottom
+pocket $right $bottom
+
+# deep n-well with its ring, and n-well bars between the pockets
+set dnx 9.26
+set dny 14.5
+box values [expr {$qx - $dnx}]um [expr {$qy - $dny}]um [expr {$qx + $dnx}]um [expr {$qy + $dny}]um
+sky130::deep_nwell_draw
+rect nwell [expr {$qx - 0.5}] [expr {$qy - $dny}] [expr {$qx + 0.5}] [expr {$qy + $dny}]
+rect nwell [expr {$qx - $dnx}] [expr {$qy - 0.5}] [expr {$qx + $dnx}] [expr {$qy + 0.5}]
+
+# ring taps to metal1 on both sides
+foreach side {-1 1} {
+    set x [expr {$qx + $side * ($dnx + 0.03)}]
+    rect metal1 [expr {$x - 0.145}] [expr {$qy - $dny}] [expr {$x + 0.145}] [expr {$qy + $dny}]
+    rect mcon [expr {$x - 0.085}] [expr {$qy - $dny + 0.5}] [expr {$x + 0.085}] [expr {$qy + $dny - 0.5}]
+}
+
+# drain straps across each row, onto the ring
+foreach cy [list $top $bottom] {
+    rect metal2 [expr {$qx - $dnx - 0.3}] [expr {$cy + 0.9}] [expr {$qx + $dnx + 0.3}] [expr {$cy + 3.7}]
+    foreach side {-1 1} {
+        set x [expr {$qx + $side * ($dnx + 0.03)}]
+        cut via1 [expr {$x - 0.13}] [expr {$cy + 1.0}] [expr {$x + 0.13}] [expr {$cy + 3.6}] 0
+    }
+}
+
+# source straps into the gap; the lower row enters at two heights
+rect metal2 [expr {$left + 2.6}] [expr {$top - 3.7}] [expr {$line(ENVP) + 0.2}] [expr {$top - 0.9}]
+line_via2 ENVP [expr {$top - 3.5}] [expr {$top - 1.1}]
+rect metal2 [expr {$line(ENVN) - 0.2}] [expr {$top - 3.7}] [expr {$right - 2.6}] [expr {$top - 0.9}]
+line_via2 ENVN [expr {$top - 3.5}] [expr {$top - 1.1}]
+rect metal2 [expr {$left + 2.6}] [expr {$bottom - 1.9}] [expr {$line(ENVN) + 0.2}] [expr {$bottom - 0.9}]
+line_via2 ENVN [expr {$bottom - 1.8}] [expr {$bottom - 1.0}]
+rect metal2 [expr {$line(ENVP) - 0.2}] [expr {$bottom - 3.7}] [expr {$right - 2.6}] [expr {$bottom - 2.7}]
+line_via2 ENVP [expr {$bottom - 3.6}] [expr {$bottom - 2.8}]
+
+# gates into the gap
+rect metal2 [expr {$left - 1.26}] [expr {$top + 5.14}] [expr {$line(signal) + 0.2}] [expr {$top + 5.64}]
+line_via2 signal [expr {$top + 5.2}] [expr {$top + 5.58}]
+rect metal2 [expr {$line(replica) - 0.2}] [expr {$top + 5.14}] [expr {$right + 1.26}] [expr {$top + 5.64}]
+line_via2 replica [expr {$top + 5.2}] [expr {$top + 5.58}]
+rect metal2 [expr {$left - 1.26}] [expr {$bottom + 5.14}] [expr {$line(replica) + 0.2}] [expr {$bottom + 5.64}]
+line_via2 replica [expr {$bottom + 5.2}] [expr {$bottom + 5.58}]
+rect metal2 [expr {$right - 1.26}] [expr {$bottom + 5.14}] [expr {$right + 1.26}] [expr {$bottom + 5.64}]
+rect metal2 [expr {$right - 1.26}] [expr {$bottom + 5.14}] [expr {$right - 0.76}] [expr {$bottom + 6.44}]
+rect metal2 [expr {$line(signal) - 0.2}] [expr {$bottom + 5.94}] [expr {$right - 0.76}] [expr {$bottom + 6.44}]
+line_via2 signal [expr {$bottom + 6.0}] [expr {$bottom + 6.38}]
+
+# ------------------------------------------------------------------------------
+# Gate bias
+# ------------------------------------------------------------------------------
+
+set bias_x 37.5
+set bias_y 44.0
+place $bias_pfet $bias_x $bias_y
+
+# source and n-tap ring on VDDA, gate on drain
+rect locali [expr {$bias_x - 1.3}] [expr {$bias_y - 1.0}] [expr {$bias_x - 0.56}] [expr {$bias_y + 1.0}]
+rect metal1 [expr {$bias_x}] [expr {$bias_y + 4.0}] [expr {$bias_x + 0.76}] [expr {$bias_y + 4.435}]
+set vdda_x [expr {$qx - $dnx - 0.03}]
+rect metal1 [expr {$vdda_x - 0.145}] [expr {$bias_y + 4.7}] [expr {$vdda_x + 0.145}] [expr {$qy - $dny + 0.5}]
+rect metal1 [expr {$bias_x - 0.7}] [expr {$bias_y + 4.7}] [expr {$vdda_x + 0.145}] [expr {$bias_y + 5.0}]
+rect mcon [expr {$bias_x - 0.6}] [expr {$bias_y + 4.745}] [expr {$bias_x + 0.6}] [expr {$bias_y + 4.915}]
+
+# drain up to the bias strap
+cut via1 [expr {$bias_x + 0.515}] [expr {$bias_y + 1.0}] [expr {$bias_x + 0.775}] [expr {$bias_y + 3.5}]
+rect metal2 [expr {$bias_x + 0.45}] [expr {$bias_y + 0.9}] [expr {$bias_x + 0.85}] 52.1
+set strap_y0 51.6
+set strap_y1 52.1
+rect metal2 [expr {$bias_x + 0.45}] $strap_y0 64.7 $strap_y1
+
+# gate resistors: four 10 um segments each, in series
+set res_y 44.0
+proc segment_pad {x y0 y1} {
+    rect metal1 [expr {$x - 0.16}] $y0 [expr {$x + 0.16}] $y1
+}
+proc resistor {xs} {
+    global gate_res res_y strap_y0 strap_y1
+    foreach x $xs {
+        place $gate_res $x $res_y
+    }
+    set top_y0 [expr {$res_y + 4.945}]
+    set top_y1 [expr {$res_y + 7.05}]
+    set bottom_y0 [expr {$res_y - 7.05}]
+    set bottom_y1 [expr {$res_y - 4.945}]
+    foreach {a b} [lrange $xs 0 1] {
+        rect metal1 $a $bottom_y0 $b [expr {$bottom_y0 + 0.5}]
+    }
+    foreach {a b} [lrange $xs 1 2] {
+        rect metal1 $a [expr {$top_y1 - 0.5}] $b $top_y1
+    }
+    foreach {a b} [lrange $xs 2 3] {
+        rect metal1 $a $bottom_y0 $b [expr {$bottom_y0 + 0.5}]
+    }
+    foreach x $xs {
+        segment_pad $x $bottom_y0 $bottom_y1
+        segment_pad $x $top_y0 $top_y1
+    }
+
+}
+
+set r1 {47.8 46.4 45.0 43.6}
+set r2 {52.2 53.6 55.0 56.4}
+resistor $r1
+resistor $r2
+
+# far ends on the bias strap
+foreach x [list [lindex $r1 3] [lindex $r2 3]] {
+    rect metal1 [expr {$x - 0.16}] [expr {$res_y + 6.9}] [expr {$x + 0.16}] [expr {$strap_y1 + 0.1}]
+    cut via1 [expr {$x - 0.13}] [expr {$strap_y0 + 0.12}] [expr {$x + 0.13}] [expr {$strap_y1 - 0.12}] 0
+}
+
+# near ends to the gate lines
+set stub_y0 [expr {$res_y + 5.2}]
+set stub_y1 [expr {$res_y + 5.8}]
+set x [lindex $r1 0]
+cut via1 [expr {$x - 0.13}] [expr {$stub_y0 + 0.06}] [expr {$x + 0.13}] [expr {$stub_y1 - 0.06}] 0
+rect metal2 [expr {$x - 0.2}] $stub_y0 [expr {$line(signal) + 0.2}] $stub_y1
+line_via2 signal [expr {$stub_y0 + 0.06}] [expr {$stub_y1 - 0.06}]
+set x [lindex $r2 0]
+cut via1 [expr {$x - 0.13}] [expr {$stub_y0 + 0.06}] [expr {$x + 0.13}] [expr {$stub_y1 - 0.06}] 0
+rect metal2 [expr {$line(replica) - 0.2}] $stub_y0 [expr {$x + 0.2}] $stub_y1
+line_via2 replica [expr {$stub_y0 + 0.06}] [expr {$stub_y1 - 0.06}]
+
+# ------------------------------------------------------------------------------
+# Tail mirror
+# ------------------------------------------------------------------------------
+
+set mleft  42.9
+set mright 57.1
+set tail_y 28.0
+set in_y   [expr {$tail_y - 3.785 - 0.8 - 2.785}]
+set bias_n_y [expr {$tail_y - 3.785 - 0.8 - 1.785}]
+place $mirror_tail $mleft  $tail_y
+place $mirror_tail $mright $tail_y
+place $mirror_in   $mleft  $in_y
+place $mirror_bias $mright $bias_n_y
+
+# sources on the outer columns, tied to their rings
+proc ring_tie {cx cy side} {
+    if {$side < 0} {
+        rect locali [expr {$cx - 6.8}] [expr {$cy - 0.5}] [expr {$cx - 6.06}] [expr {$cy + 0.5}]
+    } else {
+        rect locali [expr {$cx + 6.06}] [expr {$cy - 0.5}] [expr {$cx + 6.8}] [expr {$cy + 0.5}]
+    }
+}
+ring_tie $mleft  $tail_y -1
+ring_tie $mright $tail_y 1
+ring_tie $mleft  $in_y -1
+ring_tie $mright $bias_n_y -1
+
+# rings joined across the gaps
+rect locali [expr {$mleft + 6.6}] [expr {$tail_y - 0.5}] [expr {$mright - 6.6}] [expr {$tail_y + 0.5}]
+rect locali [expr {$mleft - 1.0}] [expr {$in_y + 2.7}] [expr {$mleft + 1.0}] [expr {$tail_y - 3.7}]
+rect locali [expr {$mright - 1.0}] [expr {$bias_n_y + 1.7}] [expr {$mright + 1.0}] [expr {$tail_y - 3.7}]
+
+# gates: each lower top pad to the upper bottom pad, and across
+rect metal1 [expr {$mleft - 1.0}] [expr {$in_y + 2.16}] [expr {$mleft + 1.0}] [expr {$tail_y - 3.16}]
+rect metal1 [expr {$mright - 1.0}] [expr {$bias_n_y + 1.16}] [expr {$mright + 1.0}] [expr {$tail_y - 3.16}]
+rect metal1 [expr {$mleft + 5.9}] [expr {$tail_y - 3.39}] [expr {$mright - 5.9}] [expr {$tail_y - 3.16}]
+
+# input diode
+set x [expr {$mleft + 6.145}]
+rect metal1 [expr {$mleft + 5.4}] [expr {$in_y + 1.7}] [expr {$x + 0.115}] [expr {$in_y + 2.39}]
+set ibdet_pin [list [expr {$mleft + 4.0}] [expr {$in_y + 2.16}] [expr {$mleft + 5.4}] [expr {$in_y + 2.39}]]
+
+# VSS on the left source columns
+set x [expr {$mleft - 6.145}]
+foreach y [list $tail_y $in_y] {
+    cut via1 [expr {$x - 0.13}] [expr {$y - 1.3}] [expr {$x + 0.13}] [expr {$y + 1.3}] 0
+}
+rect metal2 [expr {$x - 0.2}] 4.0 [expr {$x + 0.2}] [expr {$tail_y + 1.4}]
+stack $x 4.5 metal2 metal4
+
+# tail drains to the output lines
+set x [expr {$mleft + 6.145}]
+cut via1 [expr {$x - 0.13}] [expr {$tail_y - 1.8}] [expr {$x + 0.13}] [expr {$tail_y + 1.8}] 0
+rect metal2 [expr {$x - 0.2}] [expr {$tail_y - 2.0}] [expr {$line(ENVP) + 0.22}] [expr {$tail_y + 2.0}]
+line_via2 ENVP [expr {$tail_y - 1.8}] [expr {$tail_y + 1.8}]
+set x [expr {$mright - 6.145}]
+cut via1 [expr {$x - 0.13}] [expr {$tail_y - 1.8}] [expr {$x + 0.13}] [expr {$tail_y + 1.8}] 0
+rect metal2 [expr {$line(ENVN) - 0.22}] [expr {$tail_y - 2.0}] [expr {$x + 0.2}] [expr {$tail_y + 2.0}]
+line_via2 ENVN [expr {$tail_y - 1.8}] [expr {$tail_y + 1.8}]
+
+# bias drain down the right side
+set x [expr {$mright + 6.145}]
+cut via1 [expr {$x - 0.13}] [expr {$bias_n_y - 0.8}] [expr {$x + 0.13}] [expr {$bias_n_y + 0.8}] 0
+rect metal2 [expr {$x - 0.2}] [expr {$bias_n_y - 0.9}] 64.7 [expr {$bias_n_y + 0.9}]
+rect metal3 64.3 [expr {$bias_n_y - 0.9}] 64.7 $strap_y1
+cut via2 64.36 [expr {$bias_n_y - 0.8}] 64.64 [expr {$bias_n_y + 0.8}] 0
+cut via2 64.36 [expr {$strap_y0 + 0.05}] 64.64 [expr {$strap_y1 - 0.05}] 0
+
+# ------------------------------------------------------------------------------
+# Capacitors
+# ------------------------------------------------------------------------------
+
+place $coupling_cap 20.0 70.0
+place $coupling_cap 80.0 70.0
+place $filter_cap   18.0 24.0 180
+place $filter_cap   82.0 24.0
+
+# signal and replica across on metal4
+line_rect signal  [expr {$res_y + 5.1}] [expr {$top + 5.7}]
+line_rect replica [expr {$res_y + 5.1}] [expr {$top + 5.7}]
+rect metal4 33.4 79.5 [expr {$line(signal) + 0.2}] 80.5
+line_via3 signal 80.0
+rect metal4 [expr {$line(replica) - 0.2}] 79.5 66.6 80.5
+line_via3 replica 80.0
+
+# detector outputs to the filter capacitors
+line_rect ENVP [expr {$tail_y - 2.0}] [expr {$top - 0.9}]
+line_rect ENVN [expr {$tail_y - 2.0}] [expr {$top - 0.9}]
+rect metal4 33.4 36.5 [expr {$line(ENVP) + 0.2}] 37.5
+line_via3 ENVP 37.0
+rect metal4 [expr {$line(ENVN) - 0.2}] 34.5 66.6 35.5
+line_via3 ENVN 35.0
+
+# VSS bus on metal4 under the filter capacitors
+rect metal4 2.09 4.0 97.91 5.0
+rect metal4 2.09 4.0 2.57 10.0
+rect metal4 97.43 4.0 97.91 40.5
+rect metal4 93.43 39.5 97.91 40.5
+rect metal4 93.43 39.5 93.91 57.0
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+pin VDDA  metal2 [expr {$qx - $dnx - 0.3}] [expr {$top + 0.9}] [expr {$qx - $dnx + 1.0}] [expr {$top + 3.7}]
+pin VSS   metal4 10.0 4.0 12.0 5.0
+pin RFOUT metal4 8.0 66.0 12.0 74.0
+pin ENVP  metal4 6.0 20.0 10.0 28.0
+pin ENVN  metal4 90.0 20.0 94.0 28.0
+pin IBDET metal1 {*}$ibdet_pin
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+file mkdir $outdir
+select top cell
+puts "$cell: [box width] x [box height] internal units"
+gds write $outdir/$cell.gds
+quit -noprompt
