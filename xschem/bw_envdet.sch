@@ -8,26 +8,27 @@ K {}
 V {}
 S {}
 E {}
-T {Ports} 40 -900 0 0 0.4 0.4 {}
-C {devices/iopin.sym} 60 -840 0 0 {name=p1 lab=VDDA}
-C {devices/iopin.sym} 60 -810 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} 60 -780 0 0 {name=p3 lab=RFOUT}
-C {devices/opin.sym} 60 -750 0 0 {name=p4 lab=ENVP}
-C {devices/opin.sym} 60 -720 0 0 {name=p5 lab=ENVN}
-C {devices/ipin.sym} 60 -690 0 0 {name=p6 lab=IBDET}
+T {Ports} 40 -960 0 0 0.4 0.4 {}
+C {devices/iopin.sym} 60 -900 0 0 {name=p1 lab=VDDA}
+C {devices/iopin.sym} 60 -870 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} 60 -740 0 0 {name=p3 lab=RFOUT}
+C {devices/opin.sym} 1040 -270 0 0 {name=p4 lab=ENVP}
+C {devices/opin.sym} 1040 -560 0 0 {name=p5 lab=ENVN}
+C {devices/ipin.sym} 60 -120 0 0 {name=p6 lab=IBDET}
 
-T {Input coupling} 240 -900 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -780 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 -810 0 0 {name=l1 lab=RFOUT}
-C {devices/lab_pin.sym} 300 -750 0 0 {name=l2 lab=signal}
-T {1.37 pF, 8 times the follower gate, loses 1 dB} 320 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -780 0 0 {name=C2 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -810 0 0 {name=l3 lab=replica}
-C {devices/lab_pin.sym} 600 -750 0 0 {name=l4 lab=VSS}
-T {equal to C1, holds the replica gate at AC ground} 620 -800 0 0 0.2 0.2 {}
+T {Input coupling} 120 -800 0 0 0.4 0.4 {}
+N 60 -740 160 -740 {lab=RFOUT}
+N 160 -740 160 -710 {lab=RFOUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -680 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+T {1.37 pF, 8 times the} 40 -620 0 0 0.2 0.2 {}
+T {follower gate, loses 1 dB} 40 -605 0 0 0.2 0.2 {}
+N 160 -650 160 -330 {lab=signal}
+N 160 -330 360 -330 {lab=signal}
+N 360 -330 640 -330 {lab=signal}
+C {devices/lab_wire.sym} 360 -330 0 0 {name=l1 lab=signal}
 
-T {Gate bias} 240 -660 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -560 0 0 {name=M5
+T {Gate bias} 300 -960 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -860 0 0 {name=M5
 L=1
 W=8
 nf=1
@@ -41,32 +42,48 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 340 -590 0 1 {name=l5 lab=VDDA}
-C {devices/lab_pin.sym} 340 -560 0 1 {name=l6 lab=VDDA}
-C {devices/lab_pin.sym} 300 -560 0 0 {name=l7 lab=bias}
-C {devices/lab_pin.sym} 340 -530 0 1 {name=l8 lab=bias}
-T {1 uA, bias near VDDA - 0.47 V sets ENVP and ENVN near 0.93 V} 380 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 -560 0 0 {name=R1
+C {devices/lab_pin.sym} 460 -890 0 1 {name=l2 lab=VDDA}
+C {devices/lab_pin.sym} 460 -860 0 1 {name=l3 lab=VDDA}
+T {1 uA, bias near VDDA - 0.47 V} 600 -880 0 0 0.2 0.2 {}
+T {sets ENVP and ENVN near 0.93 V} 600 -865 0 0 0.2 0.2 {}
+N 420 -860 400 -860 {lab=bias}
+N 400 -860 400 -810 {lab=bias}
+N 400 -810 460 -810 {lab=bias}
+N 460 -830 460 -810 {lab=bias}
+N 460 -810 460 -780 {lab=bias}
+N 360 -780 460 -780 {lab=bias}
+N 460 -780 520 -780 {lab=bias}
+N 360 -780 360 -750 {lab=bias}
+N 520 -780 520 -750 {lab=bias}
+C {devices/lab_wire.sym} 460 -780 0 1 {name=l4 lab=bias}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 -720 0 0 {name=R1
 L=40
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 600 -590 0 0 {name=l9 lab=bias}
-C {devices/lab_pin.sym} 600 -530 0 0 {name=l10 lab=signal}
-C {devices/lab_pin.sym} 580 -560 0 0 {name=l11 lab=VSS}
-T {44 kohm, so the gate recovers in 60 ns after a burst} 620 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 -560 0 0 {name=R2
+C {devices/lab_pin.sym} 340 -720 0 0 {name=l5 lab=VSS}
+T {44 kohm, so the gate recovers} 220 -560 0 0 0.2 0.2 {}
+T {in 60 ns after a burst} 220 -545 0 0 0.2 0.2 {}
+N 360 -690 360 -330 {lab=signal}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 -720 0 0 {name=R2
 L=40
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 900 -590 0 0 {name=l12 lab=bias}
-C {devices/lab_pin.sym} 900 -530 0 0 {name=l13 lab=replica}
-C {devices/lab_pin.sym} 880 -560 0 0 {name=l14 lab=VSS}
-T {equal to R1} 920 -580 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 500 -720 0 0 {name=l6 lab=VSS}
+T {equal to R1} 540 -680 0 0 0.2 0.2 {}
+N 520 -690 520 -620 {lab=replica}
+N 520 -620 580 -620 {lab=replica}
+N 580 -620 640 -620 {lab=replica}
+N 580 -620 580 -600 {lab=replica}
+C {devices/lab_wire.sym} 580 -620 0 0 {name=l7 lab=replica}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 -570 0 0 {name=C2 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 580 -540 0 1 {name=l8 lab=VSS}
+T {equal to C1, holds the replica} 400 -500 0 0 0.2 0.2 {}
+T {gate at AC ground} 400 -485 0 0 0.2 0.2 {}
 
-T {Followers} 1100 -900 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 -780 0 0 {name=M6
+T {Followers and tails} 640 -800 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 -620 0 0 {name=M7
 L=0.5
 W=80
 nf=8
@@ -80,13 +97,33 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1200 -810 0 1 {name=l15 lab=VDDA}
-C {devices/lab_pin.sym} 1160 -780 0 0 {name=l16 lab=signal}
-C {devices/lab_pin.sym} 1200 -750 0 1 {name=l17 lab=ENVP}
-C {devices/lab_pin.sym} 1200 -780 0 1 {name=l18 lab=ENVP}
-T {40 um2 for 0.8 mV sigma, W/L 160 for weak inversion} 1240 -800 0 0 0.2 0.2 {}
-T {body on source in deep n-well, so the law is n UT ln I0} 1240 -780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 -620 0 0 {name=M7
+C {devices/lab_pin.sym} 680 -650 0 1 {name=l9 lab=VDDA}
+T {matched to M6} 880 -660 0 0 0.2 0.2 {}
+N 680 -620 720 -620 {lab=ENVN}
+N 720 -620 720 -560 {lab=ENVN}
+N 680 -590 680 -560 {lab=ENVN}
+N 680 -560 680 -500 {lab=ENVN}
+N 680 -560 720 -560 {lab=ENVN}
+N 720 -560 840 -560 {lab=ENVN}
+N 840 -560 1040 -560 {lab=ENVN}
+C {sky130_fd_pr/nfet_01v8.sym} 660 -470 0 0 {name=M4
+L=12
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 -470 0 1 {name=l10 lab=VSS}
+C {devices/lab_pin.sym} 680 -440 0 1 {name=l11 lab=VSS}
+T {matched to M3} 720 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 -330 0 0 {name=M6
 L=0.5
 W=80
 nf=8
@@ -100,14 +137,50 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1200 -650 0 1 {name=l19 lab=VDDA}
-C {devices/lab_pin.sym} 1160 -620 0 0 {name=l20 lab=replica}
-C {devices/lab_pin.sym} 1200 -590 0 1 {name=l21 lab=ENVN}
-C {devices/lab_pin.sym} 1200 -620 0 1 {name=l22 lab=ENVN}
-T {matched to M6} 1240 -640 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 680 -360 0 1 {name=l12 lab=VDDA}
+T {40 um2 for 0.8 mV sigma, W/L 160 for weak inversion} 880 -380 0 0 0.2 0.2 {}
+T {body on source in deep n-well, so the law is n UT ln I0} 880 -365 0 0 0.2 0.2 {}
+N 680 -330 720 -330 {lab=ENVP}
+N 720 -330 720 -270 {lab=ENVP}
+N 680 -300 680 -270 {lab=ENVP}
+N 680 -270 680 -210 {lab=ENVP}
+N 680 -270 720 -270 {lab=ENVP}
+N 720 -270 840 -270 {lab=ENVP}
+N 840 -270 1040 -270 {lab=ENVP}
+C {sky130_fd_pr/nfet_01v8.sym} 660 -180 0 0 {name=M3
+L=12
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 -180 0 1 {name=l13 lab=VSS}
+C {devices/lab_pin.sym} 680 -150 0 1 {name=l14 lab=VSS}
+T {3 uA tail, 72 um2 keeps its share} 720 -130 0 0 0.2 0.2 {}
+T {of offset near 0.2 mV} 720 -115 0 0 0.2 0.2 {}
 
-T {Tail mirror} 240 -440 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 -340 0 0 {name=M1
+T {Envelope filter} 840 -800 0 0 0.4 0.4 {}
+N 840 -560 840 -540 {lab=ENVN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -510 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 -480 0 1 {name=l15 lab=VSS}
+T {equal to C3} 880 -465 0 0 0.2 0.2 {}
+N 840 -270 840 -250 {lab=ENVP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -220 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 -190 0 1 {name=l16 lab=VSS}
+T {1.8 pF on 12 kohm, envelope} 880 -175 0 0 0.2 0.2 {}
+T {pole near 7.6 MHz} 880 -160 0 0 0.2 0.2 {}
+
+T {Tail mirror} 240 -200 0 0 0.4 0.4 {}
+N 60 -120 260 -120 {lab=IBDET}
+N 260 -120 320 -120 {lab=IBDET}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -90 0 0 {name=M1
 L=12
 W=4
 nf=1
@@ -121,12 +194,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 340 -370 0 1 {name=l23 lab=IBDET}
-C {devices/lab_pin.sym} 300 -340 0 0 {name=l24 lab=IBDET}
-C {devices/lab_pin.sym} 340 -310 0 1 {name=l25 lab=VSS}
-C {devices/lab_pin.sym} 340 -340 0 1 {name=l26 lab=VSS}
-T {2 uA in, long L for strong inversion and matching} 380 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -340 0 0 {name=M2
+C {devices/lab_pin.sym} 320 -90 0 1 {name=l17 lab=VSS}
+C {devices/lab_pin.sym} 320 -60 0 1 {name=l18 lab=VSS}
+T {2 uA in, long L for strong} 120 20 0 0 0.2 0.2 {}
+T {inversion and matching} 120 35 0 0 0.2 0.2 {}
+N 280 -90 260 -90 {lab=IBDET}
+N 260 -90 260 -120 {lab=IBDET}
+N 260 -90 260 -20 {lab=IBDET}
+N 260 -20 420 -20 {lab=IBDET}
+N 420 -20 600 -20 {lab=IBDET}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -90 0 0 {name=M2
 L=12
 W=2
 nf=1
@@ -140,73 +217,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 -370 0 1 {name=l27 lab=bias}
-C {devices/lab_pin.sym} 600 -340 0 0 {name=l28 lab=IBDET}
-C {devices/lab_pin.sym} 640 -310 0 1 {name=l29 lab=VSS}
-C {devices/lab_pin.sym} 640 -340 0 1 {name=l30 lab=VSS}
-T {1 uA for the bias diode} 680 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 -340 0 0 {name=M3
-L=12
-W=6
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 940 -370 0 1 {name=l31 lab=ENVP}
-C {devices/lab_pin.sym} 900 -340 0 0 {name=l32 lab=IBDET}
-C {devices/lab_pin.sym} 940 -310 0 1 {name=l33 lab=VSS}
-C {devices/lab_pin.sym} 940 -340 0 1 {name=l34 lab=VSS}
-T {3 uA tail, 72 um2 keeps its share of offset near 0.2 mV} 980 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 -340 0 0 {name=M4
-L=12
-W=6
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1240 -370 0 1 {name=l35 lab=ENVN}
-C {devices/lab_pin.sym} 1200 -340 0 0 {name=l36 lab=IBDET}
-C {devices/lab_pin.sym} 1240 -310 0 1 {name=l37 lab=VSS}
-C {devices/lab_pin.sym} 1240 -340 0 1 {name=l38 lab=VSS}
-T {matched to M3} 1280 -360 0 0 0.2 0.2 {}
-
-T {Envelope filter} 240 -220 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -140 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 -170 0 0 {name=l39 lab=ENVP}
-C {devices/lab_pin.sym} 300 -110 0 0 {name=l40 lab=VSS}
-T {1.8 pF on 12 kohm, envelope pole near 7.6 MHz} 320 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -140 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -170 0 0 {name=l41 lab=ENVN}
-C {devices/lab_pin.sym} 600 -110 0 0 {name=l42 lab=VSS}
-T {equal to C3} 620 -160 0 0 0.2 0.2 {}
-T {Wire loads} 240 40 0 0 0.4 0.4 {}
-C {devices/capa.sym} 300 120 0 0 {name=Cwsignal value=10f m=1}
-C {devices/lab_pin.sym} 300 90 0 0 {name=l60 lab=signal}
-C {devices/lab_pin.sym} 300 150 0 0 {name=l61 lab=VSS}
-T {wire load, estimate} 320 100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 120 0 0 {name=Cwreplica value=10f m=1}
-C {devices/lab_pin.sym} 500 90 0 0 {name=l62 lab=replica}
-C {devices/lab_pin.sym} 500 150 0 0 {name=l63 lab=VSS}
-T {wire load, estimate} 520 100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 120 0 0 {name=CwENVP value=20f m=1}
-C {devices/lab_pin.sym} 700 90 0 0 {name=l64 lab=ENVP}
-C {devices/lab_pin.sym} 700 150 0 0 {name=l65 lab=VSS}
-T {wire load, estimate} 720 100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 120 0 0 {name=CwENVN value=20f m=1}
-C {devices/lab_pin.sym} 900 90 0 0 {name=l66 lab=ENVN}
-C {devices/lab_pin.sym} 900 150 0 0 {name=l67 lab=VSS}
-T {wire load, estimate} 920 100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 480 -120 0 1 {name=l19 lab=bias}
+C {devices/lab_pin.sym} 480 -90 0 1 {name=l20 lab=VSS}
+C {devices/lab_pin.sym} 480 -60 0 1 {name=l21 lab=VSS}
+T {1 uA for the bias diode} 400 20 0 0 0.2 0.2 {}
+N 440 -90 420 -90 {lab=IBDET}
+N 420 -90 420 -20 {lab=IBDET}
+N 600 -20 600 -180 {lab=IBDET}
+N 600 -180 640 -180 {lab=IBDET}
+N 600 -180 600 -470 {lab=IBDET}
+N 600 -470 640 -470 {lab=IBDET}
