@@ -8,18 +8,24 @@ endif
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON_EXE ?= python3
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 
 LEAVES   := bw_lna bw_envdet bw_bbamp bw_comp bw_bias bw_pwr
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 SHELL_SO := build/shell/bw_ctrl_shell.so
+DRAWN    := bw_lna bw_envdet
+LAYOUTS  := $(patsubst %,build/layout/%.gds,$(DRAWN))
+PICTURES := $(patsubst %,doc/%.png,$(DRAWN))
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists shell venv unit crosscheck test wake clean
+.PHONY: all netlists shell layout pictures venv unit crosscheck test wake clean
 
-all: netlists shell
+all: netlists shell layout
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -31,6 +37,27 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && $(XSCHEM) -o ../build/xschem -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Drawn cells
+# ------------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "$@ was not written, see build/layout/$*.log"; exit 1; }
+
+# Pictures are committed; remake them after a layout change
+pictures: $(PICTURES)
+
+doc/bw_lna.png: build/layout/bw_lna.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ 1200
+
+doc/bw_envdet.png: build/layout/bw_envdet.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ 900
 
 # ------------------------------------------------------------------------------
 # Controller shell for d_cosim
