@@ -33,7 +33,7 @@ VWK  wakei  0 0
 .include $ROOT/benches/match_network.spice
 
 * The controller's outputs sit at 0 V with its rail off
-XAFE vdd 0 rfin pd biasok cmp 0 0 0 0 0 0 0 readyi douti wakei ready dout wake vddd
+XAFE vdd 0 0 rfin pd biasok cmp 0 0 0 0 0 0 0 readyi douti wakei ready dout wake vddd
 + bw_afe
 
 RSRC port 0 50

@@ -33,4 +33,5 @@ dict with result {
     puts [format "delta_max = %.6g"  $delta_max]
     puts [format "msg_db = %.6g"     $msg_db]
     puts [format "rmin_ohm = %.6g"   $rmin_ohm]
+    puts [format "rmin_share = %.6g" [expr {$rmin_ohm/$rseries}]]
 }

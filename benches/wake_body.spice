@@ -13,7 +13,12 @@
 .include ../netlist/bleepwake.spice
 .include match_network.spice
 
-XDUT vdd 0 rfin pd clk ready dout wake bleepwake
+XDUT vdd 0 vssrf rfin pd clk ready dout wake bleepwake
+
+* The RF stage's ground return through the chip's ground network and
+* package, the integration's stated assumption
+.param lgnd = 1n
+LGND vssrf 0 {lgnd}
 
 * ------------------------------------------------------------------------------
 * Timing

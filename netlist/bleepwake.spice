@@ -5,9 +5,9 @@
 * The controller runs in d_cosim through the model bw_ctrl_shell, which
 * the bench defines because its library path is the bench's to give.
 
-.subckt bleepwake VDD VSS RFIN PD CLK READY DOUT WAKE
+.subckt bleepwake VDD VSS VSSRF RFIN PD CLK READY DOUT WAKE
 
-XAFE VDD VSS RFIN PD BIASOK CMP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH THREN
+XAFE VDD VSS VSSRF RFIN PD BIASOK CMP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH THREN
 + READYI DOUTI WAKEI READY DOUT WAKE VDDD bw_afe
 
 * ------------------------------------------------------------------------------

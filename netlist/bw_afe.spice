@@ -2,7 +2,7 @@
 * bw_afe.spice         analog front end, all leaves wired
 * ==============================================================================
 
-.subckt bw_afe VDD VSS RFIN PD BIASOK CMP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt bw_afe VDD VSS VSSRF RFIN PD BIASOK CMP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + SEARCH THREN READYI DOUTI WAKEI READY DOUT WAKE VDDD
 
 * ------------------------------------------------------------------------------
@@ -21,7 +21,9 @@ XBIAS VDDA VSS IBLNA IBDET IBBB IBCMP ITRIM BIASOK bw_bias
 * Signal path
 * ------------------------------------------------------------------------------
 
-XLNA  VDDA VSS RFIN RFOUT IBLNA SEARCH bw_lna
+* The RF stage returns to its own ground pin, so the package's inductance
+* sits in its source and not in the detector's reference.
+XLNA  VDDA VSSRF RFIN RFOUT IBLNA SEARCH bw_lna
 XDET  VDDA VSS RFOUT ENVP ENVN IBDET bw_envdet
 XBB   VDDA VSS ENVP ENVN BBP BBN IBBB bw_bbamp
 XCMP  VDDA VDDD VSS BBP BBN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH THREN CMP IBCMP ITRIM

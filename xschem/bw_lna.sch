@@ -23,15 +23,15 @@ C {devices/lab_pin.sym} 300 -750 0 0 {name=l2 lab=RFIN}
 T {9.8 pF, its reactance would take gate voltage from the match} 320 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -620 0 0 {name=R1
 W=30
-L=0.5
+L=0.7
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 -650 0 0 {name=l3 lab=coupled}
 C {devices/lab_pin.sym} 300 -590 0 0 {name=l4 lab=gate}
 C {devices/lab_pin.sym} 280 -620 0 0 {name=l5 lab=VSS}
-T {about 20 ohm, sets the input real part for a loaded Q near 3} 320 -640 0 0 0.2 0.2 {}
-T {wide and short, k stays above 1 without it} 320 -620 0 0 0.2 0.2 {}
+T {21.7 ohm, 1.3 times Rmin with 2 nH of ground return at fast_cold} 320 -640 0 0 0.2 0.2 {}
+T {its value follows the ground return, not the core} 320 -620 0 0 0.2 0.2 {}
 
 T {Gate bias} 240 -520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 -420 0 0 {name=M0

@@ -1,0 +1,47 @@
+* ==============================================================================
+* match_body.spice     S11 over 902 to 928 MHz, gain to the detector input
+* ==============================================================================
+
+* The including deck sets lgnd, the inductance of the RF stage's ground
+* return.
+
+.include $ROOT/benches/match_network.spice
+
+* ------------------------------------------------------------------------------
+* Supply and bias currents
+* ------------------------------------------------------------------------------
+VDD     vdda    0       {vdd}
+ILNA    vdda    iblna   10u
+IDET    vdda    ibdet   2u
+
+* ------------------------------------------------------------------------------
+* Antenna port and match
+* ------------------------------------------------------------------------------
+* An open-circuit amplitude of 2 makes the available port voltage 1, so
+* S11 is v(port) - 1.
+VANT    antenna 0       dc 0 ac 2
+RANT    antenna port    50
+XMATCH  port    rfin    match_network
+
+* ------------------------------------------------------------------------------
+* RF stage and detector
+* ------------------------------------------------------------------------------
+XLNA    vdda vssrf rfin rfout iblna 0 bw_lna
+LGND    vssrf   0       {lgnd}
+XDET    vdda 0 rfout envp envn ibdet bw_envdet
+
+* baseband amplifier input resistors
+RINP    envp    middle  200k
+RINN    envn    middle  200k
+VMID    middle  0       {vdd/2}
+
+.save v(port) v(rfout)
+
+.control
+ac lin 27 902meg 928meg
+let s11_db = db(v(port) - 1)
+meas ac s11_worst max s11_db
+meas ac av_carrier find vdb(rfout) at=915meg
+echo "s11_max_db = $&s11_worst"
+echo "av_db = $&av_carrier"
+.endc
