@@ -29,8 +29,8 @@ T {equal to C1, holds the replica gate at AC ground} 620 -800 0 0 0.2 0.2 {}
 T {Gate bias} 240 -660 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -560 0 0 {name=M5
 L=1
-W=8
-nf=1
+W=64
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 340 -590 0 1 {name=l5 lab=VDDA}
 C {devices/lab_pin.sym} 340 -560 0 1 {name=l6 lab=VDDA}
 C {devices/lab_pin.sym} 300 -560 0 0 {name=l7 lab=bias}
 C {devices/lab_pin.sym} 340 -530 0 1 {name=l8 lab=bias}
-T {1 uA, bias near VDDA - 0.47 V sets ENVP and ENVN near 0.93 V} 380 -580 0 0 0.2 0.2 {}
+T {1 uA deep in weak inversion, lifts bias by the nfet_01v8 followers' extra Vth} 380 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 -560 0 0 {name=R1
 L=40
 model=res_high_po_0p35
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 880 -560 0 0 {name=l14 lab=VSS}
 T {equal to R1} 920 -580 0 0 0.2 0.2 {}
 
 T {Followers} 1100 -900 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 -780 0 0 {name=M6
+C {sky130_fd_pr/nfet_01v8.sym} 1180 -780 0 0 {name=M6
 L=0.5
 W=80
 nf=8
@@ -77,16 +77,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1200 -810 0 1 {name=l15 lab=VDDA}
 C {devices/lab_pin.sym} 1160 -780 0 0 {name=l16 lab=signal}
 C {devices/lab_pin.sym} 1200 -750 0 1 {name=l17 lab=ENVP}
 C {devices/lab_pin.sym} 1200 -780 0 1 {name=l18 lab=ENVP}
-T {40 um2 for 0.8 mV sigma, W/L 160 for weak inversion} 1240 -800 0 0 0.2 0.2 {}
+T {nfet_01v8 for its lower Vth mismatch, 40 um2 for 0.5 mV sigma, W/L 160 for weak inversion} 1240 -800 0 0 0.2 0.2 {}
 T {body on source in deep n-well, so the law is n UT ln I0} 1240 -780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 -620 0 0 {name=M7
+C {sky130_fd_pr/nfet_01v8.sym} 1180 -620 0 0 {name=M7
 L=0.5
 W=80
 nf=8
@@ -97,7 +97,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1200 -650 0 1 {name=l19 lab=VDDA}
