@@ -150,14 +150,70 @@ block runs made while designing (scratch decks), not from CI.
 2. Series stabilising resistor
 ------------------------------
 
-The sparam bench (bw_lna loaded by bw_envdet, port 2 behind a DC block,
-10 MHz to 6 GHz) was run at tt on the schematic netlist with a drawn
-resistor of 19.55 ohm (res_high_po, W 30 um and L 0.5 um). After that
-resistor is de-embedded, the source stability circle of the core lies
-outside the constant-resistance circle r = 0 at every frequency, so Rmin is
-0 ohm over the whole band and the rule of at least 1.3 times the largest
-Rmin holds for any value. The resistive drain load and the cascode keep the
-stage unconditionally stable on their own (k_min 2.51 at 100 MHz,
-delta_max 0.946 at 10 MHz, MSG 24.3 dB at 915 MHz). The resistor's value is
-therefore set by the match, where it gives the input its real part. A run
-at fast_cold, made once outside CI, also gave Rmin = 0 ohm (k_min 2.32).
+With an ideal ground the core needs no series resistor. The sparam bench
+(bw_lna loaded by bw_envdet, port 2 behind a DC block, 10 MHz to 6 GHz) gave
+Rmin = 0 ohm over the whole band at tt and fast_cold in the first cut, so
+the resistor was then set by the match alone. The stage's source returns
+through the chip's ground network and package, and that inductance is what
+the resistor is for. The benches that carry the carrier therefore hold an
+inductance LGND of 1 nH in the RF stage's ground return (the integration
+assumption), and sparam_2nh and match_2nh repeat the two RF benches with
+2 nH.
+
+The resistor is sized from the 2 nH runs. The table below gives the least
+series resistance (Rmin, from the source stability circle after the drawn
+resistor is de-embedded) and the drawn resistor at each corner, from
+`signoff sim` of sparam and sparam_2nh on schematic netlists, res_high_po
+W 30 um and L 0.7 um. The row stabiliser_margin holds Rmin at 2 nH to at
+most 1/1.3 of the drawn resistor at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drawn resistor
+     - Rmin, 1 nH
+     - Rmin, 2 nH
+     - k_min, 2 nH
+     - Rmin over resistor, 2 nH
+   * - tt
+     - 21.7 ohm
+     - 7.2 ohm
+     - 12.2 ohm
+     - 2.39
+     - 0.56
+   * - slow_cold
+     - 24.2 ohm
+     - 8.0 ohm
+     - 13.7 ohm
+     - 2.38
+     - 0.57
+   * - slow_hot
+     - 24.9 ohm
+     - 5.9 ohm
+     - 10.4 ohm
+     - 2.78
+     - 0.42
+   * - fast_cold
+     - 18.5 ohm
+     - 7.9 ohm
+     - 13.2 ohm
+     - 1.73
+     - 0.71
+   * - fast_hot
+     - 19.1 ohm
+     - 6.3 ohm
+     - 10.8 ohm
+     - 2.37
+     - 0.57
+
+The low-resistance corner sets the size. With the first cut's L of 0.5 um
+the resistor was 16.7 ohm at fast_cold against an Rmin of 13.2 ohm at 2 nH
+(0.79 of it), so L went to 0.7 um (21.7 ohm at tt). The larger resistor and
+the real part that LGND adds (about gm L / Cgs) moved the input impedance
+to 37 - j118 ohm at 915 MHz (tt, 1 nH, from an AC run of the match deck
+with the match taken out), and the off-chip match was fixed again at
+typical for 1 nH: 24 nH and 1.6 pF, in place of 25.6 nH and 2.7 pF. The
+match bench then gave S11 of -26.4 dB at tt and -20.2 dB at slow_cold with
+1 nH, and -17.0 dB at slow_cold with 2 nH, and the front gain stayed at
+23.4 dB at tt.

@@ -8,7 +8,8 @@ Bleepwake plan review
 The plan was reviewed before design work by readings that had only the
 specification and the plan, and each finding below was fixed in the plan
 before the first circuit. A second reading of the plan added the cases C1 to
-C4. The table gives each failing case, its severity, the fix or the reason
+C4, and a reading of the plan against the first transistor cut added R9 to
+R14. The table gives each failing case, its severity, the fix or the reason
 for none, and the test or run that covers it.
 
 .. list-table::
@@ -117,3 +118,51 @@ for none, and the test or run that covers it.
        bench loads VDDD with 100 kohm to VSS.
      - wake bench, active_mw with logic_estimate_mw (the plan's figure until
        the flow's power report exists). pd bench.
+   * - R9
+     - An ideal ground hides the case the stabiliser exists for. With an
+       inductance in the RF stage's ground return Rmin grows from 0 to
+       7.5 ohm at 1 nH and 12.7 ohm at 2 nH (tt).
+     - high
+     - The RF stage has its own ground pin (VSSRF), and every bench that
+       carries the carrier holds 1 nH in it. k, Delta, Rmin and S11 are also
+       run with 2 nH, and the series resistor is drawn at least 1.3 times
+       Rmin at 2 nH. The match was fixed again at typical for 1 nH.
+     - sparam and match (1 nH) and sparam_2nh and match_2nh at five
+       corners, rows stability_k_2nh, stability_delta_2nh,
+       stabiliser_margin and input_match_2nh. wake and wake_search at 1 nH.
+   * - R10
+     - READY rises while the unmute kick is still at the comparator, so
+       DOUT is high from READY for 1 us with no carrier (tt).
+     - high
+     - R10_FIX
+     - wake at five corners, whose errors count DOUT high between READY and
+       the pattern and extra DOUT rising edges in the pattern.
+   * - R11
+     - A common-centroid detector pair cannot share a well when each body
+       is tied to its own source.
+     - medium
+     - Each follower half in an isolated p-well in deep n-well, the four
+       pockets drawn as a cross-quad (A B / B A) with dummies.
+     - lvs of bw_envdet, and the planted layout fault that wires one
+       pocket to the other follower.
+   * - R12
+     - The trim range covers 2.3 sigma of the pre-trim offset (2.16 mV),
+       and no single contributor brings it to 4 sigma.
+     - high
+     - R12_FIX
+     - trim over 20 seeds (pretrim_sigma, reported), and the per-block
+       share run recorded in the design notes.
+   * - R13
+     - A run-length decoder misreads 1001 when falling edges are stretched
+       by the baseband tail.
+     - high
+     - Two rising edges 3 bits apart with a short first high run. The wake
+       bench prints the stretch.
+     - wake prints stretch_us. The decoder and its clock cases are not
+       built yet (listed as pending).
+   * - R14
+     - The CPU budget does not hold the new carrier runs.
+     - medium
+     - A table of CPU minutes by bench in the README, and sweeps too long
+       for CI as make targets with recorded results.
+     - README table and CI wall time.
