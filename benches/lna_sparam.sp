@@ -15,8 +15,8 @@ LGND    vss     0       1n
 * ------------------------------------------------------------------------------
 XLNA    vdda vss rfin rfout iblna vss bw_lna
 
-* The extracted detector's input at 915 MHz and tt, 186 fF
-CDET    rfout   0       186f
+* The extracted detector's input at 915 MHz and tt, 187 fF
+CDET    rfout   0       187f
 
 * ------------------------------------------------------------------------------
 * Ports
@@ -30,10 +30,10 @@ V2      port2   0       dc 0 ac 1 portnum 2 z0 50
 * ------------------------------------------------------------------------------
 * Drawn series resistor
 * ------------------------------------------------------------------------------
-* XLNA.XR1 is res_high_po, W 30 um and L 0.5 um. Its value follows the kit
+* XLNA.XR1 is res_high_po, W 30 um and L 0.7 um. Its value follows the kit
 * model (head plus body with the body temperature coefficient) at this corner.
 .param rs_w = 30
-.param rs_l = 0.5
+.param rs_l = 0.7
 .param rs_weff = {rs_w - 0.001 + sw_polycd*2e6 + 2*sw_polycd}
 .param rs_head = {345.8312*sw_poly_head_res/(rs_weff + 0.1558)}
 .param rs_body = {sw_sky130_fd_pr__res_high_po_rs*(rs_l + 0.247)/rs_weff}

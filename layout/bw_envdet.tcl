@@ -2,8 +2,8 @@
 # bw_envdet.tcl        detector layout, follower cross-quad
 # ==============================================================================
 
-# Follower device, also nfet_01v8 with the same W, L and nf
-set follower_model sky130_fd_pr__nfet_01v8_lvt
+# Follower device, nfet_01v8 or nfet_01v8_lvt at the same W, L and nf
+set follower_model sky130_fd_pr__nfet_01v8
 
 set cell   bw_envdet
 set outdir build/layout
@@ -74,7 +74,7 @@ proc place {device x y {orient 0}} {
 
 # Each follower half is W 40 nf 4, with one dummy finger at each end
 set follower [device $follower_model {w 10 l 0.5 nf 6 guard 1}]
-set bias_pfet [device sky130_fd_pr__pfet_01v8_lvt {w 8 l 1 nf 1 guard 1}]
+set bias_pfet [device sky130_fd_pr__pfet_01v8_lvt {w 8 l 1 nf 8 guard 1}]
 set mirror_in   [device sky130_fd_pr__nfet_01v8 {w 4 l 12 nf 1 guard 1}]
 set mirror_bias [device sky130_fd_pr__nfet_01v8 {w 2 l 12 nf 1 guard 1}]
 set mirror_tail [device sky130_fd_pr__nfet_01v8 {w 6 l 12 nf 1 guard 1}]
@@ -209,24 +209,40 @@ line_via2 signal [expr {$bottom + 6.0}] [expr {$bottom + 6.38}]
 # Gate bias
 # ------------------------------------------------------------------------------
 
-set bias_x 37.5
+set bias_x 30.0
 set bias_y 44.0
+set bias_pitch 1.29
 place $bias_pfet $bias_x $bias_y
 
-# source and n-tap ring on VDDA, gate on drain
-rect locali [expr {$bias_x - 1.3}] [expr {$bias_y - 1.0}] [expr {$bias_x - 0.56}] [expr {$bias_y + 1.0}]
-rect metal1 [expr {$bias_x}] [expr {$bias_y + 4.0}] [expr {$bias_x + 0.76}] [expr {$bias_y + 4.435}]
+# sources on a metal2 strap and on the n-tap ring at both ends
+rect locali [expr {$bias_x - 5.815}] [expr {$bias_y - 1.0}] [expr {$bias_x - 5.075}] [expr {$bias_y + 1.0}]
+rect locali [expr {$bias_x + 5.075}] [expr {$bias_y - 1.0}] [expr {$bias_x + 5.815}] [expr {$bias_y + 1.0}]
+rect metal2 [expr {$bias_x - 5.4}] [expr {$bias_y - 3.6}] [expr {$bias_x + 5.4}] [expr {$bias_y - 0.9}]
+for {set j 0} {$j <= 8} {incr j} {
+    set x [expr {$bias_x + ($j - 4) * $bias_pitch}]
+    if {$j % 2 == 0} {
+        cut via1 [expr {$x - 0.13}] [expr {$bias_y - 3.5}] [expr {$x + 0.13}] [expr {$bias_y - 1.0}]
+    } else {
+        rect metal1 [expr {$x - 0.115}] [expr {$bias_y + 3.9}] [expr {$x + 0.115}] [expr {$bias_y + 4.3}]
+    }
+}
+
+# gates strapped on top, drains up into the strap
+rect metal1 [expr {$bias_x - 4.995}] [expr {$bias_y + 4.205}] [expr {$bias_x + 4.995}] [expr {$bias_y + 4.52}]
+
+# ring to the detector's VDDA strip
 set vdda_x [expr {$qx - $dnx - 0.03}]
 rect metal1 [expr {$vdda_x - 0.145}] [expr {$bias_y + 4.7}] [expr {$vdda_x + 0.145}] [expr {$qy - $dny + 0.5}]
 rect metal1 [expr {$bias_x - 0.7}] [expr {$bias_y + 4.7}] [expr {$vdda_x + 0.145}] [expr {$bias_y + 5.0}]
 rect mcon [expr {$bias_x - 0.6}] [expr {$bias_y + 4.745}] [expr {$bias_x + 0.6}] [expr {$bias_y + 4.915}]
 
-# drain up to the bias strap
-cut via1 [expr {$bias_x + 0.515}] [expr {$bias_y + 1.0}] [expr {$bias_x + 0.775}] [expr {$bias_y + 3.5}]
-rect metal2 [expr {$bias_x + 0.45}] [expr {$bias_y + 0.9}] [expr {$bias_x + 0.85}] 52.1
+# gate and drains up to the bias strap
 set strap_y0 51.6
 set strap_y1 52.1
-rect metal2 [expr {$bias_x + 0.45}] $strap_y0 64.7 $strap_y1
+set x [expr {$bias_x + 3.2}]
+cut via1 [expr {$x - 0.13}] [expr {$bias_y + 4.235}] [expr {$x + 0.13}] [expr {$bias_y + 4.495}] 0
+rect metal2 [expr {$x - 0.2}] [expr {$bias_y + 4.2}] [expr {$x + 0.2}] $strap_y1
+rect metal2 [expr {$x - 0.2}] $strap_y0 64.7 $strap_y1
 
 # gate resistors: four 10 um segments each, in series
 set res_y 44.0

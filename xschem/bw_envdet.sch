@@ -30,8 +30,8 @@ C {devices/lab_wire.sym} 360 -330 0 0 {name=l1 lab=signal}
 T {Gate bias} 300 -960 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -860 0 0 {name=M5
 L=1
-W=8
-nf=1
+W=64
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -44,8 +44,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 460 -890 0 1 {name=l2 lab=VDDA}
 C {devices/lab_pin.sym} 460 -860 0 1 {name=l3 lab=VDDA}
-T {1 uA, bias near VDDA - 0.47 V} 600 -880 0 0 0.2 0.2 {}
-T {sets ENVP and ENVN near 0.93 V} 600 -865 0 0 0.2 0.2 {}
+T {1 uA deep in weak inversion, lifts bias} 600 -880 0 0 0.2 0.2 {}
+T {by the nfet_01v8 followers' extra Vth} 600 -865 0 0 0.2 0.2 {}
 N 420 -860 400 -860 {lab=bias}
 N 400 -860 400 -810 {lab=bias}
 N 400 -810 460 -810 {lab=bias}
@@ -83,7 +83,7 @@ T {equal to C1, holds the replica} 400 -500 0 0 0.2 0.2 {}
 T {gate at AC ground} 400 -485 0 0 0.2 0.2 {}
 
 T {Followers and tails} 640 -800 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 -620 0 0 {name=M7
+C {sky130_fd_pr/nfet_01v8.sym} 660 -620 0 0 {name=M7
 L=0.5
 W=80
 nf=8
@@ -94,7 +94,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 680 -650 0 1 {name=l9 lab=VDDA}
@@ -123,7 +123,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 680 -470 0 1 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 680 -440 0 1 {name=l11 lab=VSS}
 T {matched to M3} 720 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 -330 0 0 {name=M6
+C {sky130_fd_pr/nfet_01v8.sym} 660 -330 0 0 {name=M6
 L=0.5
 W=80
 nf=8
@@ -134,11 +134,12 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 680 -360 0 1 {name=l12 lab=VDDA}
-T {40 um2 for 0.8 mV sigma, W/L 160 for weak inversion} 880 -380 0 0 0.2 0.2 {}
+T {nfet_01v8 for its lower Vth mismatch, 40 um2 for 0.5 mV sigma,} 880 -395 0 0 0.2 0.2 {}
+T {W/L 160 for weak inversion} 880 -380 0 0 0.2 0.2 {}
 T {body on source in deep n-well, so the law is n UT ln I0} 880 -365 0 0 0.2 0.2 {}
 N 680 -330 720 -330 {lab=ENVP}
 N 720 -330 720 -270 {lab=ENVP}

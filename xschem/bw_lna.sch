@@ -23,14 +23,14 @@ T {would take gate voltage} 40 -375 0 0 0.2 0.2 {}
 T {from the match} 40 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -350 0 0 {name=R1
 W=30
-L=0.5
+L=0.7
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 280 -350 0 0 {name=l1 lab=VSS}
-T {about 20 ohm, sets the input real part} 390 -400 0 0 0.2 0.2 {}
-T {for a loaded Q near 3; wide and short,} 390 -385 0 0 0.2 0.2 {}
-T {k stays above 1 without it} 390 -370 0 0 0.2 0.2 {}
+T {21.7 ohm, 1.3 times Rmin with 2 nH of} 390 -400 0 0 0.2 0.2 {}
+T {ground return at fast_cold; its value} 390 -385 0 0 0.2 0.2 {}
+T {follows the ground return, not the core} 390 -370 0 0 0.2 0.2 {}
 N 60 -280 160 -280 {lab=RFIN}
 N 160 -280 160 -320 {lab=RFIN}
 N 160 -380 160 -420 {lab=coupled}
