@@ -23,11 +23,11 @@ RSRC    src     rfout   1.9k
 * ------------------------------------------------------------------------------
 * Detector and the baseband amplifier's input resistors
 * ------------------------------------------------------------------------------
+* The amplifier holds its two summing nodes together and draws no common
+* mode current through them, so the resistors meet at one floating node.
 XDET    vdda 0 rfout envp envn ibdet bw_envdet
-XRINP   sump envp 0 sky130_fd_pr__res_high_po_0p35 L=29.1 mult=1 m=1
-XRINN   sumn envn 0 sky130_fd_pr__res_high_po_0p35 L=29.1 mult=1 m=1
-VSUMP   sump    0       {vdd/2}
-VSUMN   sumn    0       {vdd/2}
+XRINP   sum envp 0 sky130_fd_pr__res_high_po_0p35 L=29.1 mult=1 m=1
+XRINN   sum envn 0 sky130_fd_pr__res_high_po_0p35 L=29.1 mult=1 m=1
 
 * The AC-coupled gates drift by integration error at the default reltol
 .option reltol=1e-5

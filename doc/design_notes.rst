@@ -147,6 +147,55 @@ block runs made while designing (scratch decks), not from CI.
        same transient as the search, and the mean of the two crossings
        cancels the comparator's delay.
 
+1.5 Layout of the RF stage and detector
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Magic's rules flagged the series resistor (res_high_po, W 30 um and
+       L 0.5 um) under P+ poly.1a, while the kit's KLayout deck passed the
+       cell (drc of bw_lna).
+     - Magic draws the resistor body 0.16 um shorter than L and holds it to
+       the 0.35 um least width in both directions, so L 0.5 um gives a body
+       of 0.34 um.
+     - The resistor's resize to L 0.7 um for the ground return draws a
+       0.54 um body, which both decks pass.
+   * - The first layout of the cascode device (L 0.25 um, nf 10) tied RFOUT
+       to its gates (lvs of bw_lna).
+     - At this length the generator places the gate contacts of alternate
+       fingers at opposite ends, so drain columns run into gate contacts.
+     - Gate straps at both ends are joined beside the device, and the
+       drains leave on a metal2 strap.
+   * - Via1 on the 0.23 um contact columns of the detector's bias pfet
+       failed via.5a in Magic's rules (drc of bw_envdet).
+     - The 0.26 um via is wider than the metal1 column beyond it.
+     - Metal1 is grown around those vias.
+   * - The detector's own bench gave 0.02 mV of envelope at slow_cold and
+       about 2 mV at the other corners (envdet_carrier, extracted).
+     - The bench tied the baseband input resistors to VDD/2. At slow_cold
+       the follower outputs sit at 0.54 V, so the resistors pushed more
+       current into ENVP than its 3 uA tail sinks, lifted it to 0.75 V and
+       turned the follower off.
+     - The two resistors meet at one floating node, as the amplifier's
+       summing nodes do. The chain relies on the baseband amplifier holding
+       its summing nodes at the detector's output level.
+   * - On the extracted core S11 rose from -23.5 dB to -14.7 dB and the
+       front gain fell from 24.2 dB to 21.8 dB (match, tt, schematic and
+       extracted).
+     - Wiring capacitance that the schematic no longer estimates: 77 fF
+       from the input capacitor's bottom plate at RFIN, 41 fF from the gate
+       bus to the drain strap, 105 fF from the drain strap to VSS and 62 fF
+       on the gate. The same capacitors added to the schematic gave
+       -14.6 dB.
+     - The drain strap moved to the lower half of the input row, away from
+       the gate bus (29 fF left), which gave -15.2 dB and 22.0 dB. The
+       match, fixed on the schematic, is not re-fixed on the layout yet.
+
 2. Series stabilising resistor
 ------------------------------
 

@@ -116,7 +116,7 @@ for {set j 0} {$j <= 140} {incr j} {
     if {$j % 2 == 0} {
         rect metal1 [expr {$x - 0.115}] 4.8 [expr {$x + 0.115}] [expr {$my - 2.6}]
     } else {
-        cut via1 [expr {$x - 0.13}] [expr {$my + 0.3}] [expr {$x + 0.13}] [expr {$my + 2.1}] 0
+        cut via1 [expr {$x - 0.13}] [expr {$my - 1.3}] [expr {$x + 0.13}] [expr {$my + 0.1}] 0
     }
 }
 rect metal1 5.8 0.5 148.0 5.04
@@ -124,10 +124,8 @@ rect mcon [expr {$mx - 45.0}] 4.785 [expr {$mx + 45.0}] 4.955
 cut via1 6.0 0.8 147.8 4.1
 rect metal2 5.8 0.5 148.0 4.4
 
-# drains on a metal2 and metal3 strap over the row
-rect metal2 [expr {$mx - 45.0}] [expr {$my + 0.2}] [expr {$mx + 45.0}] [expr {$my + 2.2}]
-cut via2 [expr {$mx - 44.8}] [expr {$my + 0.4}] [expr {$mx + 44.8}] [expr {$my + 2.0}] 0
-rect metal3 [expr {$mx - 45.0}] [expr {$my + 0.2}] [expr {$mx + 45.0}] [expr {$my + 2.2}]
+# drains on a metal2 strap low over the row, away from the gate bus
+rect metal2 [expr {$mx - 45.0}] [expr {$my - 1.4}] [expr {$mx + 45.0}] [expr {$my + 0.2}]
 
 # gate strap and gate bus
 set gate_y0 [expr {$my + 2.5}]
@@ -178,7 +176,8 @@ foreach j {0 1 2 3 4 5 6 7 8 9 10} {
 rect metal2 [expr {$cx - 3.0}] [expr {$cy - 2.2}] [expr {$cx + 3.0}] [expr {$cy - 0.2}]
 cut via2 [expr {$cx - 2.8}] [expr {$cy - 2.0}] [expr {$cx + 2.8}] [expr {$cy - 0.4}] 0
 rect metal3 [expr {$cx - 3.0}] [expr {$cy - 2.2}] [expr {$cx + 3.0}] [expr {$cy - 0.2}]
-rect metal3 [expr {$cx - 0.8}] [expr {$my + 0.2}] [expr {$cx + 0.8}] [expr {$cy - 0.2}]
+rect metal3 [expr {$cx - 0.8}] [expr {$my - 1.4}] [expr {$cx + 0.8}] [expr {$cy - 0.2}]
+cut via2 [expr {$cx - 0.6}] [expr {$my - 1.2}] [expr {$cx + 0.6}] [expr {$my + 0.0}] 0
 
 # body ring to the input device's ring
 rect locali [expr {$cx - 3.3}] [expr {$my + 3.1}] [expr {$cx - 2.3}] [expr {$cy - 3.2}]
