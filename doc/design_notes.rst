@@ -195,6 +195,16 @@ block runs made while designing (scratch decks), not from CI.
      - The drain strap moved to the lower half of the input row, away from
        the gate bus (29 fF left), which gave -15.2 dB and 22.0 dB. The
        match, fixed on the schematic, is not re-fixed on the layout yet.
+   * - On the extracted core the least series resistance at 2 nH reached
+       0.783 of the drawn resistor at fast_cold, over the 0.769 of the
+       stabiliser margin row (sparam_2nh, fast_cold, extracted; 0.566 on
+       the schematic).
+     - Capacitance from RFOUT to the cascode's source node feeds the output
+       back around the cascode. Adding the extracted 9.5 fF alone to the
+       schematic moved the figure from 0.566 to 0.739.
+     - The cascode's source and drain straps moved to opposite ends of its
+       fingers (8.2 fF left, most of it between the contact columns), which
+       gave 0.763. The margin stays tight at fast_cold.
 
 2. Series stabilising resistor
 ------------------------------

@@ -164,19 +164,19 @@ set cx 101.0
 set cy 19.0
 place $cascode $cx $cy
 
-# sources on the middle straps, fed up from the input device's drains
+# sources and drains on straps at opposite ends, to keep RFOUT off the middle node
 foreach j {0 1 2 3 4 5 6 7 8 9 10} {
     set x [expr {$cx + ($j - 5) * 0.54}]
     if {$j % 2 == 0} {
-        cut via1 [expr {$x - 0.13}] [expr {$cy - 2.1}] [expr {$x + 0.13}] [expr {$cy - 0.3}] 0
+        cut via1 [expr {$x - 0.13}] [expr {$cy - 2.4}] [expr {$x + 0.13}] [expr {$cy - 1.4}] 0
     } else {
-        cut via1 [expr {$x - 0.13}] [expr {$cy + 0.3}] [expr {$x + 0.13}] [expr {$cy + 2.1}] 0
+        cut via1 [expr {$x - 0.13}] [expr {$cy + 1.4}] [expr {$x + 0.13}] [expr {$cy + 2.4}] 0
     }
 }
-rect metal2 [expr {$cx - 3.0}] [expr {$cy - 2.2}] [expr {$cx + 3.0}] [expr {$cy - 0.2}]
-cut via2 [expr {$cx - 2.8}] [expr {$cy - 2.0}] [expr {$cx + 2.8}] [expr {$cy - 0.4}] 0
-rect metal3 [expr {$cx - 3.0}] [expr {$cy - 2.2}] [expr {$cx + 3.0}] [expr {$cy - 0.2}]
-rect metal3 [expr {$cx - 0.8}] [expr {$my - 1.4}] [expr {$cx + 0.8}] [expr {$cy - 0.2}]
+rect metal2 [expr {$cx - 3.0}] [expr {$cy - 2.5}] [expr {$cx + 3.0}] [expr {$cy - 1.3}]
+cut via2 [expr {$cx - 2.8}] [expr {$cy - 2.4}] [expr {$cx + 2.8}] [expr {$cy - 1.4}] 0
+rect metal3 [expr {$cx - 3.0}] [expr {$cy - 2.5}] [expr {$cx + 3.0}] [expr {$cy - 1.3}]
+rect metal3 [expr {$cx - 0.8}] [expr {$my - 1.4}] [expr {$cx + 0.8}] [expr {$cy - 1.3}]
 cut via2 [expr {$cx - 0.6}] [expr {$my - 1.2}] [expr {$cx + 0.6}] [expr {$my + 0.0}] 0
 
 # body ring to the input device's ring
@@ -194,8 +194,8 @@ rect metal2 [expr {$cx + 4.0}] $casc_y0 132.0 $casc_y1
 # drains up to the load
 set ry 33.0
 place $load_res $cx $ry
-rect metal2 [expr {$cx - 3.0}] [expr {$cy + 0.2}] [expr {$cx + 3.0}] [expr {$cy + 2.2}]
-rect metal2 [expr {$cx - 1.3}] [expr {$cy + 2.2}] [expr {$cx + 1.3}] [expr {$ry - 8.2}]
+rect metal2 [expr {$cx - 3.0}] [expr {$cy + 1.3}] [expr {$cx + 3.0}] [expr {$cy + 2.5}]
+rect metal2 [expr {$cx - 1.3}] [expr {$cy + 2.5}] [expr {$cx + 1.3}] [expr {$ry - 8.2}]
 cut via1 [expr {$cx - 1.1}] [expr {$ry - 9.8}] [expr {$cx + 1.1}] [expr {$ry - 8.4}] 0
 set rfout_pin [list [expr {$cx - 1.3}] [expr {$cy + 3.5}] [expr {$cx + 1.3}] [expr {$cy + 4.5}]]
 
