@@ -114,7 +114,7 @@ proc line_via3 {net y} {
              [expr {$line($net) + 0.16}] [expr {$y + 0.3}] 0
 }
 
-# One pocket: source and body on the source straps, drain on VDDA
+# One pocket with source and body on the lower strap and drain on VDDA
 proc pocket {cx cy} {
     global follower pitch
     place $follower $cx $cy

@@ -68,7 +68,7 @@ proc place {device x y {orient 0}} {
     select clear
 }
 
-# Resistor segments of one chain; returns the outer edges of its pads
+# Resistor segments in a row, returning the outer edges of their pads
 proc chain {device xs y length} {
     set pad_in  [expr {$length / 2.0 - 0.055}]
     set pad_out [expr {$length / 2.0 + 2.05}]
