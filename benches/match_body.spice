@@ -30,10 +30,11 @@ XLNA    vdda vssrf rfin rfout iblna 0 bw_lna
 LGND    vssrf   0       {lgnd}
 XDET    vdda 0 rfout envp envn ibdet bw_envdet
 
-* baseband amplifier input resistors
-RINP    envp    middle  200k
-RINN    envn    middle  200k
-VMID    middle  0       {vdd/2}
+* The baseband amplifier's input resistors. It holds its two summing nodes
+* together and draws no common-mode current through them, so they meet at
+* one floating node.
+XRINP   sum envp 0 sky130_fd_pr__res_high_po_0p35 L=29.1 mult=1 m=1
+XRINN   sum envn 0 sky130_fd_pr__res_high_po_0p35 L=29.1 mult=1 m=1
 
 .save v(port) v(rfout)
 

@@ -5,7 +5,7 @@
 * The pad's series real part is below 50 ohm, so the shunt capacitor sits on
 * the antenna side of the coil. The coil has a Q of 30 at the carrier.
 .subckt match_network port rfin
-.param lmatch = 24n
+.param lmatch = 22n
 .param cmatch = 1.6p
 .param qcoil  = 30
 .param fcoil  = 915meg

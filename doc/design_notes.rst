@@ -163,8 +163,8 @@ block runs made while designing (scratch decks), not from CI.
      - Magic draws the resistor body 0.16 um shorter than L and holds it to
        the 0.35 um least width in both directions, so L 0.5 um gives a body
        of 0.34 um.
-     - The resistor's resize to L 0.7 um for the ground return draws a
-       0.54 um body, which both decks pass.
+     - The resistor's resize for the ground return (L 0.9 um) draws a
+       0.74 um body, which both decks pass.
    * - The first layout of the cascode device (L 0.25 um, nf 10) tied RFOUT
        to its gates (lvs of bw_lna).
      - At this length the generator places the gate contacts of alternate
@@ -194,7 +194,8 @@ block runs made while designing (scratch decks), not from CI.
        -14.6 dB.
      - The drain strap moved to the lower half of the input row, away from
        the gate bus (29 fF left), which gave -15.2 dB and 22.0 dB. The
-       match, fixed on the schematic, is not re-fixed on the layout yet.
+       match was then fixed again at typical on the extracted core
+       (section 2).
    * - On the extracted core the least series resistance at 2 nH reached
        0.783 of the drawn resistor at fast_cold, over the 0.769 of the
        stabiliser margin row (sparam_2nh, fast_cold, extracted; 0.566 on
@@ -204,7 +205,8 @@ block runs made while designing (scratch decks), not from CI.
        schematic moved the figure from 0.566 to 0.739.
      - The cascode's source and drain straps moved to opposite ends of its
        fingers (8.2 fF left, most of it between the contact columns), which
-       gave 0.763. The margin stays tight at fast_cold.
+       gave 0.763. The resistor then went from L 0.7 um to 0.9 um, which
+       gave 0.710 (section 2).
 
 2. Series stabilising resistor
 ------------------------------
@@ -214,17 +216,17 @@ With an ideal ground the core needs no series resistor. The sparam bench
 Rmin = 0 ohm over the whole band at tt and fast_cold in the first cut, so
 the resistor was then set by the match alone. The stage's source returns
 through the chip's ground network and package, and that inductance is what
-the resistor is for. The benches that carry the carrier therefore hold an
-inductance LGND of 1 nH in the RF stage's ground return (the integration
-assumption), and sparam_2nh and match_2nh repeat the two RF benches with
-2 nH.
+the resistor is for. The RF stage therefore has a ground pin of its own
+(VSSRF), the benches that carry the carrier hold an inductance LGND of 1 nH
+in it (the integration assumption), and sparam_2nh and match_2nh repeat the
+two RF benches with 2 nH.
 
 The resistor is sized from the 2 nH runs. The table below gives the least
 series resistance (Rmin, from the source stability circle after the drawn
 resistor is de-embedded) and the drawn resistor at each corner, from
-`signoff sim` of sparam and sparam_2nh on schematic netlists, res_high_po
-W 30 um and L 0.7 um. The row stabiliser_margin holds Rmin at 2 nH to at
-most 1/1.3 of the drawn resistor at every corner.
+`signoff sim` of sparam and sparam_2nh on the extracted core, res_high_po
+W 30 um and L 0.9 um. The row stabiliser_margin holds Rmin at 2 nH to at
+most 1/1.3 (0.769) of the drawn resistor at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -236,43 +238,47 @@ most 1/1.3 of the drawn resistor at every corner.
      - k_min, 2 nH
      - Rmin over resistor, 2 nH
    * - tt
-     - 21.7 ohm
-     - 7.2 ohm
-     - 12.2 ohm
-     - 2.39
-     - 0.56
+     - 23.9 ohm
+     - 9.2 ohm
+     - 13.8 ohm
+     - 2.19
+     - 0.58
    * - slow_cold
-     - 24.2 ohm
-     - 8.0 ohm
-     - 13.7 ohm
-     - 2.38
-     - 0.57
-   * - slow_hot
-     - 24.9 ohm
-     - 5.9 ohm
+     - 26.6 ohm
      - 10.4 ohm
-     - 2.78
-     - 0.42
+     - 15.7 ohm
+     - 2.10
+     - 0.59
+   * - slow_hot
+     - 27.5 ohm
+     - 8.7 ohm
+     - 12.7 ohm
+     - 2.20
+     - 0.46
    * - fast_cold
-     - 18.5 ohm
-     - 7.9 ohm
-     - 13.2 ohm
-     - 1.73
+     - 20.3 ohm
+     - 9.5 ohm
+     - 14.4 ohm
+     - 2.01
      - 0.71
    * - fast_hot
-     - 19.1 ohm
-     - 6.3 ohm
-     - 10.8 ohm
-     - 2.37
+     - 21.0 ohm
+     - 8.1 ohm
+     - 12.0 ohm
+     - 2.29
      - 0.57
 
 The low-resistance corner sets the size. With the first cut's L of 0.5 um
 the resistor was 16.7 ohm at fast_cold against an Rmin of 13.2 ohm at 2 nH
-(0.79 of it), so L went to 0.7 um (21.7 ohm at tt). The larger resistor and
-the real part that LGND adds (about gm L / Cgs) moved the input impedance
-to 37 - j118 ohm at 915 MHz (tt, 1 nH, from an AC run of the match deck
-with the match taken out), and the off-chip match was fixed again at
-typical for 1 nH: 24 nH and 1.6 pF, in place of 25.6 nH and 2.7 pF. The
-match bench then gave S11 of -26.4 dB at tt and -20.2 dB at slow_cold with
-1 nH, and -17.0 dB at slow_cold with 2 nH, and the front gain stayed at
-23.4 dB at tt.
+on the schematic (0.79 of it). L went to 0.7 um, and then to 0.9 um once
+the layout's capacitance from RFOUT to the cascode's source had raised Rmin
+(section 1.5).
+
+The larger resistor and the real part that LGND adds (about gm L / Cgs)
+move the input impedance, so the off-chip match was fixed again at typical
+for 1 nH on the extracted core. An AC run of the match deck at tt with the
+match taken out gave 36.5 - j108 ohm at 915 MHz, and the match became
+22 nH and 1.6 pF, in place of the first cut's 25.6 nH and 2.7 pF. The
+match bench on the extracted core then gave S11 of at most -21.3 dB at the
+five corners with 1 nH and at most -19.0 dB (slow_cold) with 2 nH, and a
+front gain from 20.2 dB (slow_hot) to 23.4 dB (fast_cold).

@@ -4,7 +4,7 @@
 
 # Series resistor at the gate
 set r1_w 30
-set r1_l 0.7
+set r1_l 0.9
 
 set cell   bw_lna
 set outdir build/layout

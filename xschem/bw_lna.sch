@@ -23,7 +23,7 @@ T {would take gate voltage} 40 -375 0 0 0.2 0.2 {}
 T {from the match} 40 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -350 0 0 {name=R1
 W=30
-L=0.7
+L=0.9
 model=res_high_po
 spiceprefix=X
 mult=1}
