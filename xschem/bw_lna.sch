@@ -28,7 +28,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 280 -350 0 0 {name=l1 lab=VSS}
-T {21.7 ohm, 1.3 times Rmin with 2 nH of} 390 -400 0 0 0.2 0.2 {}
+T {23.9 ohm, 1.4 times Rmin with 2 nH of} 390 -400 0 0 0.2 0.2 {}
 T {ground return at fast_cold; its value} 390 -385 0 0 0.2 0.2 {}
 T {follows the ground return, not the core} 390 -370 0 0 0.2 0.2 {}
 N 60 -280 160 -280 {lab=RFIN}
