@@ -1,26 +1,36 @@
-* bw_bbamp loop gain, differential and common mode
+* bw_bbamp loop gain, differential and common mode, and step settling
 * ==============================================================================
-* loop.sp              baseband amplifier loop gain and phase margin
+* loop.sp              baseband amplifier loop gain, phase margin and settling
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Supplies and bias
+* Supply, bias, RF stage and detector
 * ------------------------------------------------------------------------------
 
+* The amplifier runs at the chain's own operating point: its input common mode
+* and source impedance come from bw_envdet, its bias from bw_bias.
 VDD   vdda 0 {vdd}
-IBBB  vdda ibbb  10u
-IBCMP vdda ibcmp 5u
-ITRIM vdda itrim 2u
+XBIAS vdda 0 iblna ibdet ibbb ibcmp itrim biasok bw_bias
+RSRC  rfin 0 50
+XLNA  vdda 0 rfin rfout iblna 0 bw_lna
+XDET  vdda 0 rfout envp_det envn_det ibdet bw_envdet
 
 * ------------------------------------------------------------------------------
-* Detector stand-in, 0.9 V common mode behind 15 k a side
+* Stimulus in series with the detector outputs
 * ------------------------------------------------------------------------------
 
-VCM   cm 0 0.9
-VIN   dp cm dc 0 ac 0
-EIN   dn cm dp cm -1
-RSP   dp envp 15k
-RSN   dn envn 15k
+* A 2 mV differential step, near the envelope at -45 dBm, rises at 1 us and
+* falls at 4 us.
+.param t_up = 1u
+.param t_down = 4u
+.param t_end = 7u
+.param v_step = 1m
+.csparam t_up = {t_up}
+.csparam t_down = {t_down}
+.csparam t_end = {t_end}
+.csparam v_step = {v_step}
+VINP  envp_det envp dc 0 ac 0 PWL(0 0 {t_up} 0 {t_up + 10n} {-v_step} {t_down} {-v_step} {t_down + 10n} 0)
+VINN  envn_det envn dc 0 ac 0 PWL(0 0 {t_up} 0 {t_up + 10n} {v_step} {t_down} {v_step} {t_down + 10n} 0)
 
 * ------------------------------------------------------------------------------
 * Amplifier and its comparator load, logic inputs low
@@ -58,20 +68,43 @@ IICP  0 bbp dc 0 ac 0
 IICN  0 bbn dc 0 ac 0
 
 .control
-save v(bbp) v(bbn) v(xbb.sump) v(xbb.sumn) v(xbb.cmsense) i(VSD) i(VSC)
+save v(bbp) v(bbn) v(envp) v(envn) v(xbb.sump) v(xbb.sumn) v(xbb.cmsense)
++ v(xbb.tail) v(vdda) i(VSD) i(VSC)
 
-* closed-loop gain and bandwidth
-alter VIN acmag = 0.5
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+
+op
+let cm_in_v = (v(envp) + v(envn)) / 2
+let cm_out_v = (v(bbp) + v(bbn)) / 2
+let tail_room_v = v(vdda) - v(xbb.tail)
+echo "cm_in_v = $&cm_in_v"
+echo "cm_out_v = $&cm_out_v"
+echo "tail_room_v = $&tail_room_v"
+
+* ------------------------------------------------------------------------------
+* Closed-loop gain from the detector's voltage, and bandwidth
+* ------------------------------------------------------------------------------
+
+alter VINP acmag = 0.5
+alter VINN acmag = 0.5
+alter VINN acphase = 180
 ac dec 40 1k 1g
 let gain = db(v(bbp) - v(bbn))
+let pin_gain = db((v(bbp) - v(bbn)) / (v(envp) - v(envn)))
 meas ac gain_10k find gain at=10k
+meas ac pin_gain_10k find pin_gain at=10k
 let edge = gain_10k - 3
 meas ac edge_hz when gain = edge fall=1
 let gain_db = gain_10k
+let pin_gain_db = pin_gain_10k
 let bw_mhz = edge_hz / 1e6
 echo "gain_db = $&gain_db"
+echo "pin_gain_db = $&pin_gain_db"
 echo "bw_mhz = $&bw_mhz"
-alter VIN acmag = 0
+alter VINP acmag = 0
+alter VINN acmag = 0
 
 * differential voltage injection
 alter VDRVD acmag = 1
@@ -98,6 +131,8 @@ alter IICP acmag = 1
 alter IICN acmag = 1
 ac dec 40 1k 1g
 set cmi = $curplot
+alter IICP acmag = 0
+alter IICN acmag = 0
 
 * ------------------------------------------------------------------------------
 * Middlebrook double injection, T = (P Q - 1) / (P + Q + 2)
@@ -147,6 +182,40 @@ echo "fc_cm_mhz = $&fc_cm_mhz"
 echo "pm_dm_deg = $&pm_dm_deg"
 echo "pm_cm_deg = $&pm_cm_deg"
 echo "pm_deg = $&pm_deg"
+
+* ------------------------------------------------------------------------------
+* Step settling
+* ------------------------------------------------------------------------------
+
+* The settling time of an edge is the last instant at which BBP-BBN lies
+* more than a tenth of the step from its final value. It is read from the
+* whole waveform, so a ring that comes back out of the band counts.
+tran 2n $&t_end 0 2n
+let bb = v(bbp) - v(bbn)
+let t_low = t_up - 0.2u
+let t_high = t_down - 0.2u
+let t_final = t_end - 0.2u
+meas tran bb_low avg bb from=$&t_low to=$&t_up
+meas tran bb_high avg bb from=$&t_high to=$&t_down
+meas tran bb_final avg bb from=$&t_final to=$&t_end
+let swing = bb_high - bb_low
+let band = 0.1 * abs(swing)
+
+let outside = abs(bb - bb_high) gt band
+let late = time * outside
+meas tran t_rise_last max late from=$&t_up to=$&t_down
+let outside = abs(bb - bb_final) gt band
+let late = time * outside
+meas tran t_fall_last max late from=$&t_down to=$&t_end
+
+let settle_rise_us = (t_rise_last - t_up) * 1e6
+let settle_fall_us = (t_fall_last - t_down) * 1e6
+let settle_us = max(settle_rise_us, settle_fall_us)
+let step_gain_db = db(swing / (2 * v_step))
+echo "step_gain_db = $&step_gain_db"
+echo "settle_rise_us = $&settle_rise_us"
+echo "settle_fall_us = $&settle_fall_us"
+echo "settle_us = $&settle_us"
 .endc
 
 .end

@@ -9,10 +9,15 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 from sheet import Sheet, symbol
 
-P = dict(rf_l=450, rin_l=29.1, cc_w=22, rz_l=4, ref_top=270, ref_bot=450,
-         s2_w=12, s2_l=0.5, load_w=6, load_l=1, cmd_w=2, cmd_l=1, cmp_w=2, cmp_l=2)
+P = dict(rf_l=450, rin_l=29.1, cc_w=22, rz_l=20, ref_top=270, ref_bot=450,
+         pair_w=300, pair_l=2, pair_nf=30, load_w=24, load_l=8, load_nf=12,
+         bias_w=16, bias_l=8, bias_nf=8, tail_w=48, tail_l=0.5, tail_nf=24, cmd_w=8, cmd_nf=4,
+         cmp_w=2, cmp_l=2,
+         s2_w=12, s2_l=0.5, src_w=12, src_nf=6)
 for a in sys.argv[1:]:
     k, v = a.split('='); P[k] = float(v)
+for k in ('pair_nf', 'load_nf', 'bias_nf', 'tail_nf', 'cmd_nf', 'src_nf'):
+    P[k] = int(P[k])
 
 PORTS = [('VDDA', 'iopin'), ('VSS', 'iopin'), ('ENVP', 'ipin'), ('ENVN', 'ipin'),
          ('BBP', 'opin'), ('BBN', 'opin'), ('IBBB', 'iopin')]
@@ -20,9 +25,10 @@ BANNER = 'baseband amplifier, 20 dB, fully differential'
 s = Sheet('bw_bbamp', BANNER, PORTS)
 
 s.section('Bias')
-s.nfet('MNB', 'IBBB', 'IBBB', 'VSS', 2, 1, note='IBBB diode, 10 uA')
-s.nfet('MNT', 'tail', 'IBBB', 'VSS', 6, 1, nf=3, note='first-stage tail, three times IBBB')
-s.nfet('MNC', 'cmtail', 'IBBB', 'VSS', 2, 1, note='CMFB tail, equal to IBBB')
+s.nfet('MNB', 'IBBB', 'IBBB', 'VSS', P['bias_w'], P['bias_l'], nf=P['bias_nf'], note='IBBB diode, 10 uA, the loads\' L')
+s.nfet('MNC', 'cmtail', 'IBBB', 'VSS', P['bias_w'], P['bias_l'], nf=P['bias_nf'], note='CMFB tail, equal to IBBB')
+s.nfet('MNP', 'pbias', 'IBBB', 'VSS', P['bias_w'], P['bias_l'], nf=P['bias_nf'], note='feeds the source diode, equal to IBBB')
+s.pfet('MPB', 'pbias', 'pbias', 'VDDA', 4, 1, nf=2, note='diode, 1:3 to each second-stage source')
 s.res('RREFT', 'VDDA', 'vref', P['ref_top'], note='output common-mode reference, VDDA divided to about 1.1 V')
 s.res('RREFB', 'vref', 'VSS', P['ref_bot'])
 
@@ -36,16 +42,20 @@ s.wire_load('sump', '5f')
 s.wire_load('sumn', '5f')
 
 s.section('First stage')
-s.nfet('M1', 'd1', 'sump', 'tail', 20, 2, note='W L = 40 um2 for 0.8 mV offset sigma')
-s.nfet('M2', 'd2', 'sumn', 'tail', 20, 2, note='matched to M1')
-s.pfet('MP1', 'd1', 'cmfb', 'VDDA', P['load_w'], P['load_l'], nf=6, note='load set by the CMFB diode')
-s.pfet('MP2', 'd2', 'cmfb', 'VDDA', P['load_w'], P['load_l'], nf=6, note='matched to MP1')
+s.pfet('MPT', 'tail', 'cmfb', 'VDDA', P['tail_w'], P['tail_l'], nf=P['tail_nf'], model='pfet_01v8_lvt',
+       note='tail 30 uA set by the CMFB, six times its diode, wide for 0.15 V of Vds')
+s.pfet('M1', 'd1', 'sump', 'tail', P['pair_w'], P['pair_l'], nf=P['pair_nf'], b='tail', model='pfet_01v8_lvt',
+       note='pmos pair takes the detector common mode down to 0.5 V, well on the tail, area for offset')
+s.pfet('M2', 'd2', 'sumn', 'tail', P['pair_w'], P['pair_l'], nf=P['pair_nf'], b='tail', model='pfet_01v8_lvt',
+       note='matched to M1')
+s.nfet('MN1', 'd1', 'IBBB', 'VSS', P['load_w'], P['load_l'], nf=P['load_nf'], note='15 uA load, long L for low gm and offset')
+s.nfet('MN2', 'd2', 'IBBB', 'VSS', P['load_w'], P['load_l'], nf=P['load_nf'], note='matched to MN1')
 
 s.section('Second stage')
-s.pfet('MP5', 'BBP', 'd1', 'VDDA', P['s2_w'], P['s2_l'], note='30 uA common source, short L for a far output pole')
-s.pfet('MP6', 'BBN', 'd2', 'VDDA', P['s2_w'], P['s2_l'])
-s.nfet('MN5', 'BBP', 'IBBB', 'VSS', 6, 1, nf=3, note='sink, three times IBBB')
-s.nfet('MN6', 'BBN', 'IBBB', 'VSS', 6, 1, nf=3)
+s.nfet('MN5', 'BBP', 'd1', 'VSS', P['s2_w'], P['s2_l'], note='30 uA common source, short L for a far output pole')
+s.nfet('MN6', 'BBN', 'd2', 'VSS', P['s2_w'], P['s2_l'])
+s.pfet('MP5', 'BBP', 'pbias', 'VDDA', P['src_w'], 1, nf=P['src_nf'], note='source, three times the pbias diode')
+s.pfet('MP6', 'BBN', 'pbias', 'VDDA', P['src_w'], 1, nf=P['src_nf'])
 s.res('RZP', 'd1', 'zp', P['rz_l'], note='nulling resistor moves the Miller zero into the left half plane')
 s.res('RZN', 'd2', 'zn', P['rz_l'])
 s.mim('CCP', 'zp', 'BBP', P['cc_w'], P['cc_w'], note='Miller capacitor, 1 pF')
@@ -58,8 +68,8 @@ s.res('RCMP', 'BBP', 'cmsense', P['rf_l'], note='as long as RFP, which the loop 
 s.res('RCMN', 'BBN', 'cmsense', P['rf_l'])
 s.nfet('MC1', 'cmfb', 'cmsense', 'cmtail', P['cmp_w'], P['cmp_l'], note='W/L of 1 keeps the CM error near 10 mV')
 s.nfet('MC2', 'cmref', 'vref', 'cmtail', P['cmp_w'], P['cmp_l'])
-s.pfet('MPC1', 'cmfb', 'cmfb', 'VDDA', P['cmd_w'], P['cmd_l'], nf=2, note='diode, 1:3 to each first-stage load')
-s.pfet('MPC2', 'cmref', 'cmref', 'VDDA', P['cmd_w'], P['cmd_l'], nf=2)
+s.pfet('MPC1', 'cmfb', 'cmfb', 'VDDA', P['cmd_w'], P['tail_l'], nf=P['cmd_nf'], model='pfet_01v8_lvt', note='diode, 1:6 to the tail')
+s.pfet('MPC2', 'cmref', 'cmref', 'VDDA', P['cmd_w'], P['tail_l'], nf=P['cmd_nf'], model='pfet_01v8_lvt')
 
 s.write(str(HERE / '../bw_bbamp.sch'))
 symbol(str(HERE / '../bw_bbamp.sym'), 'bw_bbamp', BANNER, PORTS)
