@@ -18,6 +18,7 @@ module bw_ctrl (
 
     localparam int SETTLE_CLOCKS    = 16;
     localparam int BIT_CLOCKS       = 3;
+    localparam int RELEASE_CLOCKS   = 8;
     localparam int THRESHOLD_CLOCKS = 2;
 
     typedef enum logic [2:0] {
@@ -103,17 +104,23 @@ module bw_ctrl (
                         if (trial_bit == 5'b00001) begin
                             state  <= RELEASE;
                             search <= 1'b0;
+                            count  <= 5'(RELEASE_CLOCKS - 1);
                         end
                     end else begin
                         count <= count - 1'b1;
                     end
                 end
 
-                // SEARCH falls one clock before THREN rises
+                // Unmuting the RF stage kicks the detector, so THREN waits
+                // 8 clocks after SEARCH falls for the chain to settle.
                 RELEASE: begin
-                    state  <= THRESHOLD;
-                    thr_en <= 1'b1;
-                    count  <= 5'(THRESHOLD_CLOCKS - 1);
+                    if (count == 0) begin
+                        state  <= THRESHOLD;
+                        thr_en <= 1'b1;
+                        count  <= 5'(THRESHOLD_CLOCKS - 1);
+                    end else begin
+                        count <= count - 1'b1;
+                    end
                 end
 
                 THRESHOLD: begin

@@ -6,9 +6,11 @@
 
 module bw_ctrl_tb;
 
-    localparam real STEP_MV   = 0.36;
-    localparam real PERIOD_NS = 250.0;
-    localparam int  POINTS    = 4;      // offsets tried within each step
+    localparam real STEP_MV       = 0.36;
+    localparam real PERIOD_NS     = 250.0;
+    localparam int  POINTS        = 4;      // offsets tried within each step
+    localparam int  READY_CLOCKS  = 44;
+    localparam int  UNMUTE_CLOCKS = 8;      // SEARCH falling to THREN rising
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -46,15 +48,21 @@ module bw_ctrl_tb;
     // -------------------------------------------------------------------------
 
     task automatic wake_up(input real offset);
-        real residual;
-        int  clocks;
+        real  residual;
+        int   clocks;
+        int   search_fall;
+        int   thren_rise;
+        logic search_last;
 
         offset_mv = offset;
         rst_n = 1'b0;
         repeat (3) @(posedge clk);
         #1 rst_n = 1'b1;
 
-        clocks = 0;
+        clocks      = 0;
+        search_fall = -1;
+        thren_rise  = -1;
+        search_last = search;
         while (!ready && clocks < 100) begin
             @(posedge clk);
             #1 clocks++;
@@ -62,6 +70,9 @@ module bw_ctrl_tb;
                 $display("FAIL offset %0.3f mV: SEARCH and THREN high together", offset);
                 failures++;
             end
+            if (search_last && !search) search_fall = clocks;
+            if (thr_en && thren_rise < 0) thren_rise = clocks;
+            search_last = search;
         end
 
         residual = trip_mv(trim, 1'b0, 1'b0);
@@ -75,8 +86,12 @@ module bw_ctrl_tb;
         end else if (residual > 0.5 * STEP_MV + 1e-9 || residual < -0.5 * STEP_MV - 1e-9) begin
             $display("FAIL offset %0.3f mV: code %0d leaves %0.3f mV", offset, trim, residual);
             failures++;
-        end else if (clocks != 37) begin
-            $display("FAIL offset %0.3f mV: READY after %0d clocks, not 37", offset, clocks);
+        end else if (search_fall < 0 || thren_rise - search_fall != UNMUTE_CLOCKS) begin
+            $display("FAIL offset %0.3f mV: SEARCH fell at clock %0d and THREN rose at %0d, not %0d later",
+                     offset, search_fall, thren_rise, UNMUTE_CLOCKS);
+            failures++;
+        end else if (clocks != READY_CLOCKS) begin
+            $display("FAIL offset %0.3f mV: READY after %0d clocks, not %0d", offset, clocks, READY_CLOCKS);
             failures++;
         end
     endtask
