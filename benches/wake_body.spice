@@ -30,6 +30,7 @@ XDUT vdd 0 rfin pd clk ready dout wake bleepwake
 .csparam t_pd  = {t_pd}
 .csparam t0    = {t0}
 .csparam t_bit = {t_bit}
+.csparam t_edge = {t_edge}
 .csparam vsupply = {vdd}
 .csparam t_stop  = {t_stop}
 
@@ -93,6 +94,60 @@ while bit < 6
   let bit = bit + 1
 end
 
+* DOUT held low from READY to the end of the first idle bit
+let t_quiet = t0 + t_bit
+meas tran dout_quiet max v(dout) from=$&t_ready_abs to=$&t_quiet
+if dout_quiet gt half
+  let errors = errors + 1
+end
+
+* Every rising edge of DOUT from the pattern's start to the end of the run
+* is counted on the saved waveform, and each one past the pattern's two is
+* an error.
+let high = v(dout) gt half
+let last = length(high) - 1
+let rising = high[1,last] gt high[0,last-1]
+let t_next = time[1,last]
+let inside = (t_next ge t0) * (t_next le t_stop)
+let dout_edges = mean(rising * inside) * length(rising)
+if dout_edges gt 2
+  let errors = errors + dout_edges - 2
+end
+
+* Stretch of each 1 bit, DOUT's fall delay less its rise delay against the
+* carrier's edges. A meas that finds no edge keeps its preset value of -1,
+* which counts as an error and leaves the stretch unprinted.
+let stretch_us = -1e3
+let measured = 1
+let t_on = t0 + t_bit + t_edge/2
+let t_off = t0 + 2*t_bit + t_edge/2
+let t_late = t0 + 4*t_bit
+let dout_rise_a = -1
+let dout_fall_a = -1
+meas tran dout_rise_a when v(dout)=half rise=1 from=$&t_on to=$&t_off
+meas tran dout_fall_a when v(dout)=half fall=1 from=$&t_off to=$&t_late
+if (dout_rise_a lt t_on) | (dout_fall_a lt t_off)
+  let measured = 0
+else
+  let stretch_a = (dout_fall_a - t_off) - (dout_rise_a - t_on)
+  let stretch_us = stretch_a*1e6
+end
+let t_on = t0 + 4*t_bit + t_edge/2
+let t_off = t0 + 5*t_bit + t_edge/2
+let dout_rise_b = -1
+let dout_fall_b = -1
+meas tran dout_rise_b when v(dout)=half rise=1 from=$&t_on to=$&t_off
+meas tran dout_fall_b when v(dout)=half fall=1 from=$&t_off to=$&t_stop
+if (dout_rise_b lt t_on) | (dout_fall_b lt t_off)
+  let measured = 0
+else
+  let stretch_b = (dout_fall_b - t_off) - (dout_rise_b - t_on)
+  let stretch_us = max(stretch_us, stretch_b*1e6)
+end
+if measured = 0
+  let errors = errors + 1
+end
+
 * supply power while listening, in the idle bit before the pattern
 let t1 = t0 + t_bit
 meas tran i_listen avg i(vdd) from=$&t0 to=$&t1
@@ -113,6 +168,13 @@ meas tran env_off avg envelope from=$&t_off to=$&t1
 let env_mv = (env_on - env_off)*1e3
 
 echo "errors = $&errors"
+echo "dout_quiet_v = $&dout_quiet"
+echo "dout_edges = $&dout_edges"
+if measured = 1
+  echo "stretch_us = $&stretch_us"
+else
+  echo "stretch not measured: DOUT misses an edge of a 1 bit"
+end
 echo "t_ready_us = $&t_ready_us"
 echo "analog_mw = $&analog_mw"
 echo "logic_estimate_mw = $&logic_mw"
