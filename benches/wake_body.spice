@@ -68,7 +68,7 @@ XMATCH port rfin match_network
 * ------------------------------------------------------------------------------
 
 .control
-save v(ready) v(dout) v(xdut.xafe.envp) v(xdut.xafe.envn) i(vdd)
+save v(ready) v(dout) v(xdut.cmp) v(xdut.xafe.envp) v(xdut.xafe.envn) i(vdd)
 tran 1n $&t_stop 0 2n
 
 let half = vsupply/2
@@ -114,35 +114,46 @@ if dout_edges gt 2
   let errors = errors + dout_edges - 2
 end
 
-* Stretch of each 1 bit, DOUT's fall delay less its rise delay against the
-* carrier's edges. A meas that finds no edge keeps its preset value of -1,
-* which counts as an error and leaves the stretch unprinted.
+* Stretch of each 1 bit, the fall delay less the rise delay against the
+* carrier's edges, at DOUT and at the comparator output. DOUT moves on clock
+* edges, so its stretch comes in steps of a clock period. A meas that finds
+* no edge keeps its preset value of -1, which counts as an error and leaves
+* the stretch unprinted.
 let stretch_us = -1e3
+let cmp_stretch_us = -1e3
 let measured = 1
 let t_on = t0 + t_bit + t_edge/2
 let t_off = t0 + 2*t_bit + t_edge/2
 let t_late = t0 + 4*t_bit
 let dout_rise_a = -1
 let dout_fall_a = -1
+let cmp_rise_a = -1
+let cmp_fall_a = -1
 meas tran dout_rise_a when v(dout)=half rise=1 from=$&t_on to=$&t_off
 meas tran dout_fall_a when v(dout)=half fall=1 from=$&t_off to=$&t_late
-if (dout_rise_a lt t_on) | (dout_fall_a lt t_off)
+meas tran cmp_rise_a when v(xdut.cmp)=half rise=1 from=$&t_on to=$&t_off
+meas tran cmp_fall_a when v(xdut.cmp)=half fall=1 from=$&t_off to=$&t_late
+if (dout_rise_a lt t_on) | (dout_fall_a lt t_off) | (cmp_rise_a lt t_on) | (cmp_fall_a lt t_off)
   let measured = 0
 else
-  let stretch_a = (dout_fall_a - t_off) - (dout_rise_a - t_on)
-  let stretch_us = stretch_a*1e6
+  let stretch_us = ((dout_fall_a - t_off) - (dout_rise_a - t_on))*1e6
+  let cmp_stretch_us = ((cmp_fall_a - t_off) - (cmp_rise_a - t_on))*1e6
 end
 let t_on = t0 + 4*t_bit + t_edge/2
 let t_off = t0 + 5*t_bit + t_edge/2
 let dout_rise_b = -1
 let dout_fall_b = -1
+let cmp_rise_b = -1
+let cmp_fall_b = -1
 meas tran dout_rise_b when v(dout)=half rise=1 from=$&t_on to=$&t_off
 meas tran dout_fall_b when v(dout)=half fall=1 from=$&t_off to=$&t_stop
-if (dout_rise_b lt t_on) | (dout_fall_b lt t_off)
+meas tran cmp_rise_b when v(xdut.cmp)=half rise=1 from=$&t_on to=$&t_off
+meas tran cmp_fall_b when v(xdut.cmp)=half fall=1 from=$&t_off to=$&t_stop
+if (dout_rise_b lt t_on) | (dout_fall_b lt t_off) | (cmp_rise_b lt t_on) | (cmp_fall_b lt t_off)
   let measured = 0
 else
-  let stretch_b = (dout_fall_b - t_off) - (dout_rise_b - t_on)
-  let stretch_us = max(stretch_us, stretch_b*1e6)
+  let stretch_us = max(stretch_us, ((dout_fall_b - t_off) - (dout_rise_b - t_on))*1e6)
+  let cmp_stretch_us = max(cmp_stretch_us, ((cmp_fall_b - t_off) - (cmp_rise_b - t_on))*1e6)
 end
 if measured = 0
   let errors = errors + 1
@@ -172,8 +183,9 @@ echo "dout_quiet_v = $&dout_quiet"
 echo "dout_edges = $&dout_edges"
 if measured = 1
   echo "stretch_us = $&stretch_us"
+  echo "cmp_stretch_us = $&cmp_stretch_us"
 else
-  echo "stretch not measured: DOUT misses an edge of a 1 bit"
+  echo "stretch not measured: DOUT or CMP misses an edge of a 1 bit"
 end
 echo "t_ready_us = $&t_ready_us"
 echo "analog_mw = $&analog_mw"
