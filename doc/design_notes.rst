@@ -65,6 +65,21 @@ block runs made while designing (scratch decks), not from CI.
      - res_high_po measures about 1000 ohm a micrometre of length at this
        width, below the figure that the xschem symbol shows.
      - Input resistors resized for 20 dB from the simulated value.
+   * - The loop bench fed the amplifier from a 0.9 V common mode behind
+       15 kohm, so it missed the slow_cold decode failure of section 1.4.
+     - The stand-in did not follow the detector's common mode, which moves
+       by 0.67 V across the corners.
+     - The loop bench runs bw_bias, bw_lna and bw_envdet in front of the
+       amplifier, applies its stimulus in series with the detector outputs
+       and prints the settling time (row bbamp_settling).
+   * - With the pair at 400 um2 a side the common-mode loop kept 44 deg of
+       phase margin at fast_hot (loop bench, scratch run).
+     - The pair's capacitance adds a pole at the summing nodes and on the
+       tail, and the 4 kohm nulling resistor left the Miller zero too high.
+     - Nulling resistors of 20 kohm. With the pair at 600 um2 the worst
+       margin is 54 deg (fast_hot). Doubling the width of the feedback
+       pair for headroom brought it back to 43 deg, so that pair stays at
+       2/2.
 
 1.3 Bias and headers
 ~~~~~~~~~~~~~~~~~~~~
@@ -131,15 +146,31 @@ block runs made while designing (scratch decks), not from CI.
      - SEARCH rises with the 16-clock settling count, so the kick has 4 us
        to decay before the first bit.
    * - At slow_cold the wake bench read the 0 after each 1 as 1 (2 errors,
-       signoff run, schematic). Open.
+       signoff run, schematic).
      - The detector output falls within 0.1 us of the carrier's end, but
-       the baseband output decays with a time constant near 0.5 us (a
-       rerun of the composed slow_cold deck with more nodes saved), so
-       DOUT falls 1.76 us after the edge. bw_bbamp alone, driven through
-       12 kohm and 1.8 pF at slow_cold, settles from a 2 mV step in
-       0.2 us, so the tail comes from the chain around it. Its cause is
-       not traced yet.
-     - None yet, listed as pending.
+       the baseband output decayed with a time constant near 0.5 us. The
+       detector's output common mode is 0.58 V at slow_cold (0.94 V at
+       tt, 1.25 V at fast_hot), and the nfet_01v8 input pair needed
+       0.59 V of Vgs there, so its tail device was left with 5 mV of drain
+       voltage and the pair ran on 0.86 uA instead of 10 uA. The loop
+       bench at the chain's own operating point read 0.34 MHz of
+       bandwidth and 1.08 us of settling at slow_cold (0.095 us at tt).
+       bw_bbamp alone had looked fast because its bench fed it at 0.9 V.
+     - A pfet_01v8_lvt input pair with its well on the tail, nfet loads, an
+       nfet second stage, and the common-mode feedback acting on the tail.
+       The tail device keeps 0.34 to 0.40 V at all five corners,
+       and the amplifier settles to a tenth of a 2 mV step in 0.28 us at
+       slow_cold (loop bench). The wake bench then decoded at slow_cold
+       with the comparator falling 0.22 us after the carrier's end.
+   * - DOUT was high from READY to 1 us later at tt with no carrier (wake
+       bench rerun with CMP saved).
+     - SEARCH falling unmutes the RF stage, and the kick drives the
+       detector output to -53 mV and back to +10 mV (tt). The comparator was still high
+       on the tail when THREN rose one clock after SEARCH fell.
+     - THREN rises 8 clocks after SEARCH falls. In a rerun of the composed
+       wake decks with CMP and the baseband saved, the tail at the detector
+       output was 0.023 mV (tt) and 0.047 mV (slow_cold) when THREN rose,
+       against the 0.54 mV threshold, and CMP fell within 15 ns of THREN.
    * - DC sweeps of the held code stopped with "too many analog and
        event-driven alternations" in mismatch samples (trim bench).
      - The controller's bridges stay in the circuit during a DC sweep.
