@@ -22,15 +22,15 @@ T {450 k, ten times the input side for 20 dB} 1920 260 0 0 0.25 0.25 {}
 T {wire load, estimate} 1920 540 0 0 0.25 0.25 {}
 T {wire load, estimate} 1920 680 0 0 0.25 0.25 {}
 T {First stage} 2640 -120 0 0 0.5 0.5 {}
-T {tail 30 uA set by the CMFB, six times its diode, wide for 0.15 V of Vds} 2820 -20 0 0 0.25 0.25 {}
-T {pmos pair takes the detector common mode down to 0.5 V, well on the tail, area for offset} 2820 120 0 0 0.25 0.25 {}
+T {tail 30 uA set by the CMFB, six times its diode, short and wide for a low Vdsat} 2820 -20 0 0 0.25 0.25 {}
+T {lvt pmos pair runs on the 0.58 V detector common mode of slow_cold, well on the tail, 600 um2 for offset} 2820 120 0 0 0.25 0.25 {}
 T {matched to M1} 2820 260 0 0 0.25 0.25 {}
-T {15 uA load, long L for low gm and offset} 2820 400 0 0 0.25 0.25 {}
+T {15 uA load, L of 8 keeps its gm and offset share low} 2820 400 0 0 0.25 0.25 {}
 T {matched to MN1} 2820 540 0 0 0.25 0.25 {}
 T {Second stage} 3540 -120 0 0 0.5 0.5 {}
 T {30 uA common source, short L for a far output pole} 3720 -20 0 0 0.25 0.25 {}
 T {source, three times the pbias diode} 3720 260 0 0 0.25 0.25 {}
-T {nulling resistor moves the Miller zero into the left half plane} 3720 540 0 0 0.25 0.25 {}
+T {20 k nulling resistor puts the Miller zero in the left half plane, near the output pole} 3720 540 0 0 0.25 0.25 {}
 T {Miller capacitor, 1 pF} 3720 820 0 0 0.25 0.25 {}
 T {wire load, estimate} 3720 1100 0 0 0.25 0.25 {}
 T {wire load, estimate} 3720 1240 0 0 0.25 0.25 {}

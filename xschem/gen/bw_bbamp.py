@@ -43,12 +43,12 @@ s.wire_load('sumn', '5f')
 
 s.section('First stage')
 s.pfet('MPT', 'tail', 'cmfb', 'VDDA', P['tail_w'], P['tail_l'], nf=P['tail_nf'], model='pfet_01v8_lvt',
-       note='tail 30 uA set by the CMFB, six times its diode, wide for 0.15 V of Vds')
+       note='tail 30 uA set by the CMFB, six times its diode, short and wide for a low Vdsat')
 s.pfet('M1', 'd1', 'sump', 'tail', P['pair_w'], P['pair_l'], nf=P['pair_nf'], b='tail', model='pfet_01v8_lvt',
-       note='pmos pair takes the detector common mode down to 0.5 V, well on the tail, area for offset')
+       note='lvt pmos pair runs on the 0.58 V detector common mode of slow_cold, well on the tail, 600 um2 for offset')
 s.pfet('M2', 'd2', 'sumn', 'tail', P['pair_w'], P['pair_l'], nf=P['pair_nf'], b='tail', model='pfet_01v8_lvt',
        note='matched to M1')
-s.nfet('MN1', 'd1', 'IBBB', 'VSS', P['load_w'], P['load_l'], nf=P['load_nf'], note='15 uA load, long L for low gm and offset')
+s.nfet('MN1', 'd1', 'IBBB', 'VSS', P['load_w'], P['load_l'], nf=P['load_nf'], note='15 uA load, L of 8 keeps its gm and offset share low')
 s.nfet('MN2', 'd2', 'IBBB', 'VSS', P['load_w'], P['load_l'], nf=P['load_nf'], note='matched to MN1')
 
 s.section('Second stage')
@@ -56,7 +56,7 @@ s.nfet('MN5', 'BBP', 'd1', 'VSS', P['s2_w'], P['s2_l'], note='30 uA common sourc
 s.nfet('MN6', 'BBN', 'd2', 'VSS', P['s2_w'], P['s2_l'])
 s.pfet('MP5', 'BBP', 'pbias', 'VDDA', P['src_w'], 1, nf=P['src_nf'], note='source, three times the pbias diode')
 s.pfet('MP6', 'BBN', 'pbias', 'VDDA', P['src_w'], 1, nf=P['src_nf'])
-s.res('RZP', 'd1', 'zp', P['rz_l'], note='nulling resistor moves the Miller zero into the left half plane')
+s.res('RZP', 'd1', 'zp', P['rz_l'], note='20 k nulling resistor puts the Miller zero in the left half plane, near the output pole')
 s.res('RZN', 'd2', 'zn', P['rz_l'])
 s.mim('CCP', 'zp', 'BBP', P['cc_w'], P['cc_w'], note='Miller capacitor, 1 pF')
 s.mim('CCN', 'zn', 'BBN', P['cc_w'], P['cc_w'])
