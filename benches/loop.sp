@@ -21,13 +21,13 @@ XDET  vdda 0 rfout envp_det envn_det ibdet bw_envdet
 
 * A 2 mV differential step, near the envelope at -45 dBm, rises at 1 us and
 * falls at 4 us.
-.param t_up = 1u
+.param t_up   = 1u
 .param t_down = 4u
-.param t_end = 7u
+.param t_end  = 7u
 .param v_step = 1m
-.csparam t_up = {t_up}
+.csparam t_up   = {t_up}
 .csparam t_down = {t_down}
-.csparam t_end = {t_end}
+.csparam t_end  = {t_end}
 .csparam v_step = {v_step}
 VINP  envp_det envp dc 0 ac 0 PWL(0 0 {t_up} 0 {t_up + 10n} {-v_step} {t_down} {-v_step} {t_down + 10n} 0)
 VINN  envn_det envn dc 0 ac 0 PWL(0 0 {t_up} 0 {t_up + 10n} {v_step} {t_down} {v_step} {t_down + 10n} 0)
