@@ -17,7 +17,9 @@ foreach line [split [read $channel] \n] {
 close $channel
 
 set status 0
-foreach test [lsort [glob -directory [file join $root tcl] */*.test]] {
+set tests [concat [glob -directory [file join $root tcl] */*.test] \
+               [glob -directory [file join $root tests] */*.test]]
+foreach test [lsort $tests] {
     set file [file tail $test]
     if {[catch {exec tclsh $test 2>@1} output]} {
         # tcltest exits 0 on failures, so a non-zero exit is a crash
