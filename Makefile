@@ -17,7 +17,7 @@ SHELL_SO := build/shell/bw_ctrl_shell.so
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists shell venv unit crosscheck test wake clean
+.PHONY: all netlists shell venv unit crosscheck test wake shares residual_corners clean
 
 all: netlists shell
 
@@ -73,6 +73,20 @@ test: all unit crosscheck
 
 wake: all
 	signoff sim signoff/bleepwake.toml wake --corner tt
+
+# ------------------------------------------------------------------------------
+# Mismatch sweeps, outside CI
+# ------------------------------------------------------------------------------
+
+CORES ?= 2
+
+shares: all
+	CORES=$(CORES) tclsh benches/shares.tcl $(SHARES)
+
+# The corners of the smallest and the largest trim step
+residual_corners: all
+	signoff sim signoff/bleepwake.toml trim --corner fast_hot,fast_cold --samples 20 \
+	    -j $(CORES) --out build/residual_corners
 
 clean:
 	rm -rf build

@@ -72,8 +72,8 @@ CWK_C  wake_c  0 1p
 * Receiving diodes
 * ------------------------------------------------------------------------------
 
-* Each reference ends in a diode nfet_01v8 as in its block. IBBB passes a
-* zero-volt source so that its current can be read.
+* Each reference ends in a diode nfet_01v8 as in its block. IBBB and ITRIM
+* pass zero-volt sources so that their currents can be read.
 .subckt bias_diode port vss
 XD port port vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
@@ -84,27 +84,30 @@ XDET_A ibdet_a 0 bias_diode
 VBB_A  ibbb_a ibbb_a_d 0
 XBB_A  ibbb_a_d 0 bias_diode
 XCMP_A ibcmp_a 0 bias_diode
-XTRM_A itrim_a 0 bias_diode
+VTR_A  itrim_a itrim_a_d 0
+XTRM_A itrim_a_d 0 bias_diode
 
 XLNA_B iblna_b 0 bias_diode
 XDET_B ibdet_b 0 bias_diode
 VBB_B  ibbb_b ibbb_b_d 0
 XBB_B  ibbb_b_d 0 bias_diode
 XCMP_B ibcmp_b 0 bias_diode
-XTRM_B itrim_b 0 bias_diode
+VTR_B  itrim_b itrim_b_d 0
+XTRM_B itrim_b_d 0 bias_diode
 
 XLNA_C iblna_c 0 bias_diode
 XDET_C ibdet_c 0 bias_diode
 VBB_C  ibbb_c ibbb_c_d 0
 XBB_C  ibbb_c_d 0 bias_diode
 XCMP_C ibcmp_c 0 bias_diode
-XTRM_C itrim_c 0 bias_diode
+VTR_C  itrim_c itrim_c_d 0
+XTRM_C itrim_c_d 0 bias_diode
 
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
 
-.save v(pd_b) v(vdda_b) v(vddd_b) v(biasok_a) v(biasok_b) i(VBB_A) i(VBB_B) i(VBB_C)
+.save v(pd_b) v(vdda_b) v(vddd_b) v(biasok_a) v(biasok_b) i(VBB_A) i(VBB_B) i(VBB_C) i(VTR_A) i(VTR_B) i(VTR_C)
 
 .control
 tran 5n $&t_stop
@@ -120,22 +123,31 @@ meas tran t_vddd_s trig v(pd_b) val=$&half fall=1 targ v(vddd_b) val=$&high rise
 meas tran ibbb_a avg i(VBB_A) from=$&t_avg to=$&t_stop
 meas tran ibbb_b avg i(VBB_B) from=$&t_avg to=$&t_stop
 meas tran ibbb_c avg i(VBB_C) from=$&t_avg to=$&t_stop
+meas tran itrim_a avg i(VTR_A) from=$&t_avg to=$&t_stop
+meas tran itrim_b avg i(VTR_B) from=$&t_avg to=$&t_stop
+meas tran itrim_c avg i(VTR_C) from=$&t_avg to=$&t_stop
 meas tran biasok_a_end find v(biasok_a) at=$&t_stop
 meas tran biasok_b_end find v(biasok_b) at=$&t_stop
 
 let error_a = abs(ibbb_a/ibbb_c - 1)
 let error_b = abs(ibbb_b/ibbb_c - 1)
-let started = (biasok_a_end gt 0.9*vsupply) & (biasok_b_end gt 0.9*vsupply) & (error_a lt 0.2) & (error_b lt 0.2) & (ibbb_c gt 1u)
+let trim_error_a = abs(itrim_a/itrim_c - 1)
+let trim_error_b = abs(itrim_b/itrim_c - 1)
+let bias_started = (biasok_a_end gt 0.9*vsupply) & (biasok_b_end gt 0.9*vsupply) & (error_a lt 0.2) & (error_b lt 0.2) & (ibbb_c gt 1u)
+let trim_started = (trim_error_a lt 0.2) & (trim_error_b lt 0.2) & (itrim_c gt 0.5u)
+let started = bias_started & trim_started
 let t_biasok_ramp_us = t_ramp_s*1e6
 let t_biasok_pd_us = t_pd_s*1e6
 let t_rails_us = (t_vdda_s + (t_vddd_s - t_vdda_s)*(t_vddd_s gt t_vdda_s))*1e6
 let ibbb_ua = ibbb_c*1e6
+let itrim_ua = itrim_c*1e6
 
 echo "started = $&started"
 echo "t_biasok_ramp_us = $&t_biasok_ramp_us"
 echo "t_biasok_pd_us = $&t_biasok_pd_us"
 echo "t_rails_us = $&t_rails_us"
 echo "ibbb_ua = $&ibbb_ua"
+echo "itrim_ua = $&itrim_ua"
 .endc
 
 .end

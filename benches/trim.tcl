@@ -20,6 +20,41 @@ if {![file readable $shell]} {
 }
 
 # ------------------------------------------------------------------------------
+# Mismatch scope
+# ------------------------------------------------------------------------------
+
+# BW_MISMATCH names the blocks that keep their mismatch, for the per-block
+# share run. The others are wrapped in a subcircuit that sets the kit's
+# mismatch_factor to 0. ngspice resolves a parameter in the innermost
+# subcircuit that defines it, so the kit devices inside see the zero, and
+# their AGAUSS draws are still taken in the same order, so each block keeps
+# the draw it has in the full run of the same seed.
+array set block {XPWR bw_pwr XBIAS bw_bias XLNA bw_lna XDET bw_envdet XBB bw_bbamp XCMP bw_comp}
+set wrappers ""
+if {[info exists ::env(BW_MISMATCH)] && $::env(BW_MISMATCH) ne "all"} {
+    set channel [open $::env(SIGNOFF_NETLIST)]
+    set cells [string map {"\n+" " "} [read $channel]]
+    close $channel
+    foreach name $::env(BW_MISMATCH) {
+        if {$name ni {bw_pwr bw_bias bw_lna bw_envdet bw_bbamp bw_comp}} {
+            puts stderr "trim: BW_MISMATCH names $name, which is not in the bench"
+            exit 1
+        }
+    }
+    foreach {instance cell} [array get block] {
+        if {$cell in $::env(BW_MISMATCH)} {
+            continue
+        }
+        if {![regexp -line -nocase "^\\.subckt $cell (.*)\$" $cells -> ports]} {
+            puts stderr "trim: no .subckt $cell in $::env(SIGNOFF_NETLIST)"
+            exit 1
+        }
+        append wrappers ".subckt ${cell}_matched $ports\n.param mismatch_factor=0\nX1 $ports $cell\n.ends\n"
+        set block($instance) ${cell}_matched
+    }
+}
+
+# ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
@@ -27,11 +62,13 @@ if {![file readable $shell]} {
 # logic inputs, so the toggle voltages are taken in the same session and
 # with the same mismatch draw as the search.
 set deck [string map [list @HEADER@ $::env(SIGNOFF_HEADER) @NETLIST@ $::env(SIGNOFF_NETLIST) \
-    @SHELL@ $shell @CORNER@ $corner @VDD@ $vdd \
+    @SHELL@ $shell @CORNER@ $corner @VDD@ $vdd @WRAPPERS@ $wrappers \
+    @PWR@ $block(XPWR) @BIAS@ $block(XBIAS) @LNA@ $block(XLNA) @DET@ $block(XDET) \
+    @BB@ $block(XBB) @CMP@ $block(XCMP) \
     @HALF@ [expr {$vdd/2.0}]] {* bleepwake offset trim search at @CORNER@
 .include @HEADER@
 .include @NETLIST@
-.model bw_ctrl_shell d_cosim simulation="@SHELL@"
+@WRAPPERS@.model bw_ctrl_shell d_cosim simulation="@SHELL@"
 .model bw_logic_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model bw_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 
@@ -49,13 +86,13 @@ RCLK clk_s clk 100
 * Receiver with the carrier off
 * ------------------------------------------------------------------------------
 
-XPWR  vdd 0 pd vdda vddd readyi douti wakei ready dout wake bw_pwr
-XBIAS vdda 0 iblna ibdet ibbb ibcmp itrim biasok bw_bias
-XLNA  vdda 0 rfin rfout iblna search bw_lna
+XPWR  vdd 0 pd vdda vddd readyi douti wakei ready dout wake @PWR@
+XBIAS vdda 0 iblna ibdet ibbb ibcmp itrim biasok @BIAS@
+XLNA  vdda 0 rfin rfout iblna search @LNA@
 RSRC  rfin 0 50
-XDET  vdda 0 rfout envp_det envn ibdet bw_envdet
-XBB   vdda 0 envp envn bbp bbn ibbb bw_bbamp
-XCMP  vdda vddd 0 bbp bbn trim4 trim3 trim2 trim1 trim0 search thren cmp ibcmp itrim bw_comp
+XDET  vdda 0 rfout envp_det envn ibdet @DET@
+XBB   vdda 0 envp envn bbp bbn ibbb @BB@
+XCMP  vdda vddd 0 bbp bbn trim4 trim3 trim2 trim1 trim0 search thren cmp ibcmp itrim @CMP@
 CRDY  ready 0 1p
 
 * ------------------------------------------------------------------------------

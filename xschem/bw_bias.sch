@@ -584,56 +584,7 @@ C {lab_pin.sym} 1040 1010 0 1 {name=l131 lab=BIASOK}
 C {lab_pin.sym} 1040 1070 0 1 {name=l132 lab=VSS}
 T {wire load, estimate} 1020 1090 0 0 0.2 0.2 {}
 T {Trim unit reference} 0 1210 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1300 0 0 {name=R3
-L=150
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 0 1270 0 1 {name=l133 lab=VDDA}
-C {lab_pin.sym} 0 1330 0 1 {name=l134 lab=divider1}
-C {lab_pin.sym} -20 1300 0 0 {name=l135 lab=VSS}
-T {divider of six units, VDDA/6} -20 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 260 1300 0 0 {name=R4
-L=150
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 260 1270 0 1 {name=l136 lab=divider1}
-C {lab_pin.sym} 260 1330 0 1 {name=l137 lab=divider2}
-C {lab_pin.sym} 240 1300 0 0 {name=l138 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 520 1300 0 0 {name=R5
-L=150
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 520 1270 0 1 {name=l139 lab=divider2}
-C {lab_pin.sym} 520 1330 0 1 {name=l140 lab=divider3}
-C {lab_pin.sym} 500 1300 0 0 {name=l141 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 780 1300 0 0 {name=R6
-L=150
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 780 1270 0 1 {name=l142 lab=divider3}
-C {lab_pin.sym} 780 1330 0 1 {name=l143 lab=divider4}
-C {lab_pin.sym} 760 1300 0 0 {name=l144 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 1300 0 0 {name=R7
-L=150
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1040 1270 0 1 {name=l145 lab=divider4}
-C {lab_pin.sym} 1040 1330 0 1 {name=l146 lab=vref}
-C {lab_pin.sym} 1020 1300 0 0 {name=l147 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 1300 0 0 {name=R8
-L=150
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1300 1270 0 1 {name=l148 lab=vref}
-C {lab_pin.sym} 1300 1330 0 1 {name=l149 lab=VSS}
-C {lab_pin.sym} 1280 1300 0 0 {name=l150 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1300 0 0 {name=M21
+C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=M21
 W=2
 L=2
 nf=1
@@ -647,14 +598,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 1330 0 1 {name=l151 lab=tail}
-C {lab_pin.sym} 1540 1300 0 0 {name=l152 lab=pbias}
-C {lab_pin.sym} 1580 1270 0 1 {name=l153 lab=VDDA}
-C {lab_pin.sym} 1580 1300 0 1 {name=l154 lab=VDDA}
-T {1 uA tail} 1540 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 1300 0 0 {name=M22
-W=4
-L=2
+C {lab_pin.sym} 20 1330 0 1 {name=l133 lab=tail}
+C {lab_pin.sym} -20 1300 0 0 {name=l134 lab=pbias}
+C {lab_pin.sym} 20 1270 0 1 {name=l135 lab=VDDA}
+C {lab_pin.sym} 20 1300 0 1 {name=l136 lab=VDDA}
+T {1 uA tail} -20 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1300 0 0 {name=M22
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -666,14 +617,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 1330 0 1 {name=l155 lab=mirror}
-C {lab_pin.sym} 1800 1300 0 0 {name=l156 lab=feedback}
-C {lab_pin.sym} 1840 1270 0 1 {name=l157 lab=tail}
-C {lab_pin.sym} 1840 1300 0 1 {name=l158 lab=VDDA}
-T {lvt pair for headroom at 0.3 V} 1800 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1300 0 0 {name=M23
-W=4
-L=2
+C {lab_pin.sym} 280 1330 0 1 {name=l137 lab=mirror}
+C {lab_pin.sym} 240 1300 0 0 {name=l138 lab=qb}
+C {lab_pin.sym} 280 1270 0 1 {name=l139 lab=tail}
+C {lab_pin.sym} 280 1300 0 1 {name=l140 lab=VDDA}
+T {large lvt pair, its offset adds to VT ln 8} 240 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1300 0 0 {name=M23
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -685,13 +636,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 1330 0 1 {name=l159 lab=drive}
-C {lab_pin.sym} 2060 1300 0 0 {name=l160 lab=vref}
-C {lab_pin.sym} 2100 1270 0 1 {name=l161 lab=tail}
-C {lab_pin.sym} 2100 1300 0 1 {name=l162 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 1300 0 0 {name=M24
-W=1
-L=4
+C {lab_pin.sym} 540 1330 0 1 {name=l141 lab=drive}
+C {lab_pin.sym} 500 1300 0 0 {name=l142 lab=qa}
+C {lab_pin.sym} 540 1270 0 1 {name=l143 lab=tail}
+C {lab_pin.sym} 540 1300 0 1 {name=l144 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1300 0 0 {name=M24
+W=2
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -703,13 +654,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2360 1270 0 1 {name=l163 lab=mirror}
-C {lab_pin.sym} 2320 1300 0 0 {name=l164 lab=mirror}
-C {lab_pin.sym} 2360 1330 0 1 {name=l165 lab=VSS}
-C {lab_pin.sym} 2360 1300 0 1 {name=l166 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 1300 0 0 {name=M25
-W=1
-L=4
+C {lab_pin.sym} 800 1270 0 1 {name=l145 lab=mirror}
+C {lab_pin.sym} 760 1300 0 0 {name=l146 lab=mirror}
+C {lab_pin.sym} 800 1330 0 1 {name=l147 lab=VSS}
+C {lab_pin.sym} 800 1300 0 1 {name=l148 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1300 0 0 {name=M25
+W=2
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -721,11 +672,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 1270 0 1 {name=l167 lab=drive}
-C {lab_pin.sym} 2580 1300 0 0 {name=l168 lab=mirror}
-C {lab_pin.sym} 2620 1330 0 1 {name=l169 lab=VSS}
-C {lab_pin.sym} 2620 1300 0 1 {name=l170 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2860 1300 0 0 {name=M26
+C {lab_pin.sym} 1060 1270 0 1 {name=l149 lab=drive}
+C {lab_pin.sym} 1020 1300 0 0 {name=l150 lab=mirror}
+C {lab_pin.sym} 1060 1330 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 1060 1300 0 1 {name=l152 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1300 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 1270 0 1 {name=l153 lab=drive}
+C {lab_pin.sym} 1300 1330 0 1 {name=l154 lab=VDDA}
+T {dominant pole of the loop} 1280 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1300 0 0 {name=M26
 W=4
 L=2
 nf=2
@@ -739,12 +694,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2880 1330 0 1 {name=l171 lab=feedback}
-C {lab_pin.sym} 2840 1300 0 0 {name=l172 lab=drive}
-C {lab_pin.sym} 2880 1270 0 1 {name=l173 lab=VDDA}
-C {lab_pin.sym} 2880 1300 0 1 {name=l174 lab=VDDA}
-T {2 uA into R9} 2840 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3120 1300 0 0 {name=M27
+C {lab_pin.sym} 1580 1330 0 1 {name=l155 lab=qa}
+C {lab_pin.sym} 1540 1300 0 0 {name=l156 lab=drive}
+C {lab_pin.sym} 1580 1270 0 1 {name=l157 lab=VDDA}
+C {lab_pin.sym} 1580 1300 0 1 {name=l158 lab=VDDA}
+T {branch A, two long fingers for matching} 1540 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 1300 0 0 {name=M28
 W=4
 L=2
 nf=2
@@ -758,21 +713,138 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3140 1330 0 1 {name=l175 lab=ITRIM}
-C {lab_pin.sym} 3100 1300 0 0 {name=l176 lab=drive}
-C {lab_pin.sym} 3140 1270 0 1 {name=l177 lab=VDDA}
-C {lab_pin.sym} 3140 1300 0 1 {name=l178 lab=VDDA}
-T {matched to M26} 3100 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3380 1300 0 0 {name=R9
-L=150
+C {lab_pin.sym} 1840 1330 0 1 {name=l159 lab=qb}
+C {lab_pin.sym} 1800 1300 0 0 {name=l160 lab=drive}
+C {lab_pin.sym} 1840 1270 0 1 {name=l161 lab=VDDA}
+C {lab_pin.sym} 1840 1300 0 1 {name=l162 lab=VDDA}
+T {branch B, matched to M26} 1800 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 1300 0 0 {name=M27
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2100 1330 0 1 {name=l163 lab=ITRIM}
+C {lab_pin.sym} 2060 1300 0 0 {name=l164 lab=drive}
+C {lab_pin.sym} 2100 1270 0 1 {name=l165 lab=VDDA}
+C {lab_pin.sym} 2100 1300 0 1 {name=l166 lab=VDDA}
+T {ITRIM, one finger of M26} 2060 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 2340 1300 0 0 {name=Q1
+model=pnp_05v5_W0p68L0p68
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2360 1330 0 1 {name=l167 lab=VSS}
+C {lab_pin.sym} 2320 1300 0 0 {name=l168 lab=VSS}
+C {lab_pin.sym} 2360 1270 0 1 {name=l169 lab=qa}
+T {one pnp} 2320 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2600 1300 0 0 {name=R10
+L=590
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3380 1270 0 1 {name=l179 lab=feedback}
-C {lab_pin.sym} 3380 1330 0 1 {name=l180 lab=VSS}
-C {lab_pin.sym} 3360 1300 0 0 {name=l181 lab=VSS}
-T {same unit as R1} 3360 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3640 1300 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3640 1270 0 1 {name=l182 lab=drive}
-C {lab_pin.sym} 3640 1330 0 1 {name=l183 lab=VDDA}
-T {dominant pole of the loop} 3620 1350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2600 1270 0 1 {name=l170 lab=qa}
+C {lab_pin.sym} 2600 1330 0 1 {name=l171 lab=VSS}
+C {lab_pin.sym} 2580 1300 0 0 {name=l172 lab=VSS}
+T {CTAT share, VBE over R} 2580 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2860 1300 0 0 {name=R11
+L=54
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2860 1270 0 1 {name=l173 lab=qb}
+C {lab_pin.sym} 2860 1330 0 1 {name=l174 lab=qe}
+C {lab_pin.sym} 2840 1300 0 0 {name=l175 lab=VSS}
+T {PTAT share, VT ln 8 over R} 2840 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3120 1300 0 0 {name=R12
+L=590
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3120 1270 0 1 {name=l176 lab=qb}
+C {lab_pin.sym} 3120 1330 0 1 {name=l177 lab=VSS}
+C {lab_pin.sym} 3100 1300 0 0 {name=l178 lab=VSS}
+T {matched to R10} 3100 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 3380 1300 0 0 {name=Q2
+model=pnp_05v5_W0p68L0p68
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 3400 1330 0 1 {name=l179 lab=VSS}
+C {lab_pin.sym} 3360 1300 0 0 {name=l180 lab=VSS}
+C {lab_pin.sym} 3400 1270 0 1 {name=l181 lab=qe}
+T {eight pnp, separate draws} 3360 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 3640 1300 0 0 {name=Q3
+model=pnp_05v5_W0p68L0p68
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 3660 1330 0 1 {name=l182 lab=VSS}
+C {lab_pin.sym} 3620 1300 0 0 {name=l183 lab=VSS}
+C {lab_pin.sym} 3660 1270 0 1 {name=l184 lab=qe}
+C {sky130_fd_pr/pnp_05v5.sym} 3900 1300 0 0 {name=Q4
+model=pnp_05v5_W0p68L0p68
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 3920 1330 0 1 {name=l185 lab=VSS}
+C {lab_pin.sym} 3880 1300 0 0 {name=l186 lab=VSS}
+C {lab_pin.sym} 3920 1270 0 1 {name=l187 lab=qe}
+C {sky130_fd_pr/pnp_05v5.sym} 4160 1300 0 0 {name=Q5
+model=pnp_05v5_W0p68L0p68
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 4180 1330 0 1 {name=l188 lab=VSS}
+C {lab_pin.sym} 4140 1300 0 0 {name=l189 lab=VSS}
+C {lab_pin.sym} 4180 1270 0 1 {name=l190 lab=qe}
+C {sky130_fd_pr/pnp_05v5.sym} 4420 1300 0 0 {name=Q6
+model=pnp_05v5_W0p68L0p68
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 4440 1330 0 1 {name=l191 lab=VSS}
+C {lab_pin.sym} 4400 1300 0 0 {name=l192 lab=VSS}
+C {lab_pin.sym} 4440 1270 0 1 {name=l193 lab=qe}
+C {sky130_fd_pr/pnp_05v5.sym} 4680 1300 0 0 {name=Q7
+model=pnp_05v5_W0p68L0p68
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 4700 1330 0 1 {name=l194 lab=VSS}
+C {lab_pin.sym} 4660 1300 0 0 {name=l195 lab=VSS}
+C {lab_pin.sym} 4700 1270 0 1 {name=l196 lab=qe}
+C {sky130_fd_pr/pnp_05v5.sym} 4940 1300 0 0 {name=Q8
+model=pnp_05v5_W0p68L0p68
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 4960 1330 0 1 {name=l197 lab=VSS}
+C {lab_pin.sym} 4920 1300 0 0 {name=l198 lab=VSS}
+C {lab_pin.sym} 4960 1270 0 1 {name=l199 lab=qe}
+C {sky130_fd_pr/pnp_05v5.sym} 5200 1300 0 0 {name=Q9
+model=pnp_05v5_W0p68L0p68
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 5220 1330 0 1 {name=l200 lab=VSS}
+C {lab_pin.sym} 5180 1300 0 0 {name=l201 lab=VSS}
+C {lab_pin.sym} 5220 1270 0 1 {name=l202 lab=qe}
+C {sky130_fd_pr/pfet_01v8.sym} 5460 1300 0 0 {name=M29
+W=0.5
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5480 1330 0 1 {name=l203 lab=qa}
+C {lab_pin.sym} 5440 1300 0 0 {name=l204 lab=pbias}
+C {lab_pin.sym} 5480 1270 0 1 {name=l205 lab=VDDA}
+C {lab_pin.sym} 5480 1300 0 1 {name=l206 lab=VDDA}
+T {start-up leak into A, drives the loop out of zero current} 5440 1350 0 0 0.2 0.2 {}

@@ -57,25 +57,29 @@ flag = [
     n("M20", "BIASOK", "sense_b", "VSS", 0.42, 0.5),
     w("BIASOK", "20f"),
 ]
-trim = [
-    r("R3", "VDDA", "divider1", note="divider of six units, VDDA/6"),
-    r("R4", "divider1", "divider2"),
-    r("R5", "divider2", "divider3"),
-    r("R6", "divider3", "divider4"),
-    r("R7", "divider4", "vref"),
-    r("R8", "vref", "VSS"),
+P = dict(ptat_l=54, ctat_l=590, leak_l=8, pair_w=8, pair_l=4, sink_w=2, sink_l=8, branch_w=2, branch_l=2)
+for a in sys.argv[1:]:
+    k, v = a.split("="); P[k] = float(v)
+
+reference = [
     p("M21", "tail", "pbias", "VDDA", 2, 2, note="1 uA tail"),
-    p("M22", "mirror", "feedback", "tail", 4, 2, kind="pfet_lvt", note="lvt pair for headroom at 0.3 V"),
-    p("M23", "drive", "vref", "tail", 4, 2, kind="pfet_lvt"),
-    n("M24", "mirror", "mirror", "VSS", 1, 4),
-    n("M25", "drive", "mirror", "VSS", 1, 4),
-    p("M26", "feedback", "drive", "VDDA", 4, 2, 2, note="2 uA into R9"),
-    p("M27", "ITRIM", "drive", "VDDA", 4, 2, 2, note="matched to M26"),
-    r("R9", "feedback", "VSS", note="same unit as R1"),
+    p("M22", "mirror", "qb", "tail", P["pair_w"], P["pair_l"], kind="pfet_lvt", note="large lvt pair, its offset adds to VT ln 8"),
+    p("M23", "drive", "qa", "tail", P["pair_w"], P["pair_l"], kind="pfet_lvt"),
+    n("M24", "mirror", "mirror", "VSS", P["sink_w"], P["sink_l"]),
+    n("M25", "drive", "mirror", "VSS", P["sink_w"], P["sink_l"]),
     c("C4", "drive", "VDDA", 10, 10, note="dominant pole of the loop"),
+    p("M26", "qa", "drive", "VDDA", 2 * P["branch_w"], P["branch_l"], 2, note="branch A, two long fingers for matching"),
+    p("M28", "qb", "drive", "VDDA", 2 * P["branch_w"], P["branch_l"], 2, note="branch B, matched to M26"),
+    p("M27", "ITRIM", "drive", "VDDA", P["branch_w"], P["branch_l"], 1, note="ITRIM, one finger of M26"),
+    q("Q1", "qa", note="one pnp"),
+    r("R10", "qa", "VSS", note="CTAT share, VBE over R", L=P["ctat_l"]),
+    r("R11", "qb", "qe", note="PTAT share, VT ln 8 over R", L=P["ptat_l"]),
+    r("R12", "qb", "VSS", note="matched to R10", L=P["ctat_l"]),
+] + [q("Q%d" % i, "qe", note="eight pnp, separate draws" if i == 2 else "") for i in range(2, 10)] + [
+    p("M29", "qa", "pbias", "VDDA", 0.5, P["leak_l"], note="start-up leak into A, drives the loop out of zero current"),
 ]
 groups = [("Beta multiplier", core), ("Bias outputs", outputs), ("Start-up", startup),
-          ("Start detector", detect), ("BIASOK driver", flag), ("Trim unit reference", trim)]
+          ("Start detector", detect), ("BIASOK driver", flag), ("Trim unit reference", reference)]
 
 sch(HERE / "../bw_bias.sch", banner("bw_bias.sch", "beta-multiplier bias and trim reference"), ports, groups)
 sym(HERE / "../bw_bias.sym", banner("bw_bias.sym", "beta-multiplier bias and trim reference"), ports)

@@ -14,6 +14,7 @@ PINS = {
     "res":  {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
     "mim":  {"c0": (0, -30), "c1": (0, 30)},
     "capa": {"p": (0, -30), "m": (0, 30)},
+    "pnp":  {"C": (20, 30), "B": (-20, 0), "E": (20, -30)},
 }
 FET_ATTR = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'"\n'
             'pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'"\n'
@@ -59,13 +60,16 @@ def sch(path, banner, ports, groups):
             elif k == "mim":
                 attr = "name=%s model=cap_mim_m3_1 W=%s L=%s MF=1 spiceprefix=X" % (d["name"], d["W"], d["L"])
                 sym = KIT + "cap_mim_m3_1.sym"
+            elif k == "pnp":
+                attr = "name=%s\nmodel=pnp_05v5_W0p68L0p68\nm=1\nspiceprefix=X" % d["name"]
+                sym = KIT + "pnp_05v5.sym"
             elif k == "capa":
                 attr = "name=%s\nm=1\nvalue=%s" % (d["name"], d["value"])
                 sym = "capa.sym"
             out.append("C {%s} %d %d 0 0 {%s}\n" % (sym, x, gy, attr))
             for pin, (px, py) in pins.items():
                 flip = 0 if px <= 0 and pin in ("G", "B") and k in ("res",) else (1 if px > 0 or (px == 0 and False) else 0)
-                if pin in ("G",) or (k == "res" and pin == "B"):
+                if pin in ("G",) or (k in ("res", "pnp") and pin == "B"):
                     flip = 0
                 else:
                     flip = 1
@@ -113,8 +117,10 @@ def n(name, d, g, s, W, L, nf=1, note="", kind="nfet", b=None):
                 nets={"D": d, "G": g, "S": s, "B": b or ("VSS" if kind.startswith("n") else "VDDA")})
 def p(name, d, g, s, W, L, nf=1, note="", kind="pfet", b=None):
     return n(name, d, g, s, W, L, nf, note, kind, b)
-def r(name, a, b, note=""):
-    return dict(kind="res", name=name, L=150, note=note, nets={"P": a, "M": b, "B": "VSS"})
+def r(name, a, b, note="", L=150):
+    return dict(kind="res", name=name, L=L, note=note, nets={"P": a, "M": b, "B": "VSS"})
+def q(name, e, note=""):
+    return dict(kind="pnp", name=name, note=note, nets={"C": "VSS", "B": "VSS", "E": e})
 def c(name, a, b, W, L, note=""):
     return dict(kind="mim", name=name, W=W, L=L, note=note, nets={"c0": a, "c1": b})
 def w(net, value):

@@ -1,0 +1,65 @@
+# ==============================================================================
+# shares.tcl           pre-trim offset sigma by block
+# ==============================================================================
+
+set blocks [expr {[llength $argv] ? $argv : {bw_envdet bw_bbamp bw_comp bw_bias all}}]
+set cores  [expr {[info exists ::env(CORES)] ? $::env(CORES) : 2}]
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+# The trim bench keeps the mismatch of the blocks named in BW_MISMATCH only,
+# with the 20 fixed seeds of the pretrim_sigma row at tt.
+foreach name $blocks {
+    set folder build/shares/$name
+    puts "trim at tt, 20 seeds, mismatch in $name"
+    set ::env(BW_MISMATCH) $name
+    if {[catch {exec signoff sim signoff/bleepwake.toml trim --corner tt --samples 20 \
+                     -j $cores --out $folder >@stdout 2>@stderr}]} {
+        puts stderr "shares: the run of $name failed, see $folder"
+        exit 1
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+proc sigma {numbers} {
+    set n [llength $numbers]
+    set mean [expr {[tcl::mathop::+ {*}$numbers]/double($n)}]
+    set sum 0.0
+    foreach x $numbers {
+        set sum [expr {$sum + ($x - $mean)**2}]
+    }
+    return [expr {sqrt($sum/($n - 1))}]
+}
+
+puts [format "%-10s %8s %8s" block sigma_mv samples]
+set squares 0.0
+foreach name $blocks {
+    set path build/shares/$name/spec/values.csv
+    if {[catch {open $path} channel]} {
+        puts stderr "shares: $path cannot be read"
+        exit 1
+    }
+    set numbers {}
+    foreach line [split [read $channel] \n] {
+        set fields [split $line ,]
+        if {[lindex $fields 0] eq "pretrim_sigma"} {
+            lappend numbers [lindex $fields 2]
+        }
+    }
+    close $channel
+    if {[llength $numbers] != 20} {
+        puts stderr "shares: $path holds [llength $numbers] pretrim samples, not 20"
+        exit 1
+    }
+    set value [sigma $numbers]
+    puts [format "%-10s %8.3f %8d" $name $value [llength $numbers]]
+    if {$name ne "all"} {
+        set squares [expr {$squares + $value**2}]
+    }
+}
+puts [format "%-10s %8.3f" "root sum" [expr {sqrt($squares)}]]
