@@ -2,8 +2,11 @@
 # shares.tcl           pre-trim offset sigma by block
 # ==============================================================================
 
-set blocks [expr {[llength $argv] ? $argv : {bw_envdet bw_bbamp bw_comp bw_bias all}}]
-set cores  [expr {[info exists ::env(CORES)] ? $::env(CORES) : 2}]
+# With -table first, the table is printed from runs already made.
+set table_only [expr {[lindex $argv 0] eq "-table"}]
+set argv       [lrange $argv $table_only end]
+set blocks     [expr {[llength $argv] ? $argv : {bw_envdet bw_bbamp bw_comp bw_bias all}}]
+set cores      [expr {[info exists ::env(CORES)] ? $::env(CORES) : 2}]
 
 # ------------------------------------------------------------------------------
 # Runs
@@ -11,7 +14,7 @@ set cores  [expr {[info exists ::env(CORES)] ? $::env(CORES) : 2}]
 
 # The trim bench keeps the mismatch of the blocks named in BW_MISMATCH only,
 # with the 20 fixed seeds of the pretrim_sigma row at tt.
-foreach name $blocks {
+foreach name [expr {$table_only ? {} : $blocks}] {
     set folder build/shares/$name
     puts "trim at tt, 20 seeds, mismatch in $name"
     set ::env(BW_MISMATCH) $name
@@ -39,21 +42,19 @@ proc sigma {numbers} {
 puts [format "%-10s %8s %8s" block sigma_mv samples]
 set squares 0.0
 foreach name $blocks {
-    set path build/shares/$name/spec/values.csv
-    if {[catch {open $path} channel]} {
-        puts stderr "shares: $path cannot be read"
-        exit 1
-    }
     set numbers {}
-    foreach line [split [read $channel] \n] {
-        set fields [split $line ,]
-        if {[lindex $fields 0] eq "pretrim_sigma"} {
-            lappend numbers [lindex $fields 2]
+    foreach path [glob -nocomplain build/shares/$name/spec/trim/tt_sample_*/command.log] {
+        set channel [open $path]
+        set found [regexp -line {^pretrim_mv = (\S+)$} [read $channel] -> value]
+        close $channel
+        if {!$found || ![string is double -strict $value]} {
+            puts stderr "shares: no 'pretrim_mv = number' in $path"
+            exit 1
         }
+        lappend numbers $value
     }
-    close $channel
     if {[llength $numbers] != 20} {
-        puts stderr "shares: $path holds [llength $numbers] pretrim samples, not 20"
+        puts stderr "shares: build/shares/$name holds [llength $numbers] samples, not 20"
         exit 1
     }
     set value [sigma $numbers]
