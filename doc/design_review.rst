@@ -134,7 +134,9 @@ for none, and the test or run that covers it.
      - READY rises while the unmute kick is still at the comparator, so
        DOUT is high from READY for 1 us with no carrier (tt).
      - high
-     - R10_FIX
+     - THREN rises 8 clocks after SEARCH falls, so the kick has 2 us to
+       decay before the threshold and READY. READY then comes 44 clocks
+       after reset.
      - wake at five corners, whose errors count DOUT high between READY and
        the pattern and extra DOUT rising edges in the pattern.
    * - R11
