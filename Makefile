@@ -44,7 +44,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
