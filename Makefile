@@ -23,7 +23,7 @@ PICTURES := $(patsubst %,doc/%.png,$(DRAWN))
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists shell layout pictures venv unit crosscheck test wake shares residual_corners clean
+.PHONY: all netlists shell layout pictures venv unit crosscheck test wake wake_search shares residual_corners clean
 
 all: netlists shell layout
 
@@ -42,13 +42,19 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # Drawn cells
 # ------------------------------------------------------------------------------
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(patsubst %,build/extracted/%.fingers.spice,$(DRAWN))
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "$@ was not written, see build/layout/$*.log"; exit 1; }
+
+# The simulated netlist of each drawn cell: Magic's extraction with the
+# fingers of each transistor joined
+build/extracted/%.fingers.spice: build/layout/%.gds layout/fingers.tcl
+	signoff extract signoff/$*.toml $*
+	tclsh layout/fingers.tcl build/extracted/$*.spice $@
 
 # Pictures are committed; remake them after a layout change
 pictures: $(PICTURES)
@@ -109,6 +115,10 @@ CORES ?= 2
 
 shares: all
 	CORES=$(CORES) tclsh benches/shares.tcl $(SHARES)
+
+# A call already on the air during the search
+wake_search: all
+	signoff sim signoff/sweeps/wake_search.toml wake_search --corner tt --out build/sweeps/wake_search
 
 # The corners of the smallest and the largest trim step
 residual_corners: all

@@ -7,7 +7,7 @@
 * Supply and bias current
 * ------------------------------------------------------------------------------
 VDD     vdda    0       {vdd}
-IDET    vdda    ibdet   2u
+IDET    vdda    ibdet   4u
 
 * ------------------------------------------------------------------------------
 * Carrier

@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------------------
 VDD     vdda    0       {vdd}
 ILNA    vdda    iblna   10u
-IDET    vdda    ibdet   2u
+IDET    vdda    ibdet   4u
 
 * ------------------------------------------------------------------------------
 * RF stage and detector

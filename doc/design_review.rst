@@ -151,7 +151,11 @@ for none, and the test or run that covers it.
      - The trim range covers 2.3 sigma of the pre-trim offset (2.16 mV),
        and no single contributor brings it to 4 sigma.
      - high
-     - R12_FIX
+     - Budget by device toward 1.25 mV. The detector followers are
+       nfet_01v8 of the same area, with a wider gate-bias diode that keeps
+       their output common mode. The baseband pair is a 600 um2 pfet pair
+       and the comparator has long loads (8/8) and mirrors (2/8). A run with
+       mismatch in one block at a time gives the shares.
      - trim over 20 seeds (pretrim_sigma, reported), and the per-block
        share run recorded in the design notes.
    * - R13

@@ -178,9 +178,9 @@ C {lab_pin.sym} 20 230 0 1 {name=l34 lab=VDDA}
 C {lab_pin.sym} 20 260 0 1 {name=l35 lab=VDDA}
 T {10 units, 10 uA} -20 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 260 0 0 {name=M6
-W=4
+W=8
 L=2
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -195,7 +195,7 @@ C {lab_pin.sym} 280 290 0 1 {name=l36 lab=IBDET}
 C {lab_pin.sym} 240 260 0 0 {name=l37 lab=pbias}
 C {lab_pin.sym} 280 230 0 1 {name=l38 lab=VDDA}
 C {lab_pin.sym} 280 260 0 1 {name=l39 lab=VDDA}
-T {2 units, 2 uA} 240 310 0 0 0.2 0.2 {}
+T {4 units, 4 uA, follower output resistance well under the baseband input resistors} 240 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 260 0 0 {name=M7
 W=20
 L=2

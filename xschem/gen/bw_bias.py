@@ -25,7 +25,7 @@ core = [
 ]
 outputs = [
     p("M5", "IBLNA", "pbias", "VDDA", 20, 2, 10, note="10 units, 10 uA"),
-    p("M6", "IBDET", "pbias", "VDDA", 4, 2, 2, note="2 units, 2 uA"),
+    p("M6", "IBDET", "pbias", "VDDA", 8, 2, 4, note="4 units, 4 uA, follower output resistance well under the baseband input resistors"),
     p("M7", "IBBB", "pbias", "VDDA", 20, 2, 10, note="10 units, 10 uA"),
     p("M8", "IBCMP", "pbias", "VDDA", 10, 2, 5, note="5 units, 5 uA"),
     w("pbias", "30f"), w("nbias", "20f"),

@@ -10,7 +10,7 @@ sys.path.insert(0, str(HERE))
 from sheet import Sheet, symbol
 
 P = dict(pair_w=40, pair_l=2, pair_nf=4, degeneration_l=100, sink_w=16, sink_l=16,
-         load_w=8, load_l=8, mirror_w=2, mirror_l=8, unit_w=0.7, unit_l=6, trim_diodes=43)
+         load_w=8, load_l=8, mirror_w=2, mirror_l=8, unit_w=0.7, unit_l=6, trim_diodes=37)
 for a in sys.argv[1:]:
     k, v = a.split('='); P[k] = float(v)
 
