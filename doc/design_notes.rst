@@ -220,6 +220,35 @@ block runs made while designing (scratch decks), not from CI.
      - The toggle voltages are taken from slow up and down ramps in the
        same transient as the search, and the mean of the two crossings
        cancels the comparator's delay.
+   * - On the extracted core the wake benches had not finished after
+       their 30-minute time-out at any of the five corners, and the
+       carrier-in-search case not after 60 minutes (signoff run).
+     - Magic writes each of the 140 fingers of the RF input device as a
+       device of its own, so bw_lna went from 15 to 180 devices and the
+       receiver to 526, each evaluated at every time point of the carrier.
+       The larger comparator and bias added to it.
+     - layout/fingers.tcl joins fingers that share every net, model,
+       length and finger width into one device with nf fingers for
+       simulation (180 devices to 30 in bw_lna, 48 to 21 in bw_envdet),
+       the wake bench's time-out went to 60 minutes, and the
+       carrier-in-search case runs from `make wake_search`, outside CI.
+       The joined and the finger-by-finger netlists agree at the carrier
+       (front gain within 0.14 dB and S11 within 0.7 dB at tt and fast_cold) but not
+       near 6 GHz, where the joined one gives the higher k (section 2).
+   * - After the baseband pair moved to pfet and the core was extracted,
+       the trim step reached 0.437 mV at slow_cold, and one of the 20
+       samples at tt ended with a residual of 0.30 mV at a step of
+       0.45 mV (signoff run, trim).
+     - The followers' output resistance, about 14 kohm at tt and 22 kohm
+       at slow_cold, where the baseband feedback returns about 1 uA into
+       each detector output, sits in series with the 29 kohm baseband
+       input resistors and sets the gain from the detector output to the
+       comparator, and with it the step.
+     - IBDET doubled to 4 uA, so each follower runs on 6 uA, and the
+       ITRIM diode went from 43 to 37 units to keep the step near
+       0.36 mV. The step then lay between 0.361 and 0.373 mV at the five
+       corners, and the worst residual over the 20 samples at tt was
+       0.219 mV (`signoff sim` trim, extracted core).
 
 1.5 Layout of the RF stage and detector
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -298,9 +327,12 @@ two RF benches with 2 nH.
 The resistor is sized from the 2 nH runs. The table below gives the least
 series resistance (Rmin, from the source stability circle after the drawn
 resistor is de-embedded) and the drawn resistor at each corner, from
-`signoff sim` of sparam and sparam_2nh on the extracted core, res_high_po
-W 30 um and L 0.9 um. The row stabiliser_margin holds Rmin at 2 nH to at
-most 1/1.3 (0.769) of the drawn resistor at every corner.
+`signoff sim` of sparam and sparam_2nh on the extracted core with its
+fingers joined, res_high_po W 30 um and L 0.9 um, IBDET 4 uA. The row
+stabiliser_margin holds Rmin at 2 nH to at most 1/1.3 (0.769) of the drawn
+resistor at every corner. Magic's finger-by-finger netlist of the same
+layout gave a higher Rmin at 2 nH (14.5 ohm at fast_cold, 0.71 of the
+resistor, k_min 2.00 near 6 GHz) and also meets the row.
 
 .. list-table::
    :header-rows: 1
@@ -313,34 +345,34 @@ most 1/1.3 (0.769) of the drawn resistor at every corner.
      - Rmin over resistor, 2 nH
    * - tt
      - 23.9 ohm
-     - 9.2 ohm
-     - 13.8 ohm
-     - 2.19
-     - 0.58
+     - 7.9 ohm
+     - 11.8 ohm
+     - 2.78
+     - 0.49
    * - slow_cold
      - 26.6 ohm
-     - 10.4 ohm
-     - 15.7 ohm
-     - 2.10
-     - 0.59
+     - 9.1 ohm
+     - 13.6 ohm
+     - 2.72
+     - 0.51
    * - slow_hot
      - 27.5 ohm
-     - 8.7 ohm
-     - 12.7 ohm
-     - 2.20
-     - 0.46
+     - 7.4 ohm
+     - 10.8 ohm
+     - 2.59
+     - 0.39
    * - fast_cold
      - 20.3 ohm
-     - 9.5 ohm
-     - 14.4 ohm
-     - 2.01
-     - 0.71
+     - 8.1 ohm
+     - 12.3 ohm
+     - 2.56
+     - 0.60
    * - fast_hot
      - 21.0 ohm
-     - 8.1 ohm
-     - 12.0 ohm
-     - 2.29
-     - 0.57
+     - 6.8 ohm
+     - 10.2 ohm
+     - 2.79
+     - 0.49
 
 The low-resistance corner sets the size. With the first cut's L of 0.5 um
 the resistor was 16.7 ohm at fast_cold against an Rmin of 13.2 ohm at 2 nH
@@ -353,9 +385,10 @@ move the input impedance, so the off-chip match was fixed again at typical
 for 1 nH on the extracted core. An AC run of the match deck at tt with the
 match taken out gave 36.5 - j108 ohm at 915 MHz, and the match became
 22 nH and 1.6 pF, in place of the first cut's 25.6 nH and 2.7 pF. The
-match bench on the extracted core then gave S11 of at most -21.3 dB at the
-five corners with 1 nH and at most -19.0 dB (slow_cold) with 2 nH, and a
-front gain from 20.2 dB (slow_hot) to 23.4 dB (fast_cold).
+match bench on the extracted core then gave S11 of at most -21.6 dB at the
+five corners with 1 nH and at most -18.7 dB (slow_cold) with 2 nH, and a
+front gain from 20.0 dB (slow_hot) to 23.1 dB (fast_cold), with IBDET at
+4 uA.
 The sparam bench (bw_lna loaded by bw_envdet, port 2 behind a DC block,
 10 MHz to 6 GHz) was run at tt on the schematic netlist with a drawn
 resistor of 19.55 ohm (res_high_po, W 30 um and L 0.5 um). After that

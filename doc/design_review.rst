@@ -75,7 +75,8 @@ for none, and the test or run that covers it.
      - medium
      - The plan's check and repeat were replaced by the mute of C1, which
        removes the carrier from the chain while SEARCH is high.
-     - wake_search bench (decode_carrier_in_search, tt)
+     - wake_search bench (decode_carrier_in_search, tt), run by
+       `make wake_search` outside CI and recorded in the design notes
    * - R8
      - The wake transient needs about 360k points at 55 ps, 5 to 12 minutes
        a corner.
@@ -93,14 +94,17 @@ for none, and the test or run that covers it.
        search while the detector stays biased. The stage is back on
        before THREN rises. The check and repeat are dropped.
      - wake_search bench, carrier on from 4.5 to 9.25 us after PD release
-       and then the pattern (decode_carrier_in_search, tt)
+       and then the pattern (decode_carrier_in_search, tt), run by
+       `make wake_search` outside CI
    * - C2
      - Rows that the specification asks of the extracted core are judged
        on the schematic alone.
      - medium
-     - A configuration of kind analog for the drawn core, with sparam and
-       match on the extracted netlist at all five corners.
-     - not built yet (layout), listed as pending
+     - bw_lna and bw_envdet are drawn and each has a configuration of
+       kind analog (drc, lvs, pex and one row on the block), and the
+       receiver's configuration simulates their extracted netlists.
+     - sparam, match, wake and trim on the extracted core at all five
+       corners (signoff run of the receiver), drc and lvs of both cells.
    * - C3
      - With a 1 MHz baseband bandwidth a -35 dBm pattern is stretched by
        0.73 us, and the run-length decoder misreads it at 3.6 and 4.4 MHz.
@@ -129,7 +133,8 @@ for none, and the test or run that covers it.
        Rmin at 2 nH. The match was fixed again at typical for 1 nH.
      - sparam and match (1 nH) and sparam_2nh and match_2nh at five
        corners, rows stability_k_2nh, stability_delta_2nh,
-       stabiliser_margin and input_match_2nh. wake and wake_search at 1 nH.
+       stabiliser_margin and input_match_2nh. wake (and wake_search, outside
+       CI) at 1 nH.
    * - R10
      - READY rises while the unmute kick is still at the comparator, so
        DOUT is high from READY for 1 us with no carrier (tt).
