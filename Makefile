@@ -122,7 +122,7 @@ wake_search: all
 
 # The corners of the smallest and the largest trim step
 residual_corners: all
-	signoff sim signoff/bleepwake.toml trim --corner fast_hot,fast_cold --samples 20 \
+	signoff sim signoff/bleepwake.toml trim --corner slow_hot,fast_cold --samples 20 \
 	    -j $(CORES) --out build/residual_corners
 
 clean:

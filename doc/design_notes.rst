@@ -409,21 +409,22 @@ at fast_cold, made once outside CI, also gave Rmin = 0 ohm (k_min 2.32).
 
 The comparator's input pair (nfet_01v8_lvt, W 40 L 2) runs from two 5 uA
 sinks joined by a res_high_po degeneration resistor of 100 um, which
-carries no current at balance. Each trim unit is ITRIM/43, copied from an
-ITRIM diode made of 43 devices of the unit's own size. bw_bias makes ITRIM
+carries no current at balance. Each trim unit is ITRIM/37, copied from an
+ITRIM diode made of 37 devices of the unit's own size. bw_bias makes ITRIM
 from a band-gap type loop: two branches, one pnp against eight, with
 VBE/R and VT ln 8/R shares in res_high_po, so the step is a ratio of
 res_high_po lengths times a voltage near the silicon band gap, divided by
 the gain from the detector output to the comparator input. A small leak
 from the bias mirror into branch A takes the loop out of its zero-current
-state. The startup bench now also requires ITRIM to reach its steady value
-from both ramps, and `signoff sim signoff/bleepwake.toml startup` passed at
-all five corners with ITRIM from 1.05 to 1.35 uA. The loop bench, whose
-amplifier drives the new comparator, gave a phase margin of 54.1 to
-56.6 degrees at tt, slow_cold and fast_cold.
+state, and the startup bench requires ITRIM to reach its steady value from
+both ramps.
 
-The figures below are from `signoff sim signoff/bleepwake.toml trim
---corner X --samples 0` on schematic netlists, one run at each corner.
+The gain from the detector output includes the followers' output
+resistance in series with the baseband input resistors, so the followers
+run on 6 uA (IBDET 4 uA) to keep that resistance near a fifth of the
+29 kohm input resistors at every corner (section 1.4). The figures below
+are from the trim bench of the clean-clone CI run (`signoff run`, extracted
+core, no mismatch), one run at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -433,46 +434,53 @@ The figures below are from `signoff sim signoff/bleepwake.toml trim
      - step_mv
      - range_mv
    * - tt
-     - 0.3686
-     - 5.714
+     - 0.3635
+     - 5.634
    * - slow_cold
-     - 0.3798
-     - 5.887
+     - 0.3692
+     - 5.723
    * - slow_hot
-     - 0.3624
-     - 5.617
+     - 0.3611
+     - 5.597
    * - fast_cold
-     - 0.3834
-     - 5.943
+     - 0.3727
+     - 5.777
    * - fast_hot
-     - 0.3585
-     - 5.557
+     - 0.3647
+     - 5.653
 
-What is left of the spread comes mostly from the gain between the detector
-output and the comparator input. The baseband amplifier's own gain is
-14.93 at all five corners, but the followers' output resistance sits in
-series with its input resistors, so the gain from the detector output is
-9.55 at slow_cold, 10.16 at tt and 10.80 at fast_hot (scratch operating
-points of the chain at the five corners).
-
-The planted fault trim_msb_eight_units (TRIM4 group of 8 units) gave a
-range of 4.24 mV at tt, 4.36 at slow_cold, 4.17 at slow_hot, 4.41 at
-fast_cold and 4.12 at fast_hot in the fault runs of `signoff run
-signoff/bleepwake.toml --only faults`. That run was stopped during its
-clean reference run, so its verdict line was not reached.
+The planted fault trim_msb_eight_units (TRIM4 group of 8 units) is caught
+by trim_range in the faults check of the same run.
 
 3.2 Residual and offset before trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-`signoff sim signoff/bleepwake.toml trim --corner tt --samples 20` on
-schematic netlists gave a worst residual of 0.217 mV (sample 4, where the
-step is 0.426 mV), a pre-trim sigma of 1.53 mV, a range of 5.15 to
-6.67 mV and a step of 0.332 to 0.430 mV across the 20 samples. One trim
-run takes about 83 s of CPU at tt.
+The 20 samples at tt of the same run gave a worst residual of 0.219 mV
+(sample 1, where the step is 0.383 mV), a pre-trim sigma of 0.95 mV and a
+step of 0.325 to 0.412 mV across the samples. The residual is a little
+over half a step in the worst samples, so the offset with the RF stage
+muted during the search differs from the offset in use by a few tens of
+microvolts. One trim run takes about 1.5 CPU minutes at tt.
 
-The residual over 20 seeds at the corners of the smallest and the largest
-step (fast_hot and fast_cold) is the make target `residual_corners`
-(42 trim runs, about 58 CPU minutes). It was not run for this cut.
+The same 20 seeds on schematic netlists (`signoff sim` trim with
+--schematic) draw other values, because the extracted cells hold other
+devices, and there sample 18 ended at a residual of 0.306 mV: its offset
+before trim is +0.22 mV, and code 15 leaves 0.31 mV on the other side
+where an even step would leave 0.15 mV. The major carry (16 units against
+the other 15) has a DNL near 0.15 mV in that sample. Each unit carries
+ITRIM/37, about 30 nA on W 0.7 L 6, so the units run in weak inversion,
+where their current mismatch is largest. This stays open in the pending
+list. Units in strong inversion (shorter and wider, or at a higher
+current with a larger degeneration resistor) are the fix.
+
+The residual over 20 samples at the corners of the smallest and the
+largest step (slow_hot and fast_cold in the run above) is the make target
+`residual_corners` (42 trim runs, about 60 CPU minutes), outside CI. One
+run of it on the extracted core gave a worst residual of 0.185 mV at
+slow_hot (step 0.328 to 0.400 mV across the samples) and 0.222 mV at
+fast_cold (step 0.328 to 0.439 mV), both within the 0.25 mV of the
+specification. An earlier run of the same target at fast_hot, then taken
+for the smallest step, gave 0.230 mV.
 
 3.3 Shares of the offset before trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

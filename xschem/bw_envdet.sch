@@ -44,7 +44,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 460 -890 0 1 {name=l2 lab=VDDA}
 C {devices/lab_pin.sym} 460 -860 0 1 {name=l3 lab=VDDA}
-T {1 uA deep in weak inversion, lifts bias} 600 -880 0 0 0.2 0.2 {}
+T {2 uA deep in weak inversion, lifts bias} 600 -880 0 0 0.2 0.2 {}
 T {by the nfet_01v8 followers' extra Vth} 600 -865 0 0 0.2 0.2 {}
 N 420 -860 400 -860 {lab=bias}
 N 400 -860 400 -810 {lab=bias}
@@ -164,7 +164,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 680 -180 0 1 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 680 -150 0 1 {name=l14 lab=VSS}
-T {3 uA tail, 72 um2 keeps its share} 720 -130 0 0 0.2 0.2 {}
+T {6 uA tail, 72 um2 keeps its share} 720 -130 0 0 0.2 0.2 {}
 T {of offset near 0.2 mV} 720 -115 0 0 0.2 0.2 {}
 
 T {Envelope filter} 840 -800 0 0 0.4 0.4 {}
@@ -175,8 +175,8 @@ T {equal to C3} 880 -465 0 0 0.2 0.2 {}
 N 840 -270 840 -250 {lab=ENVP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -220 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 -190 0 1 {name=l16 lab=VSS}
-T {1.8 pF on 12 kohm, envelope} 880 -175 0 0 0.2 0.2 {}
-T {pole near 7.6 MHz} 880 -160 0 0 0.2 0.2 {}
+T {1.8 pF on 6 kohm, envelope} 880 -175 0 0 0.2 0.2 {}
+T {pole near 15 MHz} 880 -160 0 0 0.2 0.2 {}
 
 T {Tail mirror} 240 -200 0 0 0.4 0.4 {}
 N 60 -120 260 -120 {lab=IBDET}
@@ -197,7 +197,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 -90 0 1 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 320 -60 0 1 {name=l18 lab=VSS}
-T {2 uA in, long L for strong} 120 20 0 0 0.2 0.2 {}
+T {4 uA in, long L for strong} 120 20 0 0 0.2 0.2 {}
 T {inversion and matching} 120 35 0 0 0.2 0.2 {}
 N 280 -90 260 -90 {lab=IBDET}
 N 260 -90 260 -120 {lab=IBDET}
@@ -221,7 +221,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 480 -120 0 1 {name=l19 lab=bias}
 C {devices/lab_pin.sym} 480 -90 0 1 {name=l20 lab=VSS}
 C {devices/lab_pin.sym} 480 -60 0 1 {name=l21 lab=VSS}
-T {1 uA for the bias diode} 400 20 0 0 0.2 0.2 {}
+T {2 uA for the bias diode} 400 20 0 0 0.2 0.2 {}
 N 440 -90 420 -90 {lab=IBDET}
 N 420 -90 420 -20 {lab=IBDET}
 N 600 -20 600 -180 {lab=IBDET}

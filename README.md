@@ -105,7 +105,54 @@ signoff/bw_envdet.toml, simulate Magic's netlist as written.
 
 ## 4. Results
 
-@RESULTS@
+The figures below come from two kinds of run. The extracted columns are
+from the clean-clone CI run (`signoff run signoff/bleepwake.toml`), in
+which bw_lna and bw_envdet are their extracted layouts (capacitance only,
+fingers joined) and the other four cells their schematics. The schematic
+column is from `signoff sim ... --schematic` at tt on the same sources.
+The worst column is the worst of the five corners, with its corner, where
+the row runs at all five. signoff/pending lists what stays open.
+
+| Figure | Bench | Schematic, tt | Extracted, tt | Extracted, worst of five | Limit |
+|---|---|---|---|---|---|
+| Rollett k, 10 MHz to 6 GHz, LGND 1 nH | sparam | 2.89 | 2.63 | 2.48 (fast_cold) | at least 1 |
+| \|Delta\|, 10 MHz to 6 GHz, LGND 1 nH | sparam | 0.946 | 0.946 | 0.953 (slow_hot) | at most 1 |
+| Rollett k, LGND 2 nH | sparam_2nh | 3.06 | 2.78 | 2.56 (fast_cold) | at least 1 |
+| Rmin at 2 nH over the drawn resistor | sparam_2nh | 0.40 | 0.49 | 0.60 (fast_cold) | at most 0.769 |
+| S11, 902 to 928 MHz, LGND 1 nH | match | -14.3 dB | -26.9 dB | -21.6 dB (fast_hot) | at most -9 dB |
+| S11, 902 to 928 MHz, LGND 2 nH | match_2nh | -15.5 dB | -22.5 dB | -18.7 dB (slow_cold) | at most -9 dB |
+| Port voltage to detector input | match | 23.7 dB | 21.7 dB | 20.0 dB (slow_hot) | at least 18 dB (stretch) |
+| Decode errors at -45 dBm | wake | 0 | 0 | 0 (all five) | 0 |
+| PD release to READY | wake | 11.25 us | 11.25 us | 11.51 us (slow_cold) | at most 20 us |
+| Active power, logic estimate included | wake | 1.15 mW | 1.15 mW | | at most 1.5 mW at tt |
+| Envelope at the detector output, -45 dBm | wake | 2.23 mV | 1.35 mV | 0.87 mV (slow_hot) | |
+| Comparator fall less rise delay | wake | 0.109 us | 0.065 us | 0.073 us (fast_hot) | |
+| Power-down current at fast_hot | pd | | | 0.014 uA | at most 1 uA |
+| Residual offset, 20 mismatch samples | trim | 0.306 mV | 0.219 mV | | at most 0.25 mV |
+| Offset before trim, sigma of 20 samples | trim | 0.97 mV | 0.95 mV | | reported |
+| Trim step | trim | 0.364 mV | 0.364 mV | 0.361 to 0.373 mV | |
+| Trim half span | trim | 5.63 mV | 5.63 mV | 5.60 mV (slow_hot) | at least 5 mV |
+| Baseband loops' phase margin | loop | | 64.4 deg | 58.6 deg (fast_hot) | at least 45 deg |
+| Baseband settling to a tenth of a 2 mV step | loop | | 0.12 us | 0.19 us (fast_hot) | at most 0.45 us |
+| Bias start-up from supply and PD ramps | startup | | started | started at all five | started |
+| Controller bench and reset test | logic | 0 failures, 0 unknowns | | | 0 |
+| bw_lna alone, Rollett k, 187 fF load | lna_sparam | | 2.59 | 2.43 (fast_cold) | at least 1 |
+| bw_envdet alone, envelope at the -45 dBm level | envdet_carrier | | 2.13 mV | 1.76 mV (fast_hot) | at least 0.85 mV |
+
+The loop, startup and pd benches hold bw_lna and bw_envdet too, so they run
+on the extracted core. The last two rows are from signoff/bw_lna.toml and
+signoff/bw_envdet.toml, which simulate Magic's finger-by-finger netlist and
+also hold DRC (Magic and KLayout) and LVS: bw_lna is 13,442 um2 with
+811 fF of wiring, bw_envdet 7,755 um2 with 578 fF. The schematic has no
+wiring capacitance, so its S11 is that of a match fixed for the extracted
+core. On the schematic one of the 20 trim samples ends at 0.306 mV, over
+the limit, at the trim's major carry (design notes, section 3.2). Active
+power adds 0.054 mW for the controller, the plan's estimate at 4 MHz, until
+the flow's power report exists. DOUT's own fall less rise delay is one clock
+(0.25 us) at the slow corners and near zero at the others, because DOUT
+moves on clock edges. The WAKE rows and the model's rows wait for the
+pattern decoder and the model.
+
 
 ## 5. Use
 
