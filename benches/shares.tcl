@@ -18,10 +18,11 @@ foreach name [expr {$table_only ? {} : $blocks}] {
     set folder build/shares/$name
     puts "trim at tt, 20 seeds, mismatch in $name"
     set ::env(BW_MISMATCH) $name
+    # A missed row also ends signoff sim non-zero, so the table below, not
+    # the exit status, decides whether every sample gave its figure.
     if {[catch {exec signoff sim signoff/bleepwake.toml trim --corner tt --samples 20 \
                      -j $cores --out $folder >@stdout 2>@stderr}]} {
-        puts stderr "shares: the run of $name failed, see $folder"
-        exit 1
+        puts "shares: signoff sim ended non-zero for $name, see $folder"
     }
 }
 

@@ -232,6 +232,8 @@ block runs made while designing (scratch decks), not from CI.
        simulation (180 devices to 30 in bw_lna, 48 to 21 in bw_envdet),
        the wake bench's time-out went to 60 minutes, and the
        carrier-in-search case runs from `make wake_search`, outside CI.
+       One run of that target on the extracted core at tt decoded with no
+       errors, 1.35 mV of envelope and READY at 11.26 us.
        The joined and the finger-by-finger netlists agree at the carrier
        (front gain within 0.14 dB and S11 within 0.7 dB at tt and fast_cold) but not
        near 6 GHz, where the joined one gives the higher k (section 2).
@@ -489,31 +491,50 @@ for the smallest step, gave 0.230 mV.
 pretrim_sigma row once for each block, with the kit's mismatch kept in
 that block only (BW_MISMATCH, see benches/trim.tcl), and prints the sigma
 of pretrim_mv for each. Each block keeps exactly the draw that it has in
-the full run of the same seed. The table below is from one such run on
-schematic netlists. The row with every block is the 20-seed trim run of
-section 3.2 on the same netlists.
+the full run of the same seed. The first column is from one run of the
+target after the changes of section 1.4 (followers nfet_01v8, baseband pair
+pfet_01v8_lvt W 300 L 2, degenerated comparator pair), with bw_lna and
+bw_envdet extracted and the other blocks on schematic netlists; the row
+with every block is that run's own 20-seed trim run and gives the figure
+of the clean-clone run of section 3.2. The second column is the same target
+on the schematic netlists of the design before those changes.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20
+   :widths: 30 20 20
 
    * - Mismatch in
      - Sigma before trim
+     - Before section 1.4
    * - bw_envdet
+     - 0.77 mV
      - 1.24 mV
    * - bw_bbamp
+     - 0.69 mV
      - 1.50 mV
    * - bw_comp
+     - 0.38 mV
      - 0.46 mV
    * - bw_bias (bias and trim reference)
      - 0.04 mV
+     - 0.04 mV
    * - every block
+     - 0.95 mV
      - 1.53 mV
 
-The shares add up to more than the whole in quadrature, because in these
-20 seeds the detector's and the baseband amplifier's draws partly cancel.
-The baseband amplifier and the detector followers hold nearly all of it.
+The shares add up to 1.10 mV in quadrature against 0.95 mV for the whole,
+because in these 20 seeds the detector's and the baseband amplifier's
+draws partly cancel. The detector followers and the baseband pair still
+hold most of it, and the figure is under the plan's 1.25 mV aim.
+
+In the comparator-only run, sample 15 ended at a residual of 0.255 mV,
+over the 0.25 mV of trim_residual, with the step between 0.356 and
+0.370 mV in that run; the run with every block met the row at 0.219 mV.
+Its cause is taken to be the same carry DNL of the weak-inversion units as
+in section 3.2, but that was not run apart, and it stays with that item in
+the pending list.
+
 The scratch operating-point run of section 1.2 took the trip point where
 the two load nodes are equal, so it left out the second stage's mirrors,
 which the trim bench includes. That is why it gave the comparator 0.24 mV
-against the 0.46 mV above.
+against the 0.46 mV of the earlier column.
