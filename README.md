@@ -180,7 +180,24 @@ design notes: `make wake_search` (a carrier on during the search),
 smallest and largest step) and `make shares` (the offset before trim with
 mismatch in one block at a time).
 
-@CI@
+The last clean-clone run of `.ci/run` (commit 3363d46, empty HOME, 8 cores,
+nothing else running) took 18 min 17 s of wall time, of which the
+receiver's configuration took 16 min 8 s for its benches and 78 s for its
+faults. CPU minutes by bench in that run are listed below, taken from the
+times of each run's files (one thread a run).
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| wake | 5 corners | 79.1 |
+| trim | 5 corners and 20 mismatch samples | 19.3 |
+| trim, fault trim_msb_eight_units | 5 corners | 3.1 |
+| loop | 5 corners | 0.6 |
+| startup | 5 corners | 0.4 |
+| pd | fast_hot | 0.3 |
+| sparam, sparam_2nh, match, match_2nh | 5 corners each | 0.1 |
+| logic, fault search_two_clocks | one | under 0.1 |
+| bw_lna and bw_envdet configurations | DRC, LVS, extraction, one bench each | 0.3 |
+| Total | | 103 |
 
 ## 6. Documents
 
