@@ -1,51 +1,34 @@
 v {xschem version=3.4.7 file_version=1.2
-* ==========================================================================
+* ==============================================================================
 * bw_bbamp.sch         baseband amplifier, 20 dB, fully differential
-* ==========================================================================
+* ==============================================================================
 }
 G {}
 K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/gen/bw_bbamp.py. Edit the device list there, not here.} -300 -160 0 0 0.3 0.3 {}
-T {Bias} 840 -120 0 0 0.5 0.5 {}
-T {IBBB diode, 10 uA, the loads' L} 1020 -20 0 0 0.25 0.25 {}
-T {CMFB tail, equal to IBBB} 1020 120 0 0 0.25 0.25 {}
-T {feeds the source diode, equal to IBBB} 1020 260 0 0 0.25 0.25 {}
-T {diode, 1:3 to each second-stage source} 1020 400 0 0 0.25 0.25 {}
-T {output common-mode reference, VDDA divided to about 1.1 V} 1020 540 0 0 0.25 0.25 {}
-T {Feedback network} 1740 -120 0 0 0.5 0.5 {}
-T {Nets sump, sumn and cmsense are probed by the loop bench, so keep their names.} 1740 -80 0 0 0.3 0.3 {}
-T {30 k, with the 15 k detector source 45 k} 1920 -20 0 0 0.25 0.25 {}
-T {450 k, ten times the input side for 20 dB} 1920 260 0 0 0.25 0.25 {}
-T {wire load, estimate} 1920 540 0 0 0.25 0.25 {}
-T {wire load, estimate} 1920 680 0 0 0.25 0.25 {}
-T {First stage} 2640 -120 0 0 0.5 0.5 {}
-T {tail 30 uA set by the CMFB, six times its diode, short and wide for a low Vdsat} 2820 -20 0 0 0.25 0.25 {}
-T {lvt pmos pair runs on the 0.58 V detector common mode of slow_cold, well on the tail, 600 um2 for offset} 2820 120 0 0 0.25 0.25 {}
-T {matched to M1} 2820 260 0 0 0.25 0.25 {}
-T {15 uA load, L of 8 keeps its gm and offset share low} 2820 400 0 0 0.25 0.25 {}
-T {matched to MN1} 2820 540 0 0 0.25 0.25 {}
-T {Second stage} 3540 -120 0 0 0.5 0.5 {}
-T {30 uA common source, short L for a far output pole} 3720 -20 0 0 0.25 0.25 {}
-T {source, three times the pbias diode} 3720 260 0 0 0.25 0.25 {}
-T {20 k nulling resistor puts the Miller zero in the left half plane, near the output pole} 3720 540 0 0 0.25 0.25 {}
-T {Miller capacitor, 1 pF} 3720 820 0 0 0.25 0.25 {}
-T {wire load, estimate} 3720 1100 0 0 0.25 0.25 {}
-T {wire load, estimate} 3720 1240 0 0 0.25 0.25 {}
-T {Common-mode feedback} 4440 -120 0 0 0.5 0.5 {}
-T {as long as RFP, which the loop bench relies on} 4620 -20 0 0 0.25 0.25 {}
-T {W/L of 1 keeps the CM error near 10 mV} 4620 260 0 0 0.25 0.25 {}
-T {diode, 1:6 to the tail} 4620 540 0 0 0.25 0.25 {}
-C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDDA}
-C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=ENVP}
-C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=ENVN}
-C {devices/opin.sym} -300 160 0 0 {name=p5 lab=BBP}
-C {devices/opin.sym} -300 200 0 0 {name=p6 lab=BBN}
-C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=IBBB}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MNB
+T {Ports} 40 -1260 0 0 0.4 0.4 {}
+C {devices/iopin.sym} 60 -1200 0 0 {name=p1 lab=VDDA}
+C {devices/iopin.sym} 60 -1170 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} 60 -600 0 0 {name=p3 lab=ENVP}
+C {devices/ipin.sym} 60 -500 0 0 {name=p4 lab=ENVN}
+C {devices/opin.sym} 1760 -880 0 0 {name=p5 lab=BBP}
+C {devices/opin.sym} 1760 -460 0 0 {name=p6 lab=BBN}
+C {devices/iopin.sym} 60 -290 0 0 {name=p7 lab=IBBB}
+T {Nets sump, sumn, tail and cmsense are probed by the loop bench, so keep their names.} 40 -1130 0 0 0.2 0.2 {}
+
+T {Bias} 60 -360 0 0 0.4 0.4 {}
+N 60 -290 180 -290 {lab=IBBB}
+N 180 -290 260 -290 {lab=IBBB}
+N 260 -290 460 -290 {lab=IBBB}
+N 180 -290 180 -260 {lab=IBBB}
+N 180 -260 180 -160 {lab=IBBB}
+N 180 -160 180 -60 {lab=IBBB}
+N 180 -260 220 -260 {lab=IBBB}
+N 180 -160 220 -160 {lab=IBBB}
+N 180 -60 220 -60 {lab=IBBB}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -260 0 0 {name=MNB
 L=8
 W=16
 nf=8
@@ -57,12 +40,12 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l1 sig_type=std_logic lab=IBBB}
-C {devices/lab_pin.sym} 880 0 0 1 {name=l2 sig_type=std_logic lab=IBBB}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 140 0 0 {name=MNC
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 260 -260 0 1 {name=l1 lab=VSS}
+C {devices/lab_pin.sym} 260 -230 0 1 {name=l2 lab=VSS}
+T {IBBB diode, 10 uA, the loads' L} 320 -275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -160 0 0 {name=MNC
 L=8
 W=16
 nf=8
@@ -74,12 +57,14 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 920 110 0 0 {name=l5 sig_type=std_logic lab=cmtail}
-C {devices/lab_pin.sym} 880 140 0 1 {name=l6 sig_type=std_logic lab=IBBB}
-C {devices/lab_pin.sym} 920 170 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 140 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 280 0 0 {name=MNP
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 260 -160 0 1 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 260 -130 0 1 {name=l4 lab=VSS}
+N 260 -190 340 -190 {lab=cmtail}
+C {devices/lab_pin.sym} 340 -190 0 1 {name=l5 lab=cmtail}
+T {CMFB tail, equal to IBBB} 480 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -60 0 0 {name=MNP
 L=8
 W=16
 nf=8
@@ -91,12 +76,18 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 920 250 0 0 {name=l9 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 880 280 0 1 {name=l10 sig_type=std_logic lab=IBBB}
-C {devices/lab_pin.sym} 920 310 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 280 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 420 0 0 {name=MPB
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 260 -60 0 1 {name=l6 lab=VSS}
+C {devices/lab_pin.sym} 260 -30 0 1 {name=l7 lab=VSS}
+T {feeds the source diode, equal to IBBB} 160 0 0 0 0.2 0.2 {}
+N 260 -90 300 -90 {lab=pbias}
+N 300 -90 340 -90 {lab=pbias}
+C {devices/lab_wire.sym} 300 -90 0 0 {name=l8 lab=pbias}
+N 340 -90 400 -90 {lab=pbias}
+N 340 -120 340 -90 {lab=pbias}
+N 340 -120 360 -120 {lab=pbias}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -120 0 0 {name=MPB
 L=1
 W=4
 nf=2
@@ -108,70 +99,92 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 920 450 0 0 {name=l13 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 880 420 0 1 {name=l14 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 920 390 0 0 {name=l15 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 920 420 0 0 {name=l16 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 560 0 0 {name=RREFT
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 400 -150 0 1 {name=l9 lab=VDDA}
+C {devices/lab_pin.sym} 400 -120 0 1 {name=l10 lab=VDDA}
+T {diode, 1:3 to each second-stage source} 480 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1360 -740 0 0 {name=RREFT
 L=270
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 900 530 0 0 {name=l17 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 900 590 0 0 {name=l18 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 880 560 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 700 0 0 {name=RREFB
+C {devices/lab_pin.sym} 1360 -770 0 1 {name=l11 lab=VDDA}
+C {devices/lab_pin.sym} 1340 -740 0 0 {name=l12 lab=VSS}
+T {output common-mode reference,} 1200 -820 0 0 0.2 0.2 {}
+T {VDDA divided to about 1.1 V} 1200 -805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1360 -600 0 0 {name=RREFB
 L=450
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 900 670 0 0 {name=l20 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 900 730 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 880 700 0 1 {name=l22 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 0 0 0 {name=RINP
+C {devices/lab_pin.sym} 1340 -600 0 0 {name=l13 lab=VSS}
+C {devices/lab_pin.sym} 1360 -570 0 1 {name=l14 lab=VSS}
+N 1360 -710 1360 -640 {lab=vref}
+N 1360 -640 1360 -630 {lab=vref}
+N 1360 -640 1390 -640 {lab=vref}
+N 1390 -640 1420 -640 {lab=vref}
+C {devices/lab_wire.sym} 1390 -640 0 0 {name=l15 lab=vref}
+
+T {Input and feedback resistors} 120 -1080 0 0 0.4 0.4 {}
+N 60 -600 170 -600 {lab=ENVP}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 -600 3 0 {name=RINP
 L=29.1
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1800 -30 0 0 {name=l23 sig_type=std_logic lab=ENVP}
-C {devices/lab_pin.sym} 1800 30 0 0 {name=l24 sig_type=std_logic lab=sump}
-C {devices/lab_pin.sym} 1780 0 0 1 {name=l25 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 140 0 0 {name=RINN
+C {devices/lab_pin.sym} 200 -580 0 0 {name=l16 lab=VSS}
+T {30 k, with the 15 k detector source 45 k} 100 -650 0 0 0.2 0.2 {}
+N 60 -500 170 -500 {lab=ENVN}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 -500 3 0 {name=RINN
 L=29.1
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1800 110 0 0 {name=l26 sig_type=std_logic lab=ENVN}
-C {devices/lab_pin.sym} 1800 170 0 0 {name=l27 sig_type=std_logic lab=sumn}
-C {devices/lab_pin.sym} 1780 140 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 280 0 0 {name=RFP
+C {devices/lab_pin.sym} 200 -480 0 0 {name=l17 lab=VSS}
+N 300 -980 370 -980 {lab=sump}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 -980 1 0 {name=RFP
 L=450
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1800 250 0 0 {name=l29 sig_type=std_logic lab=BBN}
-C {devices/lab_pin.sym} 1800 310 0 0 {name=l30 sig_type=std_logic lab=sump}
-C {devices/lab_pin.sym} 1780 280 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 420 0 0 {name=RFN
+C {devices/lab_pin.sym} 400 -1000 0 0 {name=l18 lab=VSS}
+T {450 k, ten times the input side for 20 dB} 470 -1010 0 0 0.2 0.2 {}
+N 430 -980 1700 -980 {lab=BBN}
+N 320 -880 370 -880 {lab=sumn}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 -880 1 0 {name=RFN
 L=450
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1800 390 0 0 {name=l32 sig_type=std_logic lab=BBP}
-C {devices/lab_pin.sym} 1800 450 0 0 {name=l33 sig_type=std_logic lab=sumn}
-C {devices/lab_pin.sym} 1780 420 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1800 560 0 0 {name=Cwsump
+C {devices/lab_pin.sym} 400 -900 0 0 {name=l19 lab=VSS}
+N 430 -880 1100 -880 {lab=BBP}
+N 230 -600 260 -600 {lab=sump}
+N 260 -600 300 -600 {lab=sump}
+C {devices/lab_wire.sym} 260 -600 0 0 {name=l20 lab=sump}
+N 300 -600 360 -600 {lab=sump}
+N 300 -980 300 -600 {lab=sump}
+N 360 -600 480 -600 {lab=sump}
+C {devices/capa.sym} 360 -630 2 0 {name=Cwsump
 m=1
 value=5f}
-C {devices/lab_pin.sym} 1800 530 0 0 {name=l35 sig_type=std_logic lab=sump}
-C {devices/lab_pin.sym} 1800 590 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1800 700 0 0 {name=Cwsumn
+C {devices/lab_pin.sym} 360 -660 0 1 {name=l21 lab=VSS}
+N 230 -500 260 -500 {lab=sumn}
+N 260 -500 320 -500 {lab=sumn}
+C {devices/lab_wire.sym} 260 -500 0 0 {name=l22 lab=sumn}
+N 320 -880 320 -500 {lab=sumn}
+N 320 -500 380 -500 {lab=sumn}
+N 380 -500 640 -500 {lab=sumn}
+N 640 -600 640 -500 {lab=sumn}
+N 640 -600 680 -600 {lab=sumn}
+C {devices/capa.sym} 380 -470 0 0 {name=Cwsumn
 m=1
 value=5f}
-C {devices/lab_pin.sym} 1800 670 0 0 {name=l37 sig_type=std_logic lab=sumn}
-C {devices/lab_pin.sym} 1800 730 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 0 0 0 {name=MPT
+C {devices/lab_pin.sym} 380 -440 0 1 {name=l23 lab=VSS}
+T {wire loads, estimates} 390 -420 0 0 0.2 0.2 {}
+
+T {First stage} 480 -860 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -720 0 0 {name=MPT
 L=0.5
 W=48
 nf=24
@@ -183,12 +196,21 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 2720 30 0 0 {name=l39 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 2680 0 0 1 {name=l40 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 2720 -30 0 0 {name=l41 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2720 0 0 0 {name=l42 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 140 0 0 {name=M1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 -720 0 0 {name=l24 lab=cmfb}
+C {devices/lab_pin.sym} 620 -750 0 1 {name=l25 lab=VDDA}
+C {devices/lab_pin.sym} 620 -720 0 1 {name=l26 lab=VDDA}
+T {tail 30 uA set by the CMFB, six times its diode,} 700 -800 0 0 0.2 0.2 {}
+T {short and wide for a low Vdsat} 700 -785 0 0 0.2 0.2 {}
+N 620 -690 620 -660 {lab=tail}
+N 520 -660 560 -660 {lab=tail}
+N 560 -660 620 -660 {lab=tail}
+N 620 -660 670 -660 {lab=tail}
+N 670 -660 720 -660 {lab=tail}
+N 720 -660 760 -660 {lab=tail}
+C {devices/lab_wire.sym} 670 -660 0 0 {name=l27 lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -600 0 0 {name=M1
 L=2
 W=300
 nf=30
@@ -200,12 +222,14 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 2720 170 0 0 {name=l43 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 2680 140 0 1 {name=l44 sig_type=std_logic lab=sump}
-C {devices/lab_pin.sym} 2720 110 0 0 {name=l45 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 2720 140 0 0 {name=l46 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 280 0 0 {name=M2
+spiceprefix=X
+}
+N 520 -660 520 -630 {lab=tail}
+N 520 -600 560 -600 {lab=tail}
+N 560 -660 560 -600 {lab=tail}
+T {lvt pmos pair runs on the 0.58 V detector common mode} 480 -840 0 0 0.2 0.2 {}
+T {of slow_cold, well on the tail, 600 um2 for offset} 480 -825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -600 0 0 {name=M2
 L=2
 W=300
 nf=30
@@ -217,12 +241,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 2720 310 0 0 {name=l47 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 2680 280 0 1 {name=l48 sig_type=std_logic lab=sumn}
-C {devices/lab_pin.sym} 2720 250 0 0 {name=l49 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 2720 280 0 0 {name=l50 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 420 0 0 {name=MN1
+spiceprefix=X
+}
+N 720 -660 720 -630 {lab=tail}
+N 720 -600 760 -600 {lab=tail}
+N 760 -660 760 -600 {lab=tail}
+T {matched to M1} 780 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -400 0 0 {name=MN1
 L=8
 W=24
 nf=12
@@ -234,12 +259,12 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 2720 390 0 0 {name=l51 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 2680 420 0 1 {name=l52 sig_type=std_logic lab=IBBB}
-C {devices/lab_pin.sym} 2720 450 0 0 {name=l53 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2720 420 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 560 0 0 {name=MN2
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -400 0 1 {name=l28 lab=VSS}
+C {devices/lab_pin.sym} 520 -370 0 1 {name=l29 lab=VSS}
+T {15 uA load, L of 8 keeps its gm and offset share low} 480 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -400 0 0 {name=MN2
 L=8
 W=24
 nf=12
@@ -251,12 +276,24 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 2720 530 0 0 {name=l55 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 2680 560 0 1 {name=l56 sig_type=std_logic lab=IBBB}
-C {devices/lab_pin.sym} 2720 590 0 0 {name=l57 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2720 560 0 0 {name=l58 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=MN5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -400 0 1 {name=l30 lab=VSS}
+C {devices/lab_pin.sym} 720 -370 0 1 {name=l31 lab=VSS}
+T {matched to MN1} 780 -380 0 0 0.2 0.2 {}
+N 460 -290 460 -330 {lab=IBBB}
+N 460 -330 460 -400 {lab=IBBB}
+N 460 -400 480 -400 {lab=IBBB}
+N 460 -330 660 -330 {lab=IBBB}
+N 660 -330 660 -400 {lab=IBBB}
+N 660 -400 680 -400 {lab=IBBB}
+N 520 -570 520 -470 {lab=d1}
+N 520 -470 520 -430 {lab=d1}
+N 720 -570 720 -450 {lab=d2}
+N 720 -450 720 -430 {lab=d2}
+
+T {Second stage} 940 -860 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=MN5
 L=0.5
 W=12
 nf=1
@@ -268,12 +305,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 3620 -30 0 0 {name=l59 sig_type=std_logic lab=BBP}
-C {devices/lab_pin.sym} 3580 0 0 1 {name=l60 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 3620 30 0 0 {name=l61 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3620 0 0 0 {name=l62 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 140 0 0 {name=MN6
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -400 0 1 {name=l32 lab=VSS}
+C {devices/lab_pin.sym} 1020 -370 0 1 {name=l33 lab=VSS}
+T {30 uA common source,} 940 -340 0 0 0.2 0.2 {}
+T {short L for a far output pole} 940 -325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -400 0 0 {name=MN6
 L=0.5
 W=12
 nf=1
@@ -285,12 +323,11 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 3620 110 0 0 {name=l63 sig_type=std_logic lab=BBN}
-C {devices/lab_pin.sym} 3580 140 0 1 {name=l64 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 3620 170 0 0 {name=l65 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3620 140 0 0 {name=l66 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 280 0 0 {name=MP5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 -400 0 1 {name=l34 lab=VSS}
+C {devices/lab_pin.sym} 1280 -370 0 1 {name=l35 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -560 0 0 {name=MP5
 L=1
 W=12
 nf=6
@@ -302,12 +339,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 3620 310 0 0 {name=l67 sig_type=std_logic lab=BBP}
-C {devices/lab_pin.sym} 3580 280 0 1 {name=l68 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 3620 250 0 0 {name=l69 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 3620 280 0 0 {name=l70 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 420 0 0 {name=MP6
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 -560 0 0 {name=l36 lab=pbias}
+C {devices/lab_pin.sym} 1020 -590 0 1 {name=l37 lab=VDDA}
+C {devices/lab_pin.sym} 1020 -560 0 1 {name=l38 lab=VDDA}
+T {source, three times the pbias diode} 860 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 -560 0 0 {name=MP6
 L=1
 W=12
 nf=6
@@ -319,60 +357,98 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 3620 450 0 0 {name=l71 sig_type=std_logic lab=BBN}
-C {devices/lab_pin.sym} 3580 420 0 1 {name=l72 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 3620 390 0 0 {name=l73 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 3620 420 0 0 {name=l74 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3600 560 0 0 {name=RZP
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1240 -560 0 0 {name=l39 lab=pbias}
+C {devices/lab_pin.sym} 1280 -590 0 1 {name=l40 lab=VDDA}
+C {devices/lab_pin.sym} 1280 -560 0 1 {name=l41 lab=VDDA}
+N 520 -470 600 -470 {lab=d1}
+N 600 -470 760 -470 {lab=d1}
+N 760 -470 940 -470 {lab=d1}
+N 940 -470 940 -400 {lab=d1}
+N 940 -400 980 -400 {lab=d1}
+N 760 -520 760 -470 {lab=d1}
+C {devices/lab_wire.sym} 600 -470 0 0 {name=l42 lab=d1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 790 -520 3 0 {name=RZP
 L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 3600 530 0 0 {name=l75 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 3600 590 0 0 {name=l76 sig_type=std_logic lab=zp}
-C {devices/lab_pin.sym} 3580 560 0 1 {name=l77 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3600 700 0 0 {name=RZN
+C {devices/lab_pin.sym} 790 -500 0 0 {name=l43 lab=VSS}
+T {20 k nulling resistor puts the Miller zero} 740 -440 0 0 0.2 0.2 {}
+T {in the left half plane, near the output pole} 740 -425 0 0 0.2 0.2 {}
+N 720 -450 1120 -450 {lab=d2}
+N 1120 -450 1160 -450 {lab=d2}
+N 1160 -450 1200 -450 {lab=d2}
+N 1200 -450 1200 -400 {lab=d2}
+N 1200 -400 1240 -400 {lab=d2}
+N 1120 -520 1120 -450 {lab=d2}
+C {devices/lab_wire.sym} 1160 -450 0 0 {name=l44 lab=d2}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1150 -520 3 0 {name=RZN
 L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 3600 670 0 0 {name=l78 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 3600 730 0 0 {name=l79 sig_type=std_logic lab=zn}
-C {devices/lab_pin.sym} 3580 700 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 840 0 0 {name=CCP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3600 810 0 0 {name=l81 sig_type=std_logic lab=zp}
-C {devices/lab_pin.sym} 3600 870 0 0 {name=l82 sig_type=std_logic lab=BBP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 980 0 0 {name=CCN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3600 950 0 0 {name=l83 sig_type=std_logic lab=zn}
-C {devices/lab_pin.sym} 3600 1010 0 0 {name=l84 sig_type=std_logic lab=BBN}
-C {devices/capa.sym} 3600 1120 0 0 {name=CwBBP
+C {devices/lab_pin.sym} 1150 -500 0 0 {name=l45 lab=VSS}
+N 820 -520 850 -520 {lab=zp}
+N 850 -520 870 -520 {lab=zp}
+C {devices/lab_wire.sym} 850 -520 0 0 {name=l60 lab=zp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -520 3 0 {name=CCP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {Miller capacitor, 1 pF} 820 -580 0 0 0.2 0.2 {}
+N 930 -520 960 -520 {lab=BBP}
+N 960 -520 960 -480 {lab=BBP}
+N 960 -480 1020 -480 {lab=BBP}
+N 1180 -520 1200 -520 {lab=zn}
+N 1200 -520 1220 -520 {lab=zn}
+C {devices/lab_wire.sym} 1200 -520 0 0 {name=l61 lab=zn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -520 3 0 {name=CCN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+N 1020 -530 1020 -480 {lab=BBP}
+N 1020 -480 1020 -430 {lab=BBP}
+N 1020 -480 1100 -480 {lab=BBP}
+N 1100 -700 1100 -480 {lab=BBP}
+N 1100 -880 1100 -700 {lab=BBP}
+N 1100 -700 1140 -700 {lab=BBP}
+C {devices/capa.sym} 1140 -670 0 0 {name=CwBBP
 m=1
 value=10f}
-C {devices/lab_pin.sym} 3600 1090 0 0 {name=l85 sig_type=std_logic lab=BBP}
-C {devices/lab_pin.sym} 3600 1150 0 0 {name=l86 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3600 1260 0 0 {name=CwBBN
+C {devices/lab_pin.sym} 1140 -640 0 1 {name=l46 lab=VSS}
+N 1280 -530 1280 -520 {lab=BBN}
+N 1280 -520 1280 -460 {lab=BBN}
+N 1280 -460 1280 -430 {lab=BBN}
+N 1280 -460 1340 -460 {lab=BBN}
+C {devices/capa.sym} 1340 -430 0 0 {name=CwBBN
 m=1
 value=10f}
-C {devices/lab_pin.sym} 3600 1230 0 0 {name=l87 sig_type=std_logic lab=BBN}
-C {devices/lab_pin.sym} 3600 1290 0 0 {name=l88 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4500 0 0 0 {name=RCMP
+C {devices/lab_pin.sym} 1340 -400 0 1 {name=l47 lab=VSS}
+
+T {Common-mode feedback} 1420 -1080 0 0 0.4 0.4 {}
+N 1100 -880 1640 -880 {lab=BBP}
+N 1640 -880 1760 -880 {lab=BBP}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1640 -820 0 0 {name=RCMP
 L=450
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 4500 -30 0 0 {name=l89 sig_type=std_logic lab=BBP}
-C {devices/lab_pin.sym} 4500 30 0 0 {name=l90 sig_type=std_logic lab=cmsense}
-C {devices/lab_pin.sym} 4480 0 0 1 {name=l91 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4500 140 0 0 {name=RCMN
+C {devices/lab_pin.sym} 1620 -820 0 0 {name=l48 lab=VSS}
+T {as long as RFP, which the loop bench relies on} 1440 -930 0 0 0.2 0.2 {}
+N 1640 -880 1640 -850 {lab=BBP}
+N 1340 -460 1640 -460 {lab=BBN}
+N 1640 -460 1700 -460 {lab=BBN}
+N 1700 -460 1760 -460 {lab=BBN}
+N 1700 -980 1700 -460 {lab=BBN}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1640 -560 2 0 {name=RCMN
 L=450
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 4500 110 0 0 {name=l92 sig_type=std_logic lab=BBN}
-C {devices/lab_pin.sym} 4500 170 0 0 {name=l93 sig_type=std_logic lab=cmsense}
-C {devices/lab_pin.sym} 4480 140 0 1 {name=l94 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4500 280 0 0 {name=MC1
+C {devices/lab_pin.sym} 1660 -560 0 1 {name=l49 lab=VSS}
+N 1640 -530 1640 -460 {lab=BBN}
+N 1640 -790 1640 -700 {lab=cmsense}
+N 1640 -700 1640 -640 {lab=cmsense}
+N 1640 -640 1640 -590 {lab=cmsense}
+C {devices/lab_wire.sym} 1640 -700 0 1 {name=l50 lab=cmsense}
+N 1620 -640 1640 -640 {lab=cmsense}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -640 0 1 {name=MC1
 L=2
 W=2
 nf=1
@@ -384,12 +460,11 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 4520 250 0 0 {name=l95 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 4480 280 0 1 {name=l96 sig_type=std_logic lab=cmsense}
-C {devices/lab_pin.sym} 4520 310 0 0 {name=l97 sig_type=std_logic lab=cmtail}
-C {devices/lab_pin.sym} 4520 280 0 0 {name=l98 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4500 420 0 0 {name=MC2
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 -640 0 0 {name=l51 lab=VSS}
+T {W/L of 1 keeps the CM error near 10 mV} 1420 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 -640 0 0 {name=MC2
 L=2
 W=2
 nf=1
@@ -401,12 +476,15 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 4520 390 0 0 {name=l99 sig_type=std_logic lab=cmref}
-C {devices/lab_pin.sym} 4480 420 0 1 {name=l100 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 4520 450 0 0 {name=l101 sig_type=std_logic lab=cmtail}
-C {devices/lab_pin.sym} 4520 420 0 0 {name=l102 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4500 560 0 0 {name=MPC1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1460 -640 0 1 {name=l52 lab=VSS}
+N 1460 -610 1460 -580 {lab=cmtail}
+N 1460 -580 1520 -580 {lab=cmtail}
+N 1520 -580 1580 -580 {lab=cmtail}
+N 1580 -580 1580 -610 {lab=cmtail}
+C {devices/lab_wire.sym} 1520 -580 0 0 {name=l53 lab=cmtail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -760 0 0 {name=MPC1
 L=0.5
 W=8
 nf=4
@@ -418,12 +496,19 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 4520 590 0 0 {name=l103 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 4480 560 0 1 {name=l104 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 4520 530 0 0 {name=l105 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 4520 560 0 0 {name=l106 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4500 700 0 0 {name=MPC2
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 -790 0 1 {name=l54 lab=VDDA}
+C {devices/lab_pin.sym} 1580 -760 0 1 {name=l55 lab=VDDA}
+T {diode, 1:6 to the tail} 1580 -860 0 0 0.2 0.2 {}
+N 1580 -730 1580 -700 {lab=cmfb}
+N 1580 -700 1580 -670 {lab=cmfb}
+N 1540 -760 1520 -760 {lab=cmfb}
+N 1520 -760 1520 -700 {lab=cmfb}
+N 1520 -700 1550 -700 {lab=cmfb}
+N 1550 -700 1580 -700 {lab=cmfb}
+C {devices/lab_wire.sym} 1550 -700 0 0 {name=l56 lab=cmfb}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -760 0 0 {name=MPC2
 L=0.5
 W=8
 nf=4
@@ -435,8 +520,14 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 4520 730 0 0 {name=l107 sig_type=std_logic lab=cmref}
-C {devices/lab_pin.sym} 4480 700 0 1 {name=l108 sig_type=std_logic lab=cmref}
-C {devices/lab_pin.sym} 4520 670 0 0 {name=l109 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 4520 700 0 0 {name=l110 sig_type=std_logic lab=VDDA}
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1460 -790 0 1 {name=l57 lab=VDDA}
+C {devices/lab_pin.sym} 1460 -760 0 1 {name=l58 lab=VDDA}
+N 1460 -730 1460 -700 {lab=cmref}
+N 1460 -700 1460 -670 {lab=cmref}
+N 1420 -760 1400 -760 {lab=cmref}
+N 1400 -760 1400 -700 {lab=cmref}
+N 1400 -700 1430 -700 {lab=cmref}
+N 1430 -700 1460 -700 {lab=cmref}
+C {devices/lab_wire.sym} 1430 -700 0 0 {name=l59 lab=cmref}

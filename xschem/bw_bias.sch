@@ -1,26 +1,27 @@
-v {xschem version=3.4.5 file_version=1.2
-* ==========================================================================
+v {xschem version=3.4.7 file_version=1.2
+* ==============================================================================
 * bw_bias.sch          beta-multiplier bias and trim reference
-* ==========================================================================
+* ==============================================================================
 }
 G {}
 K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/gen/bw_bias.py. Edit the device table there, not here.} -200 -160 0 0 0.3 0.3 {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=VDDA}
-C {iopin.sym} -200 30 0 0 {name=p2 lab=VSS}
-C {opin.sym} -200 60 0 0 {name=p3 lab=IBLNA}
-C {opin.sym} -200 90 0 0 {name=p4 lab=IBDET}
-C {opin.sym} -200 120 0 0 {name=p5 lab=IBBB}
-C {opin.sym} -200 150 0 0 {name=p6 lab=IBCMP}
-C {opin.sym} -200 180 0 0 {name=p7 lab=ITRIM}
-C {opin.sym} -200 210 0 0 {name=p8 lab=BIASOK}
-T {Beta multiplier} 0 -90 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-W=0.5
+T {Ports} 40 -1260 0 0 0.4 0.4 {}
+C {devices/iopin.sym} 60 -1200 0 0 {name=p1 lab=VDDA}
+C {devices/iopin.sym} 60 -1170 0 0 {name=p2 lab=VSS}
+C {devices/opin.sym} 1700 -970 0 0 {name=p3 lab=IBLNA}
+C {devices/opin.sym} 1700 -850 0 0 {name=p4 lab=IBDET}
+C {devices/opin.sym} 1700 -730 0 0 {name=p5 lab=IBBB}
+C {devices/opin.sym} 1700 -610 0 0 {name=p6 lab=IBCMP}
+C {devices/opin.sym} 1700 440 0 0 {name=p7 lab=ITRIM}
+C {devices/opin.sym} 1700 -200 0 0 {name=p8 lab=BIASOK}
+
+T {Beta multiplier} 560 -1140 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -770 0 1 {name=M1
 L=6.25
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -32,14 +33,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=nbias}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=nbias}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {unit, strong inversion at 1 uA} -20 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=M2A
-W=0.5
+C {devices/lab_pin.sym} 580 -770 0 0 {name=l1 lab=VSS}
+C {devices/lab_pin.sym} 580 -740 0 0 {name=l2 lab=VSS}
+T {unit, strong inversion at 1 uA} 440 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -770 0 0 {name=M2A,M2B,M2C,M2D
 L=6.25
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -51,77 +50,22 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=pbias}
-C {lab_pin.sym} 240 0 0 0 {name=l6 lab=nbias}
-C {lab_pin.sym} 280 30 0 1 {name=l7 lab=degeneration}
-C {lab_pin.sym} 280 0 0 1 {name=l8 lab=VSS}
-T {K = 4, one unit each} 240 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M2B
-W=0.5
-L=6.25
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=pbias}
-C {lab_pin.sym} 500 0 0 0 {name=l10 lab=nbias}
-C {lab_pin.sym} 540 30 0 1 {name=l11 lab=degeneration}
-C {lab_pin.sym} 540 0 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M2C
-W=0.5
-L=6.25
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=pbias}
-C {lab_pin.sym} 760 0 0 0 {name=l14 lab=nbias}
-C {lab_pin.sym} 800 30 0 1 {name=l15 lab=degeneration}
-C {lab_pin.sym} 800 0 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=M2D
-W=0.5
-L=6.25
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1060 -30 0 1 {name=l17 lab=pbias}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=nbias}
-C {lab_pin.sym} 1060 30 0 1 {name=l19 lab=degeneration}
-C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 0 0 0 {name=R1
+C {devices/lab_pin.sym} 820 -770 0 1 {name=l3 lab=VSS}
+T {K = 4, one unit each} 700 -840 0 0 0.2 0.2 {}
+N 820 -740 820 -710 {lab=degeneration}
+N 820 -710 820 -680 {lab=degeneration}
+C {devices/lab_wire.sym} 820 -710 0 1 {name=l4 lab=degeneration}
+C {sky130_fd_pr/res_high_po_0p35.sym} 820 -650 0 0 {name=R1
 L=150
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1300 -30 0 1 {name=l21 lab=degeneration}
-C {lab_pin.sym} 1300 30 0 1 {name=l22 lab=VSS}
-C {lab_pin.sym} 1280 0 0 0 {name=l23 lab=VSS}
-T {150 kohm unit, gm = 1/R} 1280 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 0 0 0 {name=M3
-W=2
+C {devices/lab_pin.sym} 800 -650 0 0 {name=l5 lab=VSS}
+C {devices/lab_pin.sym} 820 -620 0 1 {name=l6 lab=VSS}
+T {150 kohm unit, gm = 1/R} 850 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -1000 0 1 {name=M3
 L=2
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -133,14 +77,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 30 0 1 {name=l24 lab=nbias}
-C {lab_pin.sym} 1540 0 0 0 {name=l25 lab=pbias}
-C {lab_pin.sym} 1580 -30 0 1 {name=l26 lab=VDDA}
-C {lab_pin.sym} 1580 0 0 1 {name=l27 lab=VDDA}
-T {unit PMOS, 1 uA} 1540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 0 0 0 {name=M4
-W=2
+C {devices/lab_pin.sym} 580 -1030 0 0 {name=l7 lab=VDDA}
+C {devices/lab_pin.sym} 580 -1000 0 0 {name=l8 lab=VDDA}
+T {unit PMOS, 1 uA} 480 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -1000 0 0 {name=M4
 L=2
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -152,15 +94,40 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 30 0 1 {name=l28 lab=pbias}
-C {lab_pin.sym} 1800 0 0 0 {name=l29 lab=pbias}
-C {lab_pin.sym} 1840 -30 0 1 {name=l30 lab=VDDA}
-C {lab_pin.sym} 1840 0 0 1 {name=l31 lab=VDDA}
-T {unit PMOS diode} 1800 50 0 0 0.2 0.2 {}
-T {Bias outputs} 0 170 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M5
+C {devices/lab_pin.sym} 820 -1030 0 1 {name=l9 lab=VDDA}
+C {devices/lab_pin.sym} 820 -1000 0 1 {name=l10 lab=VDDA}
+T {unit PMOS diode} 850 -1060 0 0 0.2 0.2 {}
+N 620 -1000 700 -1000 {lab=pbias}
+N 700 -1000 780 -1000 {lab=pbias}
+N 700 -1000 700 -920 {lab=pbias}
+N 700 -920 760 -920 {lab=pbias}
+N 760 -920 820 -920 {lab=pbias}
+C {devices/lab_wire.sym} 760 -920 0 0 {name=l11 lab=pbias}
+N 820 -970 820 -920 {lab=pbias}
+N 820 -920 820 -800 {lab=pbias}
+N 580 -970 580 -880 {lab=nbias}
+N 580 -880 580 -800 {lab=nbias}
+N 580 -880 620 -880 {lab=nbias}
+N 620 -880 660 -880 {lab=nbias}
+C {devices/lab_wire.sym} 620 -880 0 0 {name=l12 lab=nbias}
+N 660 -880 660 -770 {lab=nbias}
+N 620 -770 660 -770 {lab=nbias}
+N 660 -770 780 -770 {lab=nbias}
+
+T {Bias outputs} 1000 -1140 0 0 0.4 0.4 {}
+N 820 -920 880 -920 {lab=pbias}
+N 880 -920 960 -920 {lab=pbias}
+N 960 -1000 960 -920 {lab=pbias}
+N 960 -920 960 -880 {lab=pbias}
+N 960 -880 960 -760 {lab=pbias}
+N 960 -760 960 -640 {lab=pbias}
+N 960 -1000 1000 -1000 {lab=pbias}
+N 960 -880 1000 -880 {lab=pbias}
+N 960 -760 1000 -760 {lab=pbias}
+N 960 -640 1000 -640 {lab=pbias}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 -1000 0 0 {name=M5
+L=2
 W=20
-L=2
 nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -172,14 +139,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 290 0 1 {name=l32 lab=IBLNA}
-C {lab_pin.sym} -20 260 0 0 {name=l33 lab=pbias}
-C {lab_pin.sym} 20 230 0 1 {name=l34 lab=VDDA}
-C {lab_pin.sym} 20 260 0 1 {name=l35 lab=VDDA}
-T {10 units, 10 uA} -20 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 260 0 0 {name=M6
-W=8
+C {devices/lab_pin.sym} 1040 -1030 0 1 {name=l13 lab=VDDA}
+C {devices/lab_pin.sym} 1040 -1000 0 1 {name=l14 lab=VDDA}
+T {10 units, 10 uA} 1160 -1010 0 0 0.2 0.2 {}
+N 1040 -970 1500 -970 {lab=IBLNA}
+N 1500 -970 1700 -970 {lab=IBLNA}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 -880 0 0 {name=M6
 L=2
+W=8
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -191,14 +158,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 280 290 0 1 {name=l36 lab=IBDET}
-C {lab_pin.sym} 240 260 0 0 {name=l37 lab=pbias}
-C {lab_pin.sym} 280 230 0 1 {name=l38 lab=VDDA}
-C {lab_pin.sym} 280 260 0 1 {name=l39 lab=VDDA}
-T {4 units, 4 uA, follower output resistance well under the baseband input resistors} 240 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 260 0 0 {name=M7
-W=20
+C {devices/lab_pin.sym} 1040 -910 0 1 {name=l15 lab=VDDA}
+C {devices/lab_pin.sym} 1040 -880 0 1 {name=l16 lab=VDDA}
+T {4 units, 4 uA, follower output resistance} 1160 -905 0 0 0.2 0.2 {}
+T {well under the baseband input resistors} 1160 -890 0 0 0.2 0.2 {}
+N 1040 -850 1500 -850 {lab=IBDET}
+N 1500 -850 1700 -850 {lab=IBDET}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 -760 0 0 {name=M7
 L=2
+W=20
 nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -210,14 +178,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 540 290 0 1 {name=l40 lab=IBBB}
-C {lab_pin.sym} 500 260 0 0 {name=l41 lab=pbias}
-C {lab_pin.sym} 540 230 0 1 {name=l42 lab=VDDA}
-C {lab_pin.sym} 540 260 0 1 {name=l43 lab=VDDA}
-T {10 units, 10 uA} 500 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 260 0 0 {name=M8
-W=10
+C {devices/lab_pin.sym} 1040 -790 0 1 {name=l17 lab=VDDA}
+C {devices/lab_pin.sym} 1040 -760 0 1 {name=l18 lab=VDDA}
+T {10 units, 10 uA} 1160 -770 0 0 0.2 0.2 {}
+N 1040 -730 1500 -730 {lab=IBBB}
+N 1500 -730 1700 -730 {lab=IBBB}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 -640 0 0 {name=M8
 L=2
+W=10
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -229,57 +197,47 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 800 290 0 1 {name=l44 lab=IBCMP}
-C {lab_pin.sym} 760 260 0 0 {name=l45 lab=pbias}
-C {lab_pin.sym} 800 230 0 1 {name=l46 lab=VDDA}
-C {lab_pin.sym} 800 260 0 1 {name=l47 lab=VDDA}
-T {5 units, 5 uA} 760 310 0 0 0.2 0.2 {}
-C {capa.sym} 1040 260 0 0 {name=Cwpbias
+C {devices/lab_pin.sym} 1040 -670 0 1 {name=l19 lab=VDDA}
+C {devices/lab_pin.sym} 1040 -640 0 1 {name=l20 lab=VDDA}
+T {5 units, 5 uA} 1160 -650 0 0 0.2 0.2 {}
+N 1040 -610 1500 -610 {lab=IBCMP}
+N 1500 -610 1700 -610 {lab=IBCMP}
+
+T {Wire loads, estimates} 1520 -1080 0 0 0.2 0.2 {}
+C {devices/capa.sym} 880 -890 0 0 {name=Cwpbias
 m=1
 value=30f}
-C {lab_pin.sym} 1040 230 0 1 {name=l48 lab=pbias}
-C {lab_pin.sym} 1040 290 0 1 {name=l49 lab=VSS}
-T {wire load, estimate} 1020 310 0 0 0.2 0.2 {}
-C {capa.sym} 1300 260 0 0 {name=Cwnbias
+C {devices/lab_pin.sym} 880 -860 0 1 {name=l21 lab=VSS}
+N 580 -880 520 -880 {lab=nbias}
+C {devices/capa.sym} 520 -850 0 0 {name=Cwnbias
 m=1
 value=20f}
-C {lab_pin.sym} 1300 230 0 1 {name=l50 lab=nbias}
-C {lab_pin.sym} 1300 290 0 1 {name=l51 lab=VSS}
-T {wire load, estimate} 1280 310 0 0 0.2 0.2 {}
-C {capa.sym} 1560 260 0 0 {name=CwIBLNA
+C {devices/lab_pin.sym} 520 -820 0 0 {name=l22 lab=VSS}
+C {devices/capa.sym} 1500 -940 0 0 {name=CwIBLNA
 m=1
 value=50f}
-C {lab_pin.sym} 1560 230 0 1 {name=l52 lab=IBLNA}
-C {lab_pin.sym} 1560 290 0 1 {name=l53 lab=VSS}
-T {wire load, estimate} 1540 310 0 0 0.2 0.2 {}
-C {capa.sym} 1820 260 0 0 {name=CwIBDET
+C {devices/lab_pin.sym} 1500 -910 0 1 {name=l23 lab=VSS}
+C {devices/capa.sym} 1500 -820 0 0 {name=CwIBDET
 m=1
 value=50f}
-C {lab_pin.sym} 1820 230 0 1 {name=l54 lab=IBDET}
-C {lab_pin.sym} 1820 290 0 1 {name=l55 lab=VSS}
-T {wire load, estimate} 1800 310 0 0 0.2 0.2 {}
-C {capa.sym} 2080 260 0 0 {name=CwIBBB
+C {devices/lab_pin.sym} 1500 -790 0 1 {name=l24 lab=VSS}
+C {devices/capa.sym} 1500 -700 0 0 {name=CwIBBB
 m=1
 value=50f}
-C {lab_pin.sym} 2080 230 0 1 {name=l56 lab=IBBB}
-C {lab_pin.sym} 2080 290 0 1 {name=l57 lab=VSS}
-T {wire load, estimate} 2060 310 0 0 0.2 0.2 {}
-C {capa.sym} 2340 260 0 0 {name=CwIBCMP
+C {devices/lab_pin.sym} 1500 -670 0 1 {name=l25 lab=VSS}
+C {devices/capa.sym} 1500 -580 0 0 {name=CwIBCMP
 m=1
 value=50f}
-C {lab_pin.sym} 2340 230 0 1 {name=l58 lab=IBCMP}
-C {lab_pin.sym} 2340 290 0 1 {name=l59 lab=VSS}
-T {wire load, estimate} 2320 310 0 0 0.2 0.2 {}
-C {capa.sym} 2600 260 0 0 {name=CwITRIM
+C {devices/lab_pin.sym} 1500 -550 0 1 {name=l26 lab=VSS}
+C {devices/capa.sym} 1560 470 0 0 {name=CwITRIM
 m=1
 value=50f}
-C {lab_pin.sym} 2600 230 0 1 {name=l60 lab=ITRIM}
-C {lab_pin.sym} 2600 290 0 1 {name=l61 lab=VSS}
-T {wire load, estimate} 2580 310 0 0 0.2 0.2 {}
-T {Start-up} 0 430 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=M9
-W=0.5
+C {devices/lab_pin.sym} 1560 500 0 1 {name=l27 lab=VSS}
+
+T {Start-up} 160 -1140 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -1000 0 1 {name=M9
 L=20
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -291,14 +249,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 550 0 1 {name=l62 lab=kick}
-C {lab_pin.sym} -20 520 0 0 {name=l63 lab=nbias}
-C {lab_pin.sym} 20 490 0 1 {name=l64 lab=VDDA}
-C {lab_pin.sym} 20 520 0 1 {name=l65 lab=VDDA}
-T {weak pull-up, off once nbias is up} -20 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 520 0 0 {name=M10
-W=1
+C {devices/lab_pin.sym} 380 -1030 0 0 {name=l28 lab=VDDA}
+C {devices/lab_pin.sym} 380 -1000 0 0 {name=l29 lab=VDDA}
+T {weak pull-up, off once nbias is up} 230 -1070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -800 0 1 {name=M10
 L=1
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -310,38 +266,25 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 280 490 0 1 {name=l66 lab=kick}
-C {lab_pin.sym} 240 520 0 0 {name=l67 lab=nbias}
-C {lab_pin.sym} 280 550 0 1 {name=l68 lab=VSS}
-C {lab_pin.sym} 280 520 0 1 {name=l69 lab=VSS}
-T {pulls kick low once started} 240 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 520 0 0 {name=M11
-W=0.5
+C {devices/lab_pin.sym} 380 -800 0 0 {name=l30 lab=VSS}
+C {devices/lab_pin.sym} 380 -770 0 0 {name=l31 lab=VSS}
+T {pulls kick low once started} 300 -750 0 0 0.2 0.2 {}
+N 420 -1000 460 -1000 {lab=nbias}
+N 460 -1000 460 -880 {lab=nbias}
+N 460 -880 460 -800 {lab=nbias}
+N 420 -800 460 -800 {lab=nbias}
+N 460 -880 520 -880 {lab=nbias}
+N 380 -970 380 -900 {lab=kick}
+N 380 -900 380 -830 {lab=kick}
+N 340 -900 380 -900 {lab=kick}
+N 300 -900 340 -900 {lab=kick}
+C {devices/lab_wire.sym} 340 -900 0 0 {name=l32 lab=kick}
+N 300 -920 300 -900 {lab=kick}
+N 300 -900 300 -700 {lab=kick}
+N 240 -700 300 -700 {lab=kick}
+C {sky130_fd_pr/nfet_01v8.sym} 220 -700 0 1 {name=M11
 L=12
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 540 490 0 1 {name=l70 lab=pbias}
-C {lab_pin.sym} 500 520 0 0 {name=l71 lab=kick}
-C {lab_pin.sym} 540 550 0 1 {name=l72 lab=VSS}
-C {lab_pin.sym} 540 520 0 1 {name=l73 lab=VSS}
-T {injector, long L limits overshoot} 500 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 520 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 780 490 0 1 {name=l74 lab=kick}
-C {lab_pin.sym} 780 550 0 1 {name=l75 lab=VDDA}
-T {kick follows a fast VDDA step} 760 570 0 0 0.2 0.2 {}
-T {Start detector} 0 690 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=M12
 W=0.5
-L=6.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -353,14 +296,39 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 750 0 1 {name=l76 lab=unit}
-C {lab_pin.sym} -20 780 0 0 {name=l77 lab=nbias}
-C {lab_pin.sym} 20 810 0 1 {name=l78 lab=VSS}
-C {lab_pin.sym} 20 780 0 1 {name=l79 lab=VSS}
-T {copy of M1} -20 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 780 0 0 {name=M13
+C {devices/lab_pin.sym} 200 -700 0 0 {name=l33 lab=VSS}
+C {devices/lab_pin.sym} 200 -670 0 0 {name=l34 lab=VSS}
+T {injector, long L limits overshoot} 120 -640 0 0 0.2 0.2 {}
+N 700 -1080 700 -1000 {lab=pbias}
+N 200 -1080 700 -1080 {lab=pbias}
+N 200 -1080 200 -730 {lab=pbias}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -950 2 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 -980 0 0 {name=l35 lab=VDDA}
+T {kick follows} 220 -880 0 0 0.2 0.2 {}
+T {a fast VDDA step} 220 -865 0 0 0.2 0.2 {}
+
+T {Start detector} 440 -400 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -70 0 1 {name=M12
+L=6.25
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -70 0 1 {name=l36 lab=nbias}
+C {devices/lab_pin.sym} 580 -70 0 0 {name=l37 lab=VSS}
+C {devices/lab_pin.sym} 580 -40 0 0 {name=l38 lab=VSS}
+T {copy of M1} 500 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 1 {name=M13
+L=2
 W=2
-L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -372,14 +340,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 280 810 0 1 {name=l80 lab=unit}
-C {lab_pin.sym} 240 780 0 0 {name=l81 lab=unit}
-C {lab_pin.sym} 280 750 0 1 {name=l82 lab=VDDA}
-C {lab_pin.sym} 280 780 0 1 {name=l83 lab=VDDA}
-T {unit PMOS diode} 240 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 780 0 0 {name=M14
+C {devices/lab_pin.sym} 580 -330 0 0 {name=l39 lab=VDDA}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l40 lab=VDDA}
+T {unit PMOS diode} 460 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M14
+L=2
 W=4
-L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -391,14 +357,22 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 540 810 0 1 {name=l84 lab=sense}
-C {lab_pin.sym} 500 780 0 0 {name=l85 lab=unit}
-C {lab_pin.sym} 540 750 0 1 {name=l86 lab=VDDA}
-C {lab_pin.sym} 540 780 0 1 {name=l87 lab=VDDA}
-T {2 units against the replica's 1, a margin for mismatch} 500 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 780 0 0 {name=M15A
-W=0.5
+C {devices/lab_pin.sym} 820 -330 0 1 {name=l41 lab=VDDA}
+C {devices/lab_pin.sym} 820 -300 0 1 {name=l42 lab=VDDA}
+T {2 units against the replica's 1,} 860 -370 0 0 0.2 0.2 {}
+T {a margin for mismatch} 860 -355 0 0 0.2 0.2 {}
+N 620 -300 680 -300 {lab=unit}
+N 680 -300 780 -300 {lab=unit}
+N 680 -320 680 -300 {lab=unit}
+N 680 -300 680 -240 {lab=unit}
+N 580 -240 630 -240 {lab=unit}
+N 630 -240 680 -240 {lab=unit}
+C {devices/lab_wire.sym} 630 -240 0 0 {name=l43 lab=unit}
+N 580 -270 580 -240 {lab=unit}
+N 580 -240 580 -100 {lab=unit}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -70 0 0 {name=M15A,M15B,M15C,M15D
 L=6.25
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -410,77 +384,27 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 800 750 0 1 {name=l88 lab=sense}
-C {lab_pin.sym} 760 780 0 0 {name=l89 lab=nbias}
-C {lab_pin.sym} 800 810 0 1 {name=l90 lab=replica}
-C {lab_pin.sym} 800 780 0 1 {name=l91 lab=VSS}
-T {replica of M2A to M2D} 760 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 780 0 0 {name=M15B
-W=0.5
-L=6.25
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1060 750 0 1 {name=l92 lab=sense}
-C {lab_pin.sym} 1020 780 0 0 {name=l93 lab=nbias}
-C {lab_pin.sym} 1060 810 0 1 {name=l94 lab=replica}
-C {lab_pin.sym} 1060 780 0 1 {name=l95 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 780 0 0 {name=M15C
-W=0.5
-L=6.25
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 750 0 1 {name=l96 lab=sense}
-C {lab_pin.sym} 1280 780 0 0 {name=l97 lab=nbias}
-C {lab_pin.sym} 1320 810 0 1 {name=l98 lab=replica}
-C {lab_pin.sym} 1320 780 0 1 {name=l99 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 780 0 0 {name=M15D
-W=0.5
-L=6.25
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1580 750 0 1 {name=l100 lab=sense}
-C {lab_pin.sym} 1540 780 0 0 {name=l101 lab=nbias}
-C {lab_pin.sym} 1580 810 0 1 {name=l102 lab=replica}
-C {lab_pin.sym} 1580 780 0 1 {name=l103 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1820 780 0 0 {name=R2
+C {devices/lab_pin.sym} 780 -70 0 0 {name=l44 lab=nbias}
+C {devices/lab_pin.sym} 820 -70 0 1 {name=l45 lab=VSS}
+T {replica of M2A to M2D} 850 -40 0 0 0.2 0.2 {}
+N 820 -40 820 -10 {lab=replica}
+N 820 -10 820 20 {lab=replica}
+C {devices/lab_wire.sym} 820 -10 0 1 {name=l46 lab=replica}
+C {sky130_fd_pr/res_high_po_0p35.sym} 820 50 0 0 {name=R2
 L=150
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1820 750 0 1 {name=l104 lab=replica}
-C {lab_pin.sym} 1820 810 0 1 {name=l105 lab=VSS}
-C {lab_pin.sym} 1800 780 0 0 {name=l106 lab=VSS}
-T {replica of R1} 1800 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 780 0 0 {name=M16
-W=0.5
+C {devices/lab_pin.sym} 800 50 0 0 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 820 80 0 1 {name=l48 lab=VSS}
+T {replica of R1} 850 40 0 0 0.2 0.2 {}
+N 820 -270 820 -200 {lab=sense}
+N 820 -200 820 -100 {lab=sense}
+N 820 -200 960 -200 {lab=sense}
+N 960 -200 960 -100 {lab=sense}
+C {sky130_fd_pr/nfet_01v8.sym} 940 -70 0 0 {name=M16
 L=1
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -492,22 +416,28 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 750 0 1 {name=l107 lab=sense}
-C {lab_pin.sym} 2060 780 0 0 {name=l108 lab=kick}
-C {lab_pin.sym} 2100 810 0 1 {name=l109 lab=VSS}
-C {lab_pin.sym} 2100 780 0 1 {name=l110 lab=VSS}
-T {holds sense low while stuck} 2060 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 780 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2340 750 0 1 {name=l111 lab=unit}
-C {lab_pin.sym} 2340 810 0 1 {name=l112 lab=VDDA}
-T {keeps M14 off on a VDDA step} 2320 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 780 0 0 {name=C3 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2600 750 0 1 {name=l113 lab=sense}
-C {lab_pin.sym} 2600 810 0 1 {name=l114 lab=VSS}
-T {BIASOK driver} 0 950 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=M17
-W=0.84
+C {devices/lab_pin.sym} 920 -70 0 0 {name=l49 lab=kick}
+C {devices/lab_pin.sym} 960 -70 0 1 {name=l50 lab=VSS}
+C {devices/lab_pin.sym} 960 -40 0 1 {name=l51 lab=VSS}
+T {holds sense low while stuck} 920 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -350 2 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 680 -380 0 1 {name=l52 lab=VDDA}
+T {keeps M14 off on a VDDA step} 700 -420 0 0 0.2 0.2 {}
+N 960 -200 1060 -200 {lab=sense}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -170 0 0 {name=C3 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -140 0 1 {name=l53 lab=VSS}
+
+T {BIASOK driver} 1160 -400 0 0 0.4 0.4 {}
+N 1060 -200 1110 -200 {lab=sense}
+N 1110 -200 1160 -200 {lab=sense}
+C {devices/lab_wire.sym} 1110 -200 0 0 {name=l54 lab=sense}
+N 1160 -260 1160 -200 {lab=sense}
+N 1160 -200 1160 -140 {lab=sense}
+N 1160 -260 1200 -260 {lab=sense}
+N 1160 -140 1200 -140 {lab=sense}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 -260 0 0 {name=M17
 L=0.5
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -519,13 +449,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1070 0 1 {name=l115 lab=sense_b}
-C {lab_pin.sym} -20 1040 0 0 {name=l116 lab=sense}
-C {lab_pin.sym} 20 1010 0 1 {name=l117 lab=VDDA}
-C {lab_pin.sym} 20 1040 0 1 {name=l118 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1040 0 0 {name=M18
-W=0.42
+C {devices/lab_pin.sym} 1240 -290 0 1 {name=l55 lab=VDDA}
+C {devices/lab_pin.sym} 1240 -260 0 1 {name=l56 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 -140 0 0 {name=M18
 L=0.5
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -537,13 +465,20 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 280 1010 0 1 {name=l119 lab=sense_b}
-C {lab_pin.sym} 240 1040 0 0 {name=l120 lab=sense}
-C {lab_pin.sym} 280 1070 0 1 {name=l121 lab=VSS}
-C {lab_pin.sym} 280 1040 0 1 {name=l122 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1040 0 0 {name=M19
-W=0.84
+C {devices/lab_pin.sym} 1240 -140 0 1 {name=l57 lab=VSS}
+C {devices/lab_pin.sym} 1240 -110 0 1 {name=l58 lab=VSS}
+N 1240 -230 1240 -200 {lab=sense_b}
+N 1240 -200 1240 -170 {lab=sense_b}
+N 1240 -200 1280 -200 {lab=sense_b}
+N 1280 -200 1320 -200 {lab=sense_b}
+C {devices/lab_wire.sym} 1280 -200 0 0 {name=l59 lab=sense_b}
+N 1320 -260 1320 -200 {lab=sense_b}
+N 1320 -200 1320 -140 {lab=sense_b}
+N 1320 -260 1360 -260 {lab=sense_b}
+N 1320 -140 1360 -140 {lab=sense_b}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 -260 0 0 {name=M19
 L=0.5
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -555,13 +490,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 540 1070 0 1 {name=l123 lab=BIASOK}
-C {lab_pin.sym} 500 1040 0 0 {name=l124 lab=sense_b}
-C {lab_pin.sym} 540 1010 0 1 {name=l125 lab=VDDA}
-C {lab_pin.sym} 540 1040 0 1 {name=l126 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1040 0 0 {name=M20
-W=0.42
+C {devices/lab_pin.sym} 1400 -290 0 1 {name=l60 lab=VDDA}
+C {devices/lab_pin.sym} 1400 -260 0 1 {name=l61 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 -140 0 0 {name=M20
 L=0.5
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -573,20 +506,22 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 800 1010 0 1 {name=l127 lab=BIASOK}
-C {lab_pin.sym} 760 1040 0 0 {name=l128 lab=sense_b}
-C {lab_pin.sym} 800 1070 0 1 {name=l129 lab=VSS}
-C {lab_pin.sym} 800 1040 0 1 {name=l130 lab=VSS}
-C {capa.sym} 1040 1040 0 0 {name=CwBIASOK
+C {devices/lab_pin.sym} 1400 -140 0 1 {name=l62 lab=VSS}
+C {devices/lab_pin.sym} 1400 -110 0 1 {name=l63 lab=VSS}
+N 1400 -230 1400 -200 {lab=BIASOK}
+N 1400 -200 1400 -170 {lab=BIASOK}
+N 1400 -200 1560 -200 {lab=BIASOK}
+N 1560 -200 1700 -200 {lab=BIASOK}
+C {devices/capa.sym} 1560 -170 0 0 {name=CwBIASOK
 m=1
 value=20f}
-C {lab_pin.sym} 1040 1010 0 1 {name=l131 lab=BIASOK}
-C {lab_pin.sym} 1040 1070 0 1 {name=l132 lab=VSS}
-T {wire load, estimate} 1020 1090 0 0 0.2 0.2 {}
-T {Trim unit reference} 0 1210 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=M21
-W=2
+C {devices/lab_pin.sym} 1560 -140 0 1 {name=l64 lab=VSS}
+T {wire load, estimate} 1590 -160 0 0 0.2 0.2 {}
+
+T {Trim unit reference} 80 160 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 920 380 0 0 {name=M21
 L=2
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -598,14 +533,18 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1330 0 1 {name=l133 lab=tail}
-C {lab_pin.sym} -20 1300 0 0 {name=l134 lab=pbias}
-C {lab_pin.sym} 20 1270 0 1 {name=l135 lab=VDDA}
-C {lab_pin.sym} 20 1300 0 1 {name=l136 lab=VDDA}
-T {1 uA tail} -20 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1300 0 0 {name=M22
-W=8
+C {devices/lab_pin.sym} 900 380 0 0 {name=l65 lab=pbias}
+C {devices/lab_pin.sym} 940 350 0 1 {name=l66 lab=VDDA}
+C {devices/lab_pin.sym} 940 380 0 1 {name=l67 lab=VDDA}
+T {1 uA tail} 1000 340 0 0 0.2 0.2 {}
+N 940 410 940 440 {lab=tail}
+N 840 440 890 440 {lab=tail}
+N 890 440 940 440 {lab=tail}
+N 940 440 1000 440 {lab=tail}
+C {devices/lab_wire.sym} 890 440 0 0 {name=l68 lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 500 0 0 {name=M22
 L=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -617,14 +556,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 280 1330 0 1 {name=l137 lab=mirror}
-C {lab_pin.sym} 240 1300 0 0 {name=l138 lab=qb}
-C {lab_pin.sym} 280 1270 0 1 {name=l139 lab=tail}
-C {lab_pin.sym} 280 1300 0 1 {name=l140 lab=VDDA}
-T {large lvt pair, its offset adds to VT ln 8} 240 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1300 0 0 {name=M23
-W=8
+C {devices/lab_pin.sym} 840 500 0 1 {name=l69 lab=VDDA}
+T {large lvt pair, its offset adds to VT ln 8} 700 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 500 0 1 {name=M23
 L=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -636,13 +572,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 540 1330 0 1 {name=l141 lab=drive}
-C {lab_pin.sym} 500 1300 0 0 {name=l142 lab=qa}
-C {lab_pin.sym} 540 1270 0 1 {name=l143 lab=tail}
-C {lab_pin.sym} 540 1300 0 1 {name=l144 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1300 0 0 {name=M24
-W=2
+C {devices/lab_pin.sym} 1000 500 0 0 {name=l70 lab=VDDA}
+N 840 440 840 470 {lab=tail}
+N 1000 440 1000 470 {lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} 860 620 0 1 {name=M24
 L=8
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -654,13 +589,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 800 1270 0 1 {name=l145 lab=mirror}
-C {lab_pin.sym} 760 1300 0 0 {name=l146 lab=mirror}
-C {lab_pin.sym} 800 1330 0 1 {name=l147 lab=VSS}
-C {lab_pin.sym} 800 1300 0 1 {name=l148 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1300 0 0 {name=M25
-W=2
+C {devices/lab_pin.sym} 840 620 0 0 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} 840 650 0 0 {name=l72 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 980 620 0 0 {name=M25
 L=8
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -672,17 +605,36 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 1270 0 1 {name=l149 lab=drive}
-C {lab_pin.sym} 1020 1300 0 0 {name=l150 lab=mirror}
-C {lab_pin.sym} 1060 1330 0 1 {name=l151 lab=VSS}
-C {lab_pin.sym} 1060 1300 0 1 {name=l152 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1300 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1270 0 1 {name=l153 lab=drive}
-C {lab_pin.sym} 1300 1330 0 1 {name=l154 lab=VDDA}
-T {dominant pole of the loop} 1280 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1300 0 0 {name=M26
-W=4
+C {devices/lab_pin.sym} 1000 620 0 1 {name=l73 lab=VSS}
+C {devices/lab_pin.sym} 1000 650 0 1 {name=l74 lab=VSS}
+N 840 530 840 560 {lab=mirror}
+N 840 560 840 590 {lab=mirror}
+N 840 560 880 560 {lab=mirror}
+N 880 560 920 560 {lab=mirror}
+N 920 560 920 620 {lab=mirror}
+N 880 620 920 620 {lab=mirror}
+N 920 620 960 620 {lab=mirror}
+C {devices/lab_wire.sym} 880 560 0 0 {name=l75 lab=mirror}
+N 1000 530 1000 560 {lab=drive}
+N 1000 560 1000 590 {lab=drive}
+N 1000 560 1150 560 {lab=drive}
+N 1150 560 1200 560 {lab=drive}
+N 1200 500 1200 560 {lab=drive}
+N 1200 300 1200 500 {lab=drive}
+N 1200 500 1260 500 {lab=drive}
+C {devices/lab_wire.sym} 1150 560 0 0 {name=l76 lab=drive}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 470 2 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 440 0 1 {name=l77 lab=VDDA}
+T {dominant pole of the loop} 1290 480 0 0 0.2 0.2 {}
+N 200 300 500 300 {lab=drive}
+N 500 300 1200 300 {lab=drive}
+N 1200 300 1400 300 {lab=drive}
+N 200 300 200 380 {lab=drive}
+N 500 300 500 380 {lab=drive}
+N 1400 300 1400 380 {lab=drive}
+C {sky130_fd_pr/pfet_01v8.sym} 220 380 0 0 {name=M26
 L=2
+W=4
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -694,14 +646,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 1330 0 1 {name=l155 lab=qa}
-C {lab_pin.sym} 1540 1300 0 0 {name=l156 lab=drive}
-C {lab_pin.sym} 1580 1270 0 1 {name=l157 lab=VDDA}
-C {lab_pin.sym} 1580 1300 0 1 {name=l158 lab=VDDA}
-T {branch A, two long fingers for matching} 1540 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 1300 0 0 {name=M28
-W=4
+C {devices/lab_pin.sym} 240 350 0 1 {name=l78 lab=VDDA}
+C {devices/lab_pin.sym} 240 380 0 1 {name=l79 lab=VDDA}
+T {branch A, two long fingers for matching} 120 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 380 0 0 {name=M28
 L=2
+W=4
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -713,14 +663,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 1330 0 1 {name=l159 lab=qb}
-C {lab_pin.sym} 1800 1300 0 0 {name=l160 lab=drive}
-C {lab_pin.sym} 1840 1270 0 1 {name=l161 lab=VDDA}
-C {lab_pin.sym} 1840 1300 0 1 {name=l162 lab=VDDA}
-T {branch B, matched to M26} 1800 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 1300 0 0 {name=M27
+C {devices/lab_pin.sym} 540 350 0 1 {name=l80 lab=VDDA}
+C {devices/lab_pin.sym} 540 380 0 1 {name=l81 lab=VDDA}
+T {branch B, matched to M26} 460 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1420 380 0 0 {name=M27
+L=2
 W=2
-L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -732,106 +680,55 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 1330 0 1 {name=l163 lab=ITRIM}
-C {lab_pin.sym} 2060 1300 0 0 {name=l164 lab=drive}
-C {lab_pin.sym} 2100 1270 0 1 {name=l165 lab=VDDA}
-C {lab_pin.sym} 2100 1300 0 1 {name=l166 lab=VDDA}
-T {ITRIM, one finger of M26} 2060 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 2340 1300 0 0 {name=Q1
+C {devices/lab_pin.sym} 1440 350 0 1 {name=l82 lab=VDDA}
+C {devices/lab_pin.sym} 1440 380 0 1 {name=l83 lab=VDDA}
+T {ITRIM, one finger of M26} 1480 340 0 0 0.2 0.2 {}
+N 1440 410 1440 440 {lab=ITRIM}
+N 1440 440 1560 440 {lab=ITRIM}
+N 1560 440 1700 440 {lab=ITRIM}
+C {sky130_fd_pr/pnp_05v5.sym} 220 560 0 0 {name=Q1
 model=pnp_05v5_W0p68L0p68
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 2360 1330 0 1 {name=l167 lab=VSS}
-C {lab_pin.sym} 2320 1300 0 0 {name=l168 lab=VSS}
-C {lab_pin.sym} 2360 1270 0 1 {name=l169 lab=qa}
-T {one pnp} 2320 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2600 1300 0 0 {name=R10
+C {devices/lab_pin.sym} 200 560 0 0 {name=l84 lab=VSS}
+C {devices/lab_pin.sym} 240 590 0 1 {name=l85 lab=VSS}
+T {one pnp} 130 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 340 560 0 0 {name=R10
 L=590
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2600 1270 0 1 {name=l170 lab=qa}
-C {lab_pin.sym} 2600 1330 0 1 {name=l171 lab=VSS}
-C {lab_pin.sym} 2580 1300 0 0 {name=l172 lab=VSS}
-T {CTAT share, VBE over R} 2580 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2860 1300 0 0 {name=R11
+C {devices/lab_pin.sym} 320 560 0 0 {name=l86 lab=VSS}
+C {devices/lab_pin.sym} 340 590 0 1 {name=l87 lab=VSS}
+T {CTAT share, VBE over R} 280 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 540 520 0 0 {name=R11
 L=54
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2860 1270 0 1 {name=l173 lab=qb}
-C {lab_pin.sym} 2860 1330 0 1 {name=l174 lab=qe}
-C {lab_pin.sym} 2840 1300 0 0 {name=l175 lab=VSS}
-T {PTAT share, VT ln 8 over R} 2840 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3120 1300 0 0 {name=R12
+C {devices/lab_pin.sym} 520 520 0 0 {name=l88 lab=VSS}
+T {PTAT share, VT ln 8 over R} 430 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 560 0 0 {name=R12
 L=590
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3120 1270 0 1 {name=l176 lab=qb}
-C {lab_pin.sym} 3120 1330 0 1 {name=l177 lab=VSS}
-C {lab_pin.sym} 3100 1300 0 0 {name=l178 lab=VSS}
-T {matched to R10} 3100 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 3380 1300 0 0 {name=Q2
+C {devices/lab_pin.sym} 620 560 0 0 {name=l89 lab=VSS}
+C {devices/lab_pin.sym} 640 590 0 1 {name=l90 lab=VSS}
+T {matched to R10} 660 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 520 640 0 0 {name=Q2,Q3,Q4,Q5,Q6,Q7,Q8,Q9
 model=pnp_05v5_W0p68L0p68
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 3400 1330 0 1 {name=l179 lab=VSS}
-C {lab_pin.sym} 3360 1300 0 0 {name=l180 lab=VSS}
-C {lab_pin.sym} 3400 1270 0 1 {name=l181 lab=qe}
-T {eight pnp, separate draws} 3360 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 3640 1300 0 0 {name=Q3
-model=pnp_05v5_W0p68L0p68
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 3660 1330 0 1 {name=l182 lab=VSS}
-C {lab_pin.sym} 3620 1300 0 0 {name=l183 lab=VSS}
-C {lab_pin.sym} 3660 1270 0 1 {name=l184 lab=qe}
-C {sky130_fd_pr/pnp_05v5.sym} 3900 1300 0 0 {name=Q4
-model=pnp_05v5_W0p68L0p68
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 3920 1330 0 1 {name=l185 lab=VSS}
-C {lab_pin.sym} 3880 1300 0 0 {name=l186 lab=VSS}
-C {lab_pin.sym} 3920 1270 0 1 {name=l187 lab=qe}
-C {sky130_fd_pr/pnp_05v5.sym} 4160 1300 0 0 {name=Q5
-model=pnp_05v5_W0p68L0p68
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 4180 1330 0 1 {name=l188 lab=VSS}
-C {lab_pin.sym} 4140 1300 0 0 {name=l189 lab=VSS}
-C {lab_pin.sym} 4180 1270 0 1 {name=l190 lab=qe}
-C {sky130_fd_pr/pnp_05v5.sym} 4420 1300 0 0 {name=Q6
-model=pnp_05v5_W0p68L0p68
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 4440 1330 0 1 {name=l191 lab=VSS}
-C {lab_pin.sym} 4400 1300 0 0 {name=l192 lab=VSS}
-C {lab_pin.sym} 4440 1270 0 1 {name=l193 lab=qe}
-C {sky130_fd_pr/pnp_05v5.sym} 4680 1300 0 0 {name=Q7
-model=pnp_05v5_W0p68L0p68
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 4700 1330 0 1 {name=l194 lab=VSS}
-C {lab_pin.sym} 4660 1300 0 0 {name=l195 lab=VSS}
-C {lab_pin.sym} 4700 1270 0 1 {name=l196 lab=qe}
-C {sky130_fd_pr/pnp_05v5.sym} 4940 1300 0 0 {name=Q8
-model=pnp_05v5_W0p68L0p68
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 4960 1330 0 1 {name=l197 lab=VSS}
-C {lab_pin.sym} 4920 1300 0 0 {name=l198 lab=VSS}
-C {lab_pin.sym} 4960 1270 0 1 {name=l199 lab=qe}
-C {sky130_fd_pr/pnp_05v5.sym} 5200 1300 0 0 {name=Q9
-model=pnp_05v5_W0p68L0p68
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 5220 1330 0 1 {name=l200 lab=VSS}
-C {lab_pin.sym} 5180 1300 0 0 {name=l201 lab=VSS}
-C {lab_pin.sym} 5220 1270 0 1 {name=l202 lab=qe}
-C {sky130_fd_pr/pfet_01v8.sym} 5460 1300 0 0 {name=M29
-W=0.5
+C {devices/lab_pin.sym} 500 640 0 0 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 540 670 0 1 {name=l92 lab=VSS}
+T {eight pnp, separate draws} 440 700 0 0 0.2 0.2 {}
+N 540 550 540 580 {lab=qe}
+N 540 580 540 610 {lab=qe}
+C {devices/lab_wire.sym} 540 580 0 1 {name=l93 lab=qe}
+C {sky130_fd_pr/pfet_01v8.sym} 120 380 0 0 {name=M29
 L=8
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -843,8 +740,30 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 5480 1330 0 1 {name=l203 lab=qa}
-C {lab_pin.sym} 5440 1300 0 0 {name=l204 lab=pbias}
-C {lab_pin.sym} 5480 1270 0 1 {name=l205 lab=VDDA}
-C {lab_pin.sym} 5480 1300 0 1 {name=l206 lab=VDDA}
-T {start-up leak into A, drives the loop out of zero current} 5440 1350 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 100 380 0 0 {name=l94 lab=pbias}
+C {devices/lab_pin.sym} 140 350 0 1 {name=l95 lab=VDDA}
+C {devices/lab_pin.sym} 140 380 0 1 {name=l96 lab=VDDA}
+T {start-up leak into A, drives} 20 250 0 0 0.2 0.2 {}
+T {the loop out of zero current} 20 265 0 0 0.2 0.2 {}
+N 240 410 240 460 {lab=qa}
+N 140 410 140 460 {lab=qa}
+N 140 460 240 460 {lab=qa}
+N 240 460 240 530 {lab=qa}
+N 240 460 290 460 {lab=qa}
+N 290 460 340 460 {lab=qa}
+C {devices/lab_wire.sym} 290 460 0 0 {name=l97 lab=qa}
+N 340 460 340 530 {lab=qa}
+N 340 460 400 460 {lab=qa}
+N 400 460 400 740 {lab=qa}
+N 400 740 1100 740 {lab=qa}
+N 1100 500 1100 740 {lab=qa}
+N 1040 500 1100 500 {lab=qa}
+N 540 410 540 460 {lab=qb}
+N 540 460 540 490 {lab=qb}
+N 540 460 590 460 {lab=qb}
+N 590 460 640 460 {lab=qb}
+C {devices/lab_wire.sym} 590 460 0 0 {name=l98 lab=qb}
+N 640 460 640 530 {lab=qb}
+N 640 460 720 460 {lab=qb}
+N 720 460 720 500 {lab=qb}
+N 720 500 800 500 {lab=qb}

@@ -1,29 +1,30 @@
-v {xschem version=3.4.5 file_version=1.2
-* ==========================================================================
+v {xschem version=3.4.7 file_version=1.2
+* ==============================================================================
 * bw_pwr.sch           power headers, PD buffer and output clamps
-* ==========================================================================
+* ==============================================================================
 }
 G {}
 K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/gen/bw_pwr.py. Edit the device table there, not here.} -200 -160 0 0 0.3 0.3 {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -200 30 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -200 60 0 0 {name=p3 lab=PD}
-C {iopin.sym} -200 90 0 0 {name=p4 lab=VDDA}
-C {iopin.sym} -200 120 0 0 {name=p5 lab=VDDD}
-C {ipin.sym} -200 150 0 0 {name=p6 lab=READYI}
-C {ipin.sym} -200 180 0 0 {name=p7 lab=DOUTI}
-C {ipin.sym} -200 210 0 0 {name=p8 lab=WAKEI}
-C {opin.sym} -200 240 0 0 {name=p9 lab=READY}
-C {opin.sym} -200 270 0 0 {name=p10 lab=DOUT}
-C {opin.sym} -200 300 0 0 {name=p11 lab=WAKE}
-T {Headers} 0 -90 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
-W=120
+T {Ports} 40 -760 0 0 0.4 0.4 {}
+C {devices/iopin.sym} 60 -700 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} 60 -670 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} 60 -400 0 0 {name=p3 lab=PD}
+C {devices/iopin.sym} 900 -430 0 0 {name=p4 lab=VDDA}
+C {devices/iopin.sym} 900 -230 0 0 {name=p5 lab=VDDD}
+C {devices/ipin.sym} 60 0 0 0 {name=p6 lab=READYI}
+C {devices/ipin.sym} 60 350 0 0 {name=p7 lab=DOUTI}
+C {devices/ipin.sym} 60 700 0 0 {name=p8 lab=WAKEI}
+C {devices/opin.sym} 760 -20 0 0 {name=p9 lab=READY}
+C {devices/opin.sym} 760 330 0 0 {name=p10 lab=DOUT}
+C {devices/opin.sym} 760 680 0 0 {name=p11 lab=WAKE}
+
+T {Headers} 660 -600 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 740 -460 0 0 {name=M1
 L=0.18
+W=120
 nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -35,14 +36,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=VDDA}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=gate}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {L = 0.18 for leakage, 30 mV at 700 uA} -20 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=M2
-W=16
+C {devices/lab_pin.sym} 760 -490 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 760 -460 0 1 {name=l2 lab=VDD}
+T {L = 0.18 for leakage, 30 mV at 700 uA} 800 -540 0 0 0.2 0.2 {}
+N 760 -430 900 -430 {lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 740 -260 0 0 {name=M2
 L=0.18
+W=16
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -54,21 +54,33 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 280 30 0 1 {name=l5 lab=VDDD}
-C {lab_pin.sym} 240 0 0 0 {name=l6 lab=gate}
-C {lab_pin.sym} 280 -30 0 1 {name=l7 lab=VDD}
-C {lab_pin.sym} 280 0 0 1 {name=l8 lab=VDD}
-T {logic header, 9 mV at 30 uA} 240 50 0 0 0.2 0.2 {}
-C {capa.sym} 520 0 0 0 {name=Cwgate
+C {devices/lab_pin.sym} 760 -290 0 1 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 760 -260 0 1 {name=l4 lab=VDD}
+T {logic header, 9 mV at 30 uA} 800 -340 0 0 0.2 0.2 {}
+N 760 -230 900 -230 {lab=VDDD}
+N 420 -400 500 -400 {lab=gate}
+N 500 -400 580 -400 {lab=gate}
+C {devices/lab_wire.sym} 500 -400 0 0 {name=l5 lab=gate}
+N 580 -400 680 -400 {lab=gate}
+N 680 -460 680 -400 {lab=gate}
+N 680 -400 680 -260 {lab=gate}
+N 680 -460 720 -460 {lab=gate}
+N 680 -260 720 -260 {lab=gate}
+C {devices/capa.sym} 580 -370 0 0 {name=Cwgate
 m=1
 value=20f}
-C {lab_pin.sym} 520 -30 0 1 {name=l9 lab=gate}
-C {lab_pin.sym} 520 30 0 1 {name=l10 lab=VSS}
-T {wire load, estimate} 500 50 0 0 0.2 0.2 {}
-T {Always-on PD buffer} 0 170 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M3
-W=0.84
+C {devices/lab_pin.sym} 580 -340 0 1 {name=l6 lab=VSS}
+T {wire load, estimate} 600 -360 0 0 0.2 0.2 {}
+
+T {Always-on PD buffer} 140 -600 0 0 0.4 0.4 {}
+N 60 -400 180 -400 {lab=PD}
+N 180 -460 180 -400 {lab=PD}
+N 180 -400 180 -340 {lab=PD}
+N 180 -460 220 -460 {lab=PD}
+N 180 -340 220 -340 {lab=PD}
+C {sky130_fd_pr/pfet_01v8.sym} 240 -460 0 0 {name=M3
 L=0.18
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -80,13 +92,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 290 0 1 {name=l11 lab=PD_b}
-C {lab_pin.sym} -20 260 0 0 {name=l12 lab=PD}
-C {lab_pin.sym} 20 230 0 1 {name=l13 lab=VDD}
-C {lab_pin.sym} 20 260 0 1 {name=l14 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 260 260 0 0 {name=M4
+C {devices/lab_pin.sym} 260 -490 0 1 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} 260 -460 0 1 {name=l8 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -340 0 0 {name=M4
+L=0.18
 W=0.42
-L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -98,13 +108,20 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 280 230 0 1 {name=l15 lab=PD_b}
-C {lab_pin.sym} 240 260 0 0 {name=l16 lab=PD}
-C {lab_pin.sym} 280 290 0 1 {name=l17 lab=VSS}
-C {lab_pin.sym} 280 260 0 1 {name=l18 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 520 260 0 0 {name=M5
-W=2
+C {devices/lab_pin.sym} 260 -340 0 1 {name=l9 lab=VSS}
+C {devices/lab_pin.sym} 260 -310 0 1 {name=l10 lab=VSS}
+N 260 -430 260 -400 {lab=PD_b}
+N 260 -400 260 -370 {lab=PD_b}
+N 260 -400 300 -400 {lab=PD_b}
+N 300 -400 340 -400 {lab=PD_b}
+C {devices/lab_wire.sym} 300 -400 0 0 {name=l11 lab=PD_b}
+N 340 -460 340 -400 {lab=PD_b}
+N 340 -400 340 -340 {lab=PD_b}
+N 340 -460 380 -460 {lab=PD_b}
+N 340 -340 380 -340 {lab=PD_b}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -460 0 0 {name=M5
 L=0.18
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -116,14 +133,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 540 290 0 1 {name=l19 lab=gate}
-C {lab_pin.sym} 500 260 0 0 {name=l20 lab=PD_b}
-C {lab_pin.sym} 540 230 0 1 {name=l21 lab=VDD}
-C {lab_pin.sym} 540 260 0 1 {name=l22 lab=VDD}
-T {drives 0.3 pF of header gate} 500 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=M6
+C {devices/lab_pin.sym} 420 -490 0 1 {name=l12 lab=VDD}
+C {devices/lab_pin.sym} 420 -460 0 1 {name=l13 lab=VDD}
+T {drives 0.3 pF of header gate} 340 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -340 0 0 {name=M6
+L=0.18
 W=1
-L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -135,14 +150,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 800 230 0 1 {name=l23 lab=gate}
-C {lab_pin.sym} 760 260 0 0 {name=l24 lab=PD_b}
-C {lab_pin.sym} 800 290 0 1 {name=l25 lab=VSS}
-C {lab_pin.sym} 800 260 0 1 {name=l26 lab=VSS}
-T {Output clamps} 0 430 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=M7
-W=0.84
+C {devices/lab_pin.sym} 420 -340 0 1 {name=l14 lab=VSS}
+C {devices/lab_pin.sym} 420 -310 0 1 {name=l15 lab=VSS}
+N 420 -430 420 -400 {lab=gate}
+N 420 -400 420 -370 {lab=gate}
+
+T {Output clamps} 40 -200 0 0 0.4 0.4 {}
+T {Each output is a NAND of its logic input and PD_b, so a floating input draws nothing in power-down.} 40 -170 0 0 0.2 0.2 {}
+N 60 0 180 0 {lab=READYI}
+N 180 -110 180 0 {lab=READYI}
+N 180 0 180 20 {lab=READYI}
+N 180 -110 220 -110 {lab=READYI}
+N 180 20 220 20 {lab=READYI}
+C {sky130_fd_pr/pfet_01v8.sym} 240 -110 0 0 {name=M7
 L=0.18
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -154,14 +176,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 550 0 1 {name=l27 lab=ready_n}
-C {lab_pin.sym} -20 520 0 0 {name=l28 lab=READYI}
-C {lab_pin.sym} 20 490 0 1 {name=l29 lab=VDD}
-C {lab_pin.sym} 20 520 0 1 {name=l30 lab=VDD}
-T {gated by PD_b, so a floating input draws nothing} -20 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 520 0 0 {name=M8
-W=0.84
+C {devices/lab_pin.sym} 260 -140 0 1 {name=l16 lab=VDD}
+C {devices/lab_pin.sym} 260 -110 0 1 {name=l17 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -110 0 0 {name=M8
 L=0.18
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -173,13 +192,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 280 550 0 1 {name=l31 lab=ready_n}
-C {lab_pin.sym} 240 520 0 0 {name=l32 lab=PD_b}
-C {lab_pin.sym} 280 490 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 280 520 0 1 {name=l34 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 520 520 0 0 {name=M9
-W=0.84
+C {devices/lab_pin.sym} 380 -110 0 0 {name=l18 lab=PD_b}
+C {devices/lab_pin.sym} 420 -140 0 1 {name=l19 lab=VDD}
+C {devices/lab_pin.sym} 420 -110 0 1 {name=l20 lab=VDD}
+N 260 -80 260 -50 {lab=ready_n}
+N 420 -80 420 -50 {lab=ready_n}
+N 260 -50 420 -50 {lab=ready_n}
+N 260 -50 260 -10 {lab=ready_n}
+C {sky130_fd_pr/nfet_01v8.sym} 240 20 0 0 {name=M9
 L=0.18
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -191,13 +213,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 540 490 0 1 {name=l35 lab=ready_n}
-C {lab_pin.sym} 500 520 0 0 {name=l36 lab=READYI}
-C {lab_pin.sym} 540 550 0 1 {name=l37 lab=ready_stack}
-C {lab_pin.sym} 540 520 0 1 {name=l38 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 780 520 0 0 {name=M10
-W=0.84
+C {devices/lab_pin.sym} 260 20 0 1 {name=l21 lab=VSS}
+N 260 50 260 70 {lab=ready_stack}
+N 260 70 260 90 {lab=ready_stack}
+C {devices/lab_wire.sym} 260 70 0 1 {name=l22 lab=ready_stack}
+C {sky130_fd_pr/nfet_01v8.sym} 240 120 0 0 {name=M10
 L=0.18
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -209,13 +231,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 800 490 0 1 {name=l39 lab=ready_stack}
-C {lab_pin.sym} 760 520 0 0 {name=l40 lab=PD_b}
-C {lab_pin.sym} 800 550 0 1 {name=l41 lab=VSS}
-C {lab_pin.sym} 800 520 0 1 {name=l42 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 520 0 0 {name=M11
+C {devices/lab_pin.sym} 220 120 0 0 {name=l23 lab=PD_b}
+C {devices/lab_pin.sym} 260 120 0 1 {name=l24 lab=VSS}
+C {devices/lab_pin.sym} 260 150 0 1 {name=l25 lab=VSS}
+N 420 -50 480 -50 {lab=ready_n}
+N 480 -50 540 -50 {lab=ready_n}
+C {devices/lab_wire.sym} 480 -50 0 0 {name=l26 lab=ready_n}
+N 540 -80 540 -50 {lab=ready_n}
+N 540 -50 540 40 {lab=ready_n}
+N 540 -80 580 -80 {lab=ready_n}
+N 540 40 580 40 {lab=ready_n}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -80 0 0 {name=M11
+L=0.18
 W=4
-L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -227,14 +255,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 550 0 1 {name=l43 lab=READY}
-C {lab_pin.sym} 1020 520 0 0 {name=l44 lab=ready_n}
-C {lab_pin.sym} 1060 490 0 1 {name=l45 lab=VDD}
-C {lab_pin.sym} 1060 520 0 1 {name=l46 lab=VDD}
-T {drives 1 pF of pad load} 1020 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 520 0 0 {name=M12
+C {devices/lab_pin.sym} 620 -110 0 1 {name=l27 lab=VDD}
+C {devices/lab_pin.sym} 620 -80 0 1 {name=l28 lab=VDD}
+T {drives 1 pF of pad load} 680 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 40 0 0 {name=M12
+L=0.18
 W=2
-L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -246,13 +272,20 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 490 0 1 {name=l47 lab=READY}
-C {lab_pin.sym} 1280 520 0 0 {name=l48 lab=ready_n}
-C {lab_pin.sym} 1320 550 0 1 {name=l49 lab=VSS}
-C {lab_pin.sym} 1320 520 0 1 {name=l50 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 520 0 0 {name=M13
-W=0.84
+C {devices/lab_pin.sym} 620 40 0 1 {name=l29 lab=VSS}
+C {devices/lab_pin.sym} 620 70 0 1 {name=l30 lab=VSS}
+N 620 -50 620 -20 {lab=READY}
+N 620 -20 620 10 {lab=READY}
+N 620 -20 760 -20 {lab=READY}
+
+N 60 350 180 350 {lab=DOUTI}
+N 180 240 180 350 {lab=DOUTI}
+N 180 350 180 370 {lab=DOUTI}
+N 180 240 220 240 {lab=DOUTI}
+N 180 370 220 370 {lab=DOUTI}
+C {sky130_fd_pr/pfet_01v8.sym} 240 240 0 0 {name=M13
 L=0.18
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -264,13 +297,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 550 0 1 {name=l51 lab=dout_n}
-C {lab_pin.sym} 1540 520 0 0 {name=l52 lab=DOUTI}
-C {lab_pin.sym} 1580 490 0 1 {name=l53 lab=VDD}
-C {lab_pin.sym} 1580 520 0 1 {name=l54 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 520 0 0 {name=M14
-W=0.84
+C {devices/lab_pin.sym} 260 210 0 1 {name=l31 lab=VDD}
+C {devices/lab_pin.sym} 260 240 0 1 {name=l32 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 240 0 0 {name=M14
 L=0.18
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -282,13 +313,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 550 0 1 {name=l55 lab=dout_n}
-C {lab_pin.sym} 1800 520 0 0 {name=l56 lab=PD_b}
-C {lab_pin.sym} 1840 490 0 1 {name=l57 lab=VDD}
-C {lab_pin.sym} 1840 520 0 1 {name=l58 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 520 0 0 {name=M15
-W=0.84
+C {devices/lab_pin.sym} 380 240 0 0 {name=l33 lab=PD_b}
+C {devices/lab_pin.sym} 420 210 0 1 {name=l34 lab=VDD}
+C {devices/lab_pin.sym} 420 240 0 1 {name=l35 lab=VDD}
+N 260 270 260 300 {lab=dout_n}
+N 420 270 420 300 {lab=dout_n}
+N 260 300 420 300 {lab=dout_n}
+N 260 300 260 340 {lab=dout_n}
+C {sky130_fd_pr/nfet_01v8.sym} 240 370 0 0 {name=M15
 L=0.18
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -300,13 +334,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 490 0 1 {name=l59 lab=dout_n}
-C {lab_pin.sym} 2060 520 0 0 {name=l60 lab=DOUTI}
-C {lab_pin.sym} 2100 550 0 1 {name=l61 lab=dout_stack}
-C {lab_pin.sym} 2100 520 0 1 {name=l62 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 520 0 0 {name=M16
-W=0.84
+C {devices/lab_pin.sym} 260 370 0 1 {name=l36 lab=VSS}
+N 260 400 260 420 {lab=dout_stack}
+N 260 420 260 440 {lab=dout_stack}
+C {devices/lab_wire.sym} 260 420 0 1 {name=l37 lab=dout_stack}
+C {sky130_fd_pr/nfet_01v8.sym} 240 470 0 0 {name=M16
 L=0.18
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -318,13 +352,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2360 490 0 1 {name=l63 lab=dout_stack}
-C {lab_pin.sym} 2320 520 0 0 {name=l64 lab=PD_b}
-C {lab_pin.sym} 2360 550 0 1 {name=l65 lab=VSS}
-C {lab_pin.sym} 2360 520 0 1 {name=l66 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 520 0 0 {name=M17
+C {devices/lab_pin.sym} 220 470 0 0 {name=l38 lab=PD_b}
+C {devices/lab_pin.sym} 260 470 0 1 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 260 500 0 1 {name=l40 lab=VSS}
+N 420 300 480 300 {lab=dout_n}
+N 480 300 540 300 {lab=dout_n}
+C {devices/lab_wire.sym} 480 300 0 0 {name=l41 lab=dout_n}
+N 540 270 540 300 {lab=dout_n}
+N 540 300 540 390 {lab=dout_n}
+N 540 270 580 270 {lab=dout_n}
+N 540 390 580 390 {lab=dout_n}
+C {sky130_fd_pr/pfet_01v8.sym} 600 270 0 0 {name=M17
+L=0.18
 W=4
-L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -336,13 +376,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 550 0 1 {name=l67 lab=DOUT}
-C {lab_pin.sym} 2580 520 0 0 {name=l68 lab=dout_n}
-C {lab_pin.sym} 2620 490 0 1 {name=l69 lab=VDD}
-C {lab_pin.sym} 2620 520 0 1 {name=l70 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2860 520 0 0 {name=M18
+C {devices/lab_pin.sym} 620 240 0 1 {name=l42 lab=VDD}
+C {devices/lab_pin.sym} 620 270 0 1 {name=l43 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 390 0 0 {name=M18
+L=0.18
 W=2
-L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -354,13 +392,20 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2880 490 0 1 {name=l71 lab=DOUT}
-C {lab_pin.sym} 2840 520 0 0 {name=l72 lab=dout_n}
-C {lab_pin.sym} 2880 550 0 1 {name=l73 lab=VSS}
-C {lab_pin.sym} 2880 520 0 1 {name=l74 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3120 520 0 0 {name=M19
-W=0.84
+C {devices/lab_pin.sym} 620 390 0 1 {name=l44 lab=VSS}
+C {devices/lab_pin.sym} 620 420 0 1 {name=l45 lab=VSS}
+N 620 300 620 330 {lab=DOUT}
+N 620 330 620 360 {lab=DOUT}
+N 620 330 760 330 {lab=DOUT}
+
+N 60 700 180 700 {lab=WAKEI}
+N 180 590 180 700 {lab=WAKEI}
+N 180 700 180 720 {lab=WAKEI}
+N 180 590 220 590 {lab=WAKEI}
+N 180 720 220 720 {lab=WAKEI}
+C {sky130_fd_pr/pfet_01v8.sym} 240 590 0 0 {name=M19
 L=0.18
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -372,13 +417,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3140 550 0 1 {name=l75 lab=wake_n}
-C {lab_pin.sym} 3100 520 0 0 {name=l76 lab=WAKEI}
-C {lab_pin.sym} 3140 490 0 1 {name=l77 lab=VDD}
-C {lab_pin.sym} 3140 520 0 1 {name=l78 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3380 520 0 0 {name=M20
-W=0.84
+C {devices/lab_pin.sym} 260 560 0 1 {name=l46 lab=VDD}
+C {devices/lab_pin.sym} 260 590 0 1 {name=l47 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 590 0 0 {name=M20
 L=0.18
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -390,13 +433,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3400 550 0 1 {name=l79 lab=wake_n}
-C {lab_pin.sym} 3360 520 0 0 {name=l80 lab=PD_b}
-C {lab_pin.sym} 3400 490 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 3400 520 0 1 {name=l82 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3640 520 0 0 {name=M21
-W=0.84
+C {devices/lab_pin.sym} 380 590 0 0 {name=l48 lab=PD_b}
+C {devices/lab_pin.sym} 420 560 0 1 {name=l49 lab=VDD}
+C {devices/lab_pin.sym} 420 590 0 1 {name=l50 lab=VDD}
+N 260 620 260 650 {lab=wake_n}
+N 420 620 420 650 {lab=wake_n}
+N 260 650 420 650 {lab=wake_n}
+N 260 650 260 690 {lab=wake_n}
+C {sky130_fd_pr/nfet_01v8.sym} 240 720 0 0 {name=M21
 L=0.18
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -408,13 +454,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3660 490 0 1 {name=l83 lab=wake_n}
-C {lab_pin.sym} 3620 520 0 0 {name=l84 lab=WAKEI}
-C {lab_pin.sym} 3660 550 0 1 {name=l85 lab=wake_stack}
-C {lab_pin.sym} 3660 520 0 1 {name=l86 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 520 0 0 {name=M22
-W=0.84
+C {devices/lab_pin.sym} 260 720 0 1 {name=l51 lab=VSS}
+N 260 750 260 770 {lab=wake_stack}
+N 260 770 260 790 {lab=wake_stack}
+C {devices/lab_wire.sym} 260 770 0 1 {name=l52 lab=wake_stack}
+C {sky130_fd_pr/nfet_01v8.sym} 240 820 0 0 {name=M22
 L=0.18
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -426,13 +472,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3920 490 0 1 {name=l87 lab=wake_stack}
-C {lab_pin.sym} 3880 520 0 0 {name=l88 lab=PD_b}
-C {lab_pin.sym} 3920 550 0 1 {name=l89 lab=VSS}
-C {lab_pin.sym} 3920 520 0 1 {name=l90 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4160 520 0 0 {name=M23
+C {devices/lab_pin.sym} 220 820 0 0 {name=l53 lab=PD_b}
+C {devices/lab_pin.sym} 260 820 0 1 {name=l54 lab=VSS}
+C {devices/lab_pin.sym} 260 850 0 1 {name=l55 lab=VSS}
+N 420 650 480 650 {lab=wake_n}
+N 480 650 540 650 {lab=wake_n}
+C {devices/lab_wire.sym} 480 650 0 0 {name=l56 lab=wake_n}
+N 540 620 540 650 {lab=wake_n}
+N 540 650 540 740 {lab=wake_n}
+N 540 620 580 620 {lab=wake_n}
+N 540 740 580 740 {lab=wake_n}
+C {sky130_fd_pr/pfet_01v8.sym} 600 620 0 0 {name=M23
+L=0.18
 W=4
-L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -444,13 +496,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4180 550 0 1 {name=l91 lab=WAKE}
-C {lab_pin.sym} 4140 520 0 0 {name=l92 lab=wake_n}
-C {lab_pin.sym} 4180 490 0 1 {name=l93 lab=VDD}
-C {lab_pin.sym} 4180 520 0 1 {name=l94 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4420 520 0 0 {name=M24
-W=2
+C {devices/lab_pin.sym} 620 590 0 1 {name=l57 lab=VDD}
+C {devices/lab_pin.sym} 620 620 0 1 {name=l58 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 740 0 0 {name=M24
 L=0.18
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -462,7 +512,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4440 490 0 1 {name=l95 lab=WAKE}
-C {lab_pin.sym} 4400 520 0 0 {name=l96 lab=wake_n}
-C {lab_pin.sym} 4440 550 0 1 {name=l97 lab=VSS}
-C {lab_pin.sym} 4440 520 0 1 {name=l98 lab=VSS}
+C {devices/lab_pin.sym} 620 740 0 1 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} 620 770 0 1 {name=l60 lab=VSS}
+N 620 650 620 680 {lab=WAKE}
+N 620 680 620 710 {lab=WAKE}
+N 620 680 760 680 {lab=WAKE}
