@@ -38,6 +38,8 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	cd xschem && $(XSCHEM) -o ../build/xschem -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
+build/xschem/bw_comp.spice: xschem/bw_trim_unit.sch xschem/bw_trim_unit.sym
+
 # ------------------------------------------------------------------------------
 # Drawn cells
 # ------------------------------------------------------------------------------

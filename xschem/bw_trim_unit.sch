@@ -1,0 +1,81 @@
+v {xschem version=3.4.7 file_version=1.2
+* ==============================================================================
+* bw_trim_unit.sch     steered trim unit of the comparator
+* ==============================================================================
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} 200 -120 0 0 {name=p1 lab=ON}
+C {devices/iopin.sym} 620 -120 0 0 {name=p2 lab=OFF}
+C {devices/ipin.sym} 100 -40 0 0 {name=p3 lab=STEER}
+C {devices/ipin.sym} 640 -40 2 0 {name=p4 lab=STEER_B}
+C {devices/ipin.sym} 100 100 0 0 {name=p5 lab=ITRIM}
+C {devices/iopin.sym} 200 180 0 0 {name=p6 lab=VSS}
+
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MU
+L=6
+W=0.7
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 100 0 1 {name=l1 lab=VSS}
+T {a copy of one ITRIM diode device, about 30 nA,} 480 80 0 0 0.2 0.2 {}
+T {long L for output resistance and matching} 480 95 0 0 0.2 0.2 {}
+N 100 100 380 100 {lab=ITRIM}
+N 420 130 420 180 {lab=VSS}
+N 200 180 420 180 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -40 0 0 {name=MSA
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -40 0 1 {name=l2 lab=VSS}
+T {minimum switches steer the unit to ON or OFF} 240 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 -40 0 1 {name=MSB
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 -40 0 0 {name=l3 lab=VSS}
+N 200 -120 320 -120 {lab=ON}
+N 320 -120 320 -70 {lab=ON}
+N 500 -70 500 -120 {lab=OFF}
+N 500 -120 620 -120 {lab=OFF}
+N 100 -40 280 -40 {lab=STEER}
+N 540 -40 640 -40 {lab=STEER_B}
+N 320 -10 320 20 {lab=tail}
+N 320 20 370 20 {lab=tail}
+N 370 20 420 20 {lab=tail}
+N 420 20 500 20 {lab=tail}
+N 500 -10 500 20 {lab=tail}
+N 420 20 420 70 {lab=tail}
+C {devices/lab_wire.sym} 370 20 0 0 {name=l4 lab=tail}
