@@ -313,6 +313,34 @@ block runs made while designing (scratch decks), not from CI.
        gave 0.763. The resistor then went from L 0.7 um to 0.9 um, which
        gave 0.710 (section 2).
 
+1.8 Schematics
+~~~~~~~~~~~~~~
+
+The schematics of bw_bbamp, bw_comp, bw_bias and bw_pwr were redrawn as
+wired drawings and their netlists compared with those of the typed-out
+schematics, device by device and in Netgen. The failures met are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first drawn bw_bbamp netlisted the Miller nodes as net1 and
+       net2 in place of zp and zn (device-by-device comparison), with the
+       devices and their connections unchanged.
+     - The lab attribute of a wire is only what xschem last computed for
+       it and does not name the net. Only a label or a pin does.
+     - A lab_wire label on each of the two wires. Every internal net of
+       the four cells now keeps its name, including those that the loop
+       bench probes.
+   * - The typed-out comparator gave each trim unit a current near 28 nA.
+     - The startup bench at tt gives ITRIM 1.181 uA into a diode like the
+       comparator's (schematic), which is 32 nA for each of the 37 units.
+     - The drawn trim unit states about 30 nA, as section 3.2 does.
+
 2. Series stabilising resistor
 ------------------------------
 
