@@ -8,15 +8,15 @@ K {}
 V {}
 S {}
 E {}
-T {Ports} 40 -1260 0 0 0.4 0.4 {}
-C {devices/iopin.sym} 60 -1200 0 0 {name=p1 lab=VDDA}
-C {devices/iopin.sym} 60 -1170 0 0 {name=p2 lab=VSS}
+T {Ports} 40 -1460 0 0 0.4 0.4 {}
+C {devices/iopin.sym} 60 -1400 0 0 {name=p1 lab=VDDA}
+C {devices/iopin.sym} 60 -1370 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 60 -600 0 0 {name=p3 lab=ENVP}
 C {devices/ipin.sym} 60 -500 0 0 {name=p4 lab=ENVN}
 C {devices/opin.sym} 1760 -880 0 0 {name=p5 lab=BBP}
 C {devices/opin.sym} 1760 -460 0 0 {name=p6 lab=BBN}
 C {devices/iopin.sym} 60 -290 0 0 {name=p7 lab=IBBB}
-T {Nets sump, sumn, tail and cmsense are probed by the loop bench, so keep their names.} 40 -1130 0 0 0.2 0.2 {}
+T {Nets sump, sumn, tail and cmsense are probed by the loop bench, so keep their names.} 40 -1320 0 0 0.2 0.2 {}
 
 T {Bias} 60 -360 0 0 0.4 0.4 {}
 N 60 -290 180 -290 {lab=IBBB}
@@ -126,7 +126,7 @@ N 1360 -640 1390 -640 {lab=vref}
 N 1390 -640 1420 -640 {lab=vref}
 C {devices/lab_wire.sym} 1390 -640 0 0 {name=l15 lab=vref}
 
-T {Input and feedback resistors} 120 -1080 0 0 0.4 0.4 {}
+T {Input and feedback resistors} 120 -1260 0 0 0.4 0.4 {}
 N 60 -600 170 -600 {lab=ENVP}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 -600 3 0 {name=RINP
 L=29.1
@@ -142,15 +142,15 @@ model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 200 -480 0 0 {name=l17 lab=VSS}
-N 300 -980 370 -980 {lab=sump}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -980 1 0 {name=RFP
+N 300 -1160 370 -1160 {lab=sump}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 -1160 1 0 {name=RFP
 L=450
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 400 -1000 0 0 {name=l18 lab=VSS}
-T {450 k, ten times the input side for 20 dB} 470 -1010 0 0 0.2 0.2 {}
-N 430 -980 1700 -980 {lab=BBN}
+C {devices/lab_pin.sym} 400 -1180 0 0 {name=l18 lab=VSS}
+T {450 k, ten times the input side for 20 dB} 470 -1195 0 0 0.2 0.2 {}
+N 430 -1160 1700 -1160 {lab=BBN}
 N 320 -880 370 -880 {lab=sumn}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 -880 1 0 {name=RFN
 L=450
@@ -163,7 +163,7 @@ N 230 -600 260 -600 {lab=sump}
 N 260 -600 300 -600 {lab=sump}
 C {devices/lab_wire.sym} 260 -600 0 0 {name=l20 lab=sump}
 N 300 -600 360 -600 {lab=sump}
-N 300 -980 300 -600 {lab=sump}
+N 300 -1160 300 -600 {lab=sump}
 N 360 -600 480 -600 {lab=sump}
 C {devices/capa.sym} 360 -630 2 0 {name=Cwsump
 m=1
@@ -421,7 +421,7 @@ m=1
 value=10f}
 C {devices/lab_pin.sym} 1340 -400 0 1 {name=l47 lab=VSS}
 
-T {Common-mode feedback} 1420 -1080 0 0 0.4 0.4 {}
+T {Common-mode feedback} 1420 -1260 0 0 0.4 0.4 {}
 N 1100 -880 1640 -880 {lab=BBP}
 N 1640 -880 1760 -880 {lab=BBP}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1640 -820 0 0 {name=RCMP
@@ -435,7 +435,7 @@ N 1640 -880 1640 -850 {lab=BBP}
 N 1340 -460 1640 -460 {lab=BBN}
 N 1640 -460 1700 -460 {lab=BBN}
 N 1700 -460 1760 -460 {lab=BBN}
-N 1700 -980 1700 -460 {lab=BBN}
+N 1700 -1160 1700 -460 {lab=BBN}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1640 -560 2 0 {name=RCMN
 L=450
 model=res_high_po_0p35
