@@ -70,7 +70,7 @@ C {devices/capa.sym} 580 -370 0 0 {name=Cwgate
 m=1
 value=20f}
 C {devices/lab_pin.sym} 580 -340 0 1 {name=l6 lab=VSS}
-T {wire load, estimate} 600 -360 0 0 0.2 0.2 {}
+T {wire load, estimate} 530 -315 0 0 0.2 0.2 {}
 
 T {Always-on PD buffer} 140 -600 0 0 0.4 0.4 {}
 N 60 -400 180 -400 {lab=PD}
