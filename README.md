@@ -44,15 +44,19 @@ The cells are listed in the following table.
 | bw_envdet | xschem, drawn in Magic | differential subthreshold source follower, signal and replica branch, cross-quad pockets |
 | bw_bbamp | xschem | fully differential two-stage amplifier, gain 20 dB |
 | bw_comp | xschem | continuous-time comparator, 31 trim units, SEARCH and THREN units |
+| bw_trim_unit | xschem | one steered unit current of the comparator, placed 35 times |
 | bw_bias | xschem | beta multiplier with start-up, mirrors, band-gap type trim reference, BIASOK |
 | bw_pwr | xschem | PMOS headers, always-on PD buffer, output clamps |
 | bw_afe | SPICE | all analog leaves wired |
 | bw_ctrl | SystemVerilog | sequencer and trim search |
 | bleepwake | SPICE | bw_afe with bw_ctrl through d_cosim and Verilator |
 
-The schematics of bw_lna and bw_envdet are drawn by hand and are the LVS
-reference of their layouts. Those of bw_bbamp, bw_comp, bw_bias and bw_pwr
-are still typed out by the scripts in xschem/gen from their device tables.
+All six leaf schematics are drawn by hand in xschem, with the reasons for
+the sizes beside the devices. Those of bw_lna and bw_envdet are also the
+LVS reference of their layouts. The 35 steered units of bw_comp (31 trim,
+one search and three threshold units) are instances of one unit cell,
+bw_trim_unit, placed as instance arrays, so each keeps its own mismatch
+draw.
 
 The macro's pins are listed below.
 
