@@ -6,8 +6,8 @@ set root   [pwd]
 set folder $::env(SIGNOFF_DIR)
 set rtl    [file join $root rtl bw_ctrl.sv]
 
-# Compiles and runs one bench, returns the number it prints under name
-proc run_bench {bench name} {
+# Compiles and runs one bench, returns the numbers it prints under names
+proc run_bench {bench names} {
     global root folder rtl
     set image [file join $folder [file rootname [file tail $bench]].vvp]
     if {[catch {exec iverilog -g2012 -o $image $rtl $bench 2>@1} message]} {
@@ -19,15 +19,20 @@ proc run_bench {bench name} {
         exit 1
     }
     puts $output
-    if {![regexp -line "^$name = (\\d+)\$" $output -> value]} {
-        puts stderr "logic: $bench printed no '$name = number'"
-        exit 1
+    set values {}
+    foreach name $names {
+        if {![regexp -line "^$name = (\\d+)\$" $output -> value]} {
+            puts stderr "logic: $bench printed no '$name = number'"
+            exit 1
+        }
+        lappend values $value
     }
-    return $value
+    return $values
 }
 
 set failures [run_bench [file join $root tb bw_ctrl_tb.sv] failures]
-set unknowns [run_bench [file join $root tb bw_ctrl_reset_tb.sv] unknowns]
+lassign [run_bench [file join $root tb bw_ctrl_reset_tb.sv] {unknowns failures}] unknowns reset_failures
+incr failures $reset_failures
 
 puts "failures = $failures"
 puts "unknowns = $unknowns"

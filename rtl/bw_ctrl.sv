@@ -1,5 +1,5 @@
 // =============================================================================
-// bw_ctrl.sv           wake-up sequencer and offset trim search
+// bw_ctrl.sv           wake-up sequencer, trim search and pattern decoder
 // =============================================================================
 
 `timescale 1ns/1ps
@@ -147,7 +147,52 @@ module bw_ctrl (
     // edge reaches DOUT within two to three clocks.
     assign dout = ready & cmp_sync[1];
 
-    // The pattern decoder is not built yet, so WAKE stays low.
-    assign wake = 1'b0;
+    // -------------------------------------------------------------------------
+    // Pattern decoder
+    // -------------------------------------------------------------------------
+
+    // 1001 is told by its rising edges, 3 bits apart, since the chain's
+    // stretch moves the falling edges and with them every run length.
+    localparam int GAP_MIN  = 20;
+    localparam int GAP_MAX  = 27;
+    localparam int HIGH_MAX = 13;
+
+    logic [1:0] history;
+    logic       level;
+    logic       level_last;
+    logic       rise;
+    logic [4:0] gap;
+    logic [3:0] high;
+
+    // A majority of three samples removes a glitch of one sample and
+    // delays both edges by one clock, so the gap between rising edges holds.
+    assign level = (dout & history[0]) | (dout & history[1]) | (history[0] & history[1]);
+    assign rise  = level & ~level_last;
+
+    // gap counts samples since the last rising edge and high the samples
+    // of its high run. Both saturate, and gap starts saturated, so the
+    // first rising edge after READY can only open a pattern.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            history    <= 2'b00;
+            level_last <= 1'b0;
+            gap        <= '1;
+            high       <= '0;
+            wake       <= 1'b0;
+        end else begin
+            history    <= {history[0], dout};
+            level_last <= level;
+
+            if (rise) begin
+                if (gap >= 5'(GAP_MIN) && gap <= 5'(GAP_MAX) && high <= 4'(HIGH_MAX))
+                    wake <= 1'b1;
+                gap  <= 5'd1;
+                high <= 4'd1;
+            end else begin
+                if (gap != '1)           gap  <= gap + 1'b1;
+                if (level && high != '1) high <= high + 1'b1;
+            end
+        end
+    end
 
 endmodule

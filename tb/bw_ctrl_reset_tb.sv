@@ -13,6 +13,7 @@ module bw_ctrl_reset_tb;
     logic       search, thr_en, ready, dout, wake;
     int         unknowns = 0;
     int         samples = 0;
+    int         failures = 0;
 
     bw_ctrl dut (.*);
 
@@ -32,6 +33,8 @@ module bw_ctrl_reset_tb;
     end
 
     // The comparator is unknown while the bias starts, and reset must hide it.
+    // The third reset comes with WAKE high and the comparator unknown again,
+    // as when PD rises during a call.
     initial begin
         rst_n = 1'bx;
         cmp   = 1'bx;
@@ -40,9 +43,30 @@ module bw_ctrl_reset_tb;
         #4000 cmp = 1'b0;
         #20000 rst_n = 1'b0;
         #1000 rst_n = 1'b1;
+
+        // 1001 after READY
+        wait (ready);
+        #2000 cmp = 1'b1;
+        #2000 cmp = 1'b0;
+        #4000 cmp = 1'b1;
+        #2000 cmp = 1'b0;
+        #2000 if (wake !== 1'b1) begin
+            $display("FAIL wake %b after 1001", wake);
+            failures++;
+        end
+
+        rst_n = 1'b0;
+        cmp   = 1'bx;
+        #1 if (wake !== 1'b0) begin
+            $display("FAIL wake %b during reset", wake);
+            failures++;
+        end
+        #1000 rst_n = 1'b1;
+        #4000 cmp = 1'b0;
         #20000;
         $display("samples = %0d", samples);
         $display("unknowns = %0d", unknowns);
+        $display("failures = %0d", failures);
         $finish;
     end
 
