@@ -23,7 +23,7 @@ PICTURES := $(patsubst %,doc/%.png,$(DRAWN))
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists shell layout pictures venv unit crosscheck test wake wake_search shares residual_corners clean
+.PHONY: all netlists shell layout pictures venv unit crosscheck test wake wake_search wake_clocks shares residual_corners clean
 
 all: netlists shell layout
 
@@ -108,7 +108,7 @@ wake: all
 	signoff sim signoff/bleepwake.toml wake --corner tt
 
 # ------------------------------------------------------------------------------
-# Mismatch sweeps, outside CI
+# Sweeps outside CI
 # ------------------------------------------------------------------------------
 
 CORES ?= 2
@@ -119,6 +119,11 @@ shares: all
 # A call already on the air during the search
 wake_search: all
 	signoff sim signoff/sweeps/wake_search.toml wake_search --corner tt --out build/sweeps/wake_search
+
+# CLK at either end of its range
+wake_clocks: all
+	signoff sim signoff/sweeps/wake_clocks.toml wake_clock --corner tt,slow_cold \
+	    -j $(CORES) --out build/sweeps/wake_clocks
 
 # The corners of the smallest and the largest trim step
 residual_corners: all

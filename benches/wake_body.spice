@@ -2,8 +2,9 @@
 * wake_body.spice      wake-up bench around the macro, shared by its cases
 * ==============================================================================
 
-* The including deck sets p_in (dBm), the envelope source VENV (0 to 1) and
-* the d_cosim model bw_ctrl_shell, whose library path only a deck can give.
+* The including deck sets p_in (dBm), f_clk (Hz), the envelope source VENV
+* (0 to 1) and the d_cosim model bw_ctrl_shell, whose library path only a
+* deck can give.
 
 * ------------------------------------------------------------------------------
 * Macro, controller and off-chip match
@@ -46,7 +47,7 @@ LGND vssrf 0 {lgnd}
 VDD  vdd  0 {vdd}
 VPD  pd_s 0 PWL(0 {vdd} {t_pd} {vdd} {t_pd + 2n} 0)
 RPD  pd_s pd 1k
-VCLK clk_s 0 PULSE(0 {vdd} 0 2n 2n 123n 250n)
+VCLK clk_s 0 PULSE(0 {vdd} 0 2n 2n {0.5/f_clk - 2n} {1/f_clk})
 RCLK clk_s clk 100
 CCLK clk 0 50f
 CRDY ready 0 1p
@@ -73,7 +74,7 @@ XMATCH port rfin match_network
 * ------------------------------------------------------------------------------
 
 .control
-save v(ready) v(dout) v(xdut.cmp) v(xdut.xafe.envp) v(xdut.xafe.envn) i(vdd)
+save v(ready) v(dout) v(wake) v(xdut.cmp) v(xdut.xafe.envp) v(xdut.xafe.envn) i(vdd)
 tran 1n $&t_stop 0 2n
 
 let half = vsupply/2
@@ -164,6 +165,17 @@ if measured = 0
   let errors = errors + 1
 end
 
+* WAKE low until the carrier's second rising edge, and high from one bit
+* after that edge to the end of the run
+let t_second = t0 + 4*t_bit
+let t_held = t0 + 5*t_bit
+meas tran wake_before max v(wake) from=0 to=$&t_second
+meas tran wake_after min v(wake) from=$&t_held to=$&t_stop
+let wake_ok = (wake_before lt half) * (wake_after gt half)
+let wake_rise = -1
+meas tran wake_rise when v(wake)=half rise=1 from=$&t_second to=$&t_stop
+let wake_delay_us = (wake_rise - t_second)*1e6
+
 * supply power while listening, in the idle bit before the pattern
 let t1 = t0 + t_bit
 meas tran i_listen avg i(vdd) from=$&t0 to=$&t1
@@ -191,6 +203,10 @@ if measured = 1
   echo "cmp_stretch_us = $&cmp_stretch_us"
 else
   echo "stretch not measured: DOUT or CMP misses an edge of a 1 bit"
+end
+echo "wake_ok = $&wake_ok"
+if wake_rise gt t_second
+  echo "wake_delay_us = $&wake_delay_us"
 end
 echo "t_ready_us = $&t_ready_us"
 echo "analog_mw = $&analog_mw"

@@ -1,6 +1,7 @@
 * bleepwake wake-up with a carrier during the search, pattern at {pin_dbm} dBm
 
-.param p_in = {pin_dbm}
+.param p_in  = {pin_dbm}
+.param f_clk = 4e6
 .model bw_ctrl_shell d_cosim simulation="$ROOT/build/shell/bw_ctrl_shell.so"
 .include $ROOT/benches/wake_body.spice
 

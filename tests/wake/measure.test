@@ -19,10 +19,16 @@ set body [read $channel]
 close $channel
 set control [string range $body [string first .control $body] [expr {[string first .endc $body] + 4}]]
 
-proc measure {name dout {cmp ""}} {
+proc measure {name dout {cmp ""} {wake ""}} {
     global folder control
     if {$cmp eq ""} {
         set cmp $dout
+    }
+    set names {errors dout_edges stretch_us cmp_stretch_us}
+    if {$wake eq ""} {
+        set wake {0 0}
+    } else {
+        set names {wake_ok wake_delay_us}
     }
     set deck [file join $folder $name.sp]
     set channel [open $deck w]
@@ -44,6 +50,7 @@ VDD  vdd 0 1.8
 RDD  vdd 0 1.8k
 VRDY ready 0 PWL(0 0 12.2u 0 12.201u 1.8)
 VDO  dout 0 PWL($dout)
+VWK  wake 0 PWL($wake)
 .subckt envelope envp envn
 VP envp 0 0.9
 VN envn 0 0.9
@@ -63,8 +70,10 @@ $control
         return -code error "ngspice failed on $name: $output"
     }
     set figures [dict create]
-    foreach {match key value} [regexp -all -inline -line {^(errors|dout_edges|stretch_us|cmp_stretch_us) = (\S+)$} $output] {
-        dict set figures $key [format %.3g $value]
+    foreach {match key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        if {$key in $names} {
+            dict set figures $key [format %.3g $value]
+        }
     }
     return $figures
 }
@@ -117,5 +126,31 @@ test missing-1.0 {DOUT stuck high after the last 1 leaves no stretch} -body {
 test missing-2.0 {DOUT never rising leaves no stretch} -body {
     measure silent {0 0 27.5u 0}
 } -result {errors 3 dout_edges 0}
+
+# ------------------------------------------------------------------------------
+# WAKE
+# ------------------------------------------------------------------------------
+
+# The carrier's second rising edge is at 23 us, and WAKE must be high from
+# 25 us to the end of the run at 27.5 us.
+test wake-1.0 {WAKE rising after the second rising edge is a wake-up} -body {
+    measure wake_good $clean $clean {0 0 23.7995u 0 23.8005u 1.8}
+} -result {wake_ok 1 wake_delay_us 0.8}
+
+test wake-1.1 {WAKE rising before the second rising edge is no wake-up} -body {
+    measure wake_early $clean $clean {0 0 22.4995u 0 22.5005u 1.8}
+} -result {wake_ok 0}
+
+test wake-1.2 {WAKE rising later than a bit after the edge is no wake-up} -body {
+    measure wake_late $clean $clean {0 0 25.3995u 0 25.4005u 1.8}
+} -result {wake_ok 0 wake_delay_us 2.4}
+
+test wake-1.3 {WAKE falling again before the end is no wake-up} -body {
+    measure wake_drop $clean $clean {0 0 23.7995u 0 23.8005u 1.8 26.5u 1.8 26.501u 0}
+} -result {wake_ok 0 wake_delay_us 0.8}
+
+test wake-1.4 {WAKE never rising is no wake-up} -body {
+    measure wake_none $clean $clean {0 0 27.5u 0}
+} -result {wake_ok 0}
 
 cleanupTests
