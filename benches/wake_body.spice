@@ -181,9 +181,11 @@ let t1 = t0 + t_bit
 meas tran i_listen avg i(vdd) from=$&t0 to=$&t1
 let analog_mw = -i_listen*vsupply*1e3
 
-* The controller is not in the transistor netlist. Its power is the plan's
-* estimate at 4 MHz (30 uA at 1.8 V) until the flow's power report exists.
-let logic_mw = 0.054
+* The controller is not in the transistor netlist. Its power is taken from
+* the flow bench's report_power of the routed bw_ctrl at 4 MHz (typical
+* Liberty, extracted wiring, inputs at 0.1 transitions a clock), and the
+* row logic_power holds the flow to it.
+let logic_mw = 0.0181
 let active_mw = analog_mw + logic_mw
 
 * envelope at the detector output, on-bit against the idle bit
@@ -210,7 +212,7 @@ if wake_rise gt t_second
 end
 echo "t_ready_us = $&t_ready_us"
 echo "analog_mw = $&analog_mw"
-echo "logic_estimate_mw = $&logic_mw"
+echo "logic_mw = $&logic_mw"
 echo "active_mw = $&active_mw"
 echo "env_mv = $&env_mv"
 .endc

@@ -1,0 +1,1 @@
+package ifneeded flowreport 1.0 [list source [file join $dir flowreport.tcl]]
