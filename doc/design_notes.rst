@@ -313,6 +313,46 @@ block runs made while designing (scratch decks), not from CI.
        gave 0.763. The resistor then went from L 0.7 um to 0.9 um, which
        gave 0.710 (section 2).
 
+1.7 Logic and flow
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A decoder that took the samples of DOUT as they came missed 1001 in
+       56 of the glitch cases of the logic bench, those with the glitch in
+       the first 1 or in the 00 (scratch copy of bw_ctrl with the vote
+       taken out).
+     - A one-sample glitch adds a rising edge, and each rising edge
+       restarts the count of samples to the next one.
+     - A majority of three consecutive samples ahead of the edge detector.
+       It delays rising and falling edges alike by one clock, so the gap
+       between rising edges and the length of a high run are kept.
+   * - A lower bound of 4 samples on the first high run went unchecked:
+       with the bound at 1 sample the logic bench still passed (scratch
+       copy of bw_ctrl).
+     - The majority vote already removes the one-sample glitches that the
+       bound was meant to reject.
+     - The bound was taken out. The decoder keeps the gap of 20 to 27
+       samples and the high run of at most 13, and the bench has a case
+       that fails when either is widened (10001 and 1101).
+   * - The flow's first run stopped in clock tree synthesis with RSZ-0060
+       (maximum buffer count) after 102 hold buffers, with the worst hold
+       slack still at -0.28 ns (flow bench, scratch run).
+     - The constraints set a clock uncertainty of 1 ns, which applies to
+       hold as well as to setup, so every path between registers needed
+       1 ns of extra delay.
+     - An uncertainty of 0.5 ns for setup and 0.05 ns for hold. The flow
+       then placed 4 hold buffers.
+   * - The report session stopped at report_worst_slack -corner (STA-0562).
+     - The installed OpenROAD takes no corner on report_worst_slack.
+     - One report session for each corner, each with only that corner's
+       Liberty loaded (flow/report.tcl).
+
 2. Series stabilising resistor
 ------------------------------
 
@@ -538,3 +578,65 @@ The scratch operating-point run of section 1.2 took the trip point where
 the two load nodes are equal, so it left out the second stage's mirrors,
 which the trim bench includes. That is why it gave the comparator 0.24 mV
 against the 0.46 mV of the earlier column.
+
+3.5 Decoder and flow
+~~~~~~~~~~~~~~~~~~~~
+
+The pattern decoder in bw_ctrl takes DOUT once a clock through a majority
+of three samples. It raises WAKE at a rising edge that comes 20 to 27
+samples after the one before, with a first high run of at most 13 samples
+and no rising edge between, and holds it until reset. DOUT is gated by
+READY, so the decoder hears nothing before the trim is done, and its count
+of samples starts full, so the first rising edge after READY can only open
+a pattern. The figures below are from the runs named in each row. The
+wake runs hold bw_lna and bw_envdet extracted (fingers joined) and the
+other cells as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Figure
+     - Run
+     - Value
+   * - Wake-ups of the offset sweeps, at 4 MHz and before each pattern case
+     - logic bench (`signoff sim` logic, Icarus)
+     - 646 runs, 0 failures
+   * - Pattern cases: CLK at 3.6, 4.0 and 4.4 MHz, stretch 0 to 0.9 us,
+       three phases, one-sample glitches, 1011, 101, 10001 and 1101
+     - same run
+     - 399 cases, 0 failures
+   * - Unknown outputs during and after reset, one reset with WAKE high
+     - same run (reset test)
+     - 0 of 599 samples
+   * - Planted fault search_two_clocks
+     - benches/logic.tcl on a patched copy
+     - 766 failures
+   * - Worst setup slack, 4.4 MHz clock, 5 % derate
+     - flow bench (`signoff sim` flow)
+     - 179.0 ns (slow corner, ss 1.60 V 100 C)
+   * - Worst hold slack, 5 % derate
+     - same run
+     - 0.182 ns (fast corner, ff 1.95 V -40 C)
+   * - Routing violations after detailed routing
+     - same run
+     - 0
+   * - Controller power at 4 MHz, typical Liberty, inputs at 0.1
+       transitions a clock
+     - same run
+     - 0.0181 mW
+   * - Die, registers and cell area
+     - same run
+     - 70.9 um square, 40 registers, 2117 um2 (49 % of the core)
+   * - WAKE after the carrier's second rising edge
+     - wake bench, tt
+     - 1.00 us, wake_ok 1, errors 0
+   * - WAKE after the carrier's second rising edge
+     - wake bench, slow_cold
+     - 1.01 us, wake_ok 1, errors 0, DOUT stretch 0.25 us
+
+The flow bench took 1.9 CPU minutes on one thread and each wake run about
+15 CPU minutes. The tt wake run was made before the wake bench took the
+flow's figure and still added the former estimate of 0.054 mW, so it
+printed 1.152 mW of active power. Its analog share of 1.098 mW with the
+flow's 0.0181 mW gives 1.116 mW. The slow_cold run added the flow's figure.
