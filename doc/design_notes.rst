@@ -640,3 +640,44 @@ The flow bench took 1.9 CPU minutes on one thread and each wake run about
 flow's figure and still added the former estimate of 0.054 mW, so it
 printed 1.152 mW of active power. Its analog share of 1.098 mW with the
 flow's 0.0181 mW gives 1.116 mW. The slow_cold run added the flow's figure.
+
+The clock cases (`make wake_clocks`) were run once on the same netlists,
+as its command at each corner in turn (`signoff sim` of
+signoff/sweeps/wake_clocks.toml, one run at a time). All four decoded the
+pattern and raised WAKE, as the table below gives. The four runs took
+64 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner, CLK
+     - errors
+     - wake_ok
+     - WAKE after the edge
+     - t_ready_us
+     - DOUT stretch
+   * - tt, 3.6 MHz
+     - 0
+     - 1
+     - 1.17 us
+     - 12.62
+     - 0.22 us
+   * - tt, 4.4 MHz
+     - 0
+     - 1
+     - 0.87 us
+     - 10.37
+     - 0.27 us
+   * - slow_cold, 3.6 MHz
+     - 0
+     - 1
+     - 1.17 us
+     - 12.62
+     - 0.22 us
+   * - slow_cold, 4.4 MHz
+     - 0
+     - 1
+     - 1.10 us
+     - 10.60
+     - 0.04 us
