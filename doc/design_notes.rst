@@ -641,11 +641,10 @@ flow's figure and still added the former estimate of 0.054 mW, so it
 printed 1.152 mW of active power. Its analog share of 1.098 mW with the
 flow's 0.0181 mW gives 1.116 mW. The slow_cold run added the flow's figure.
 
-The clock cases (`make wake_clocks`) were run once on the same netlists,
-as its command at each corner in turn (`signoff sim` of
-signoff/sweeps/wake_clocks.toml, one run at a time). All four decoded the
-pattern and raised WAKE, as the table below gives. The four runs took
-64 CPU minutes.
+The clock cases were run once on the same netlists with the command of
+`make wake_clocks`, one corner after the other and one run at a time. All
+four decoded the pattern and raised WAKE, as the table below gives. The
+four runs took 64 CPU minutes.
 
 .. list-table::
    :header-rows: 1
