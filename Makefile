@@ -23,9 +23,11 @@ PICTURES := $(patsubst %,doc/%.png,$(DRAWN))
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists shell layout pictures venv unit crosscheck test wake wake_search shares residual_corners clean
+MODEL    := build/model/bleepwake.osdi
 
-all: netlists shell layout
+.PHONY: all netlists shell layout model pictures venv unit crosscheck test wake wake_search shares residual_corners clean
+
+all: netlists shell layout model
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -75,6 +77,17 @@ $(SHELL_SO): sim/bw_ctrl_shell.v rtl/bw_ctrl.sv
 	rm -rf build/shell && mkdir -p build/shell
 	cp sim/bw_ctrl_shell.v build/shell/
 	cd build/shell && ngspice vlnggen bw_ctrl_shell.v ../../rtl/bw_ctrl.sv
+	@test -f $@ || { echo "$@ was not built"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Envelope model of the chain
+# ------------------------------------------------------------------------------
+
+model: $(MODEL)
+
+$(MODEL): model/bleepwake.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 	@test -f $@ || { echo "$@ was not built"; exit 1; }
 
 # ------------------------------------------------------------------------------

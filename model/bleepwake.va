@@ -1,0 +1,89 @@
+// ==============================================================================
+// bleepwake.va         receiver chain on the envelope
+// ==============================================================================
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module bleepwake_chain(vav, noise, env, bb, cmp);
+    input  vav, noise;
+    output env, bb, cmp;
+    electrical vav, noise, env, bb, cmp;
+    electrical det, amp;
+
+    // Front: available port voltage to detector input, 915 MHz
+    parameter real front_gain_db = 20.0;
+
+    // Detector: follower slope, share reaching the loaded output, time constants
+    parameter real n_ut      = 0.038 from (0:inf);
+    parameter real load      = 0.67  from (0:1];
+    parameter real tau_det   = 30n   from (0:inf);
+    parameter real tau_det_fall = 30n from (0:inf);
+
+    // Baseband amplifier: gain, output swing and knee, pole, stretch
+    parameter real gain      = 15.0  from (0:inf);
+    parameter real swing     = 0.6   from (0:inf);
+    parameter real knee      = 2.0   from (0:inf);
+    parameter real tau_bb    = 80n   from (0:inf);
+    parameter real stretch   = 0.0   from [0:inf);
+
+    // Comparator: threshold and trim at its input, output rail
+    parameter real threshold = 8m;
+    parameter real trim_step = 5.4m  from (0:inf);
+    parameter integer trim_code = 16 from [0:31];
+    parameter integer trim_null = 16 from [0:31];
+    parameter real softness  = 50u   from (0:inf);
+    parameter real vdd       = 1.8   from (0:inf);
+
+    // Each stage picks its rising or falling time constant by a tanh of its
+    // error, because an analog operator under a condition is not allowed.
+    // The baseband's falling one is longer, so that a falling edge crosses
+    // half of its step later than a rising edge by the stretch.
+    parameter real blend     = 10u   from (0:inf);
+    parameter real c_node    = 1p    from (0:inf);
+
+    real amplitude, x, i0, law, target, linear, tau_fall, tau, trip;
+    real shift, tau_shift;
+
+    analog begin
+        // Front gain
+        amplitude = pow(10.0, front_gain_db/20.0) * abs(V(vav));
+
+        // n U_T ln I0 law of the follower, polynomial I0 (Abramowitz and Stegun 9.8.1, 9.8.2)
+        x = amplitude / n_ut;
+        if (x <= 3.75) begin
+            i0 = (x/3.75)*(x/3.75);
+            i0 = 1.0 + i0*(3.5156229 + i0*(3.0899424 + i0*(1.2067492
+                 + i0*(0.2659732 + i0*(0.0360768 + i0*0.0045813)))));
+            law = n_ut * ln(i0);
+        end else begin
+            i0 = 3.75/x;
+            i0 = 0.39894228 + i0*(0.01328592 + i0*(0.00225319 + i0*(-0.00157565
+                 + i0*(0.00916281 + i0*(-0.02057706 + i0*(0.02635537
+                 + i0*(-0.01647633 + i0*0.00392377)))))));
+            law = n_ut * (x - 0.5*ln(x) + ln(i0));
+        end
+
+        // Detector output, a rising and a falling time constant
+        shift = load * law;
+        tau_shift = tau_det_fall + (tau_det - tau_det_fall) * 0.5 * (1.0 + tanh((shift - V(det))/blend));
+        I(det) <+ c_node * (V(det) - shift) / tau_shift;
+        I(det) <+ ddt(c_node * V(det));
+        V(env) <+ V(det) + V(noise);
+
+        // Baseband gain with a knee of the given sharpness into the output swing
+        linear = gain * V(env);
+        target = linear / pow(1.0 + pow(abs(linear)/swing, knee), 1.0/knee);
+
+        // Baseband pole, slower when falling
+        tau_fall = tau_bb + stretch/ln(2.0);
+        tau = tau_fall + (tau_bb - tau_fall) * 0.5 * (1.0 + tanh((target - V(amp))/blend));
+        I(amp) <+ c_node * (V(amp) - target) / tau;
+        I(amp) <+ ddt(c_node * V(amp));
+        V(bb) <+ V(amp);
+
+        // Comparator with the 1.5-step threshold and the trim offset
+        trip = threshold + trim_step * (trim_code - trim_null);
+        V(cmp) <+ vdd * 0.5 * (1.0 + tanh((V(bb) - trip)/softness));
+    end
+endmodule

@@ -1,0 +1,1 @@
+package ifneeded envelope 1.0 [list source [file join $dir envelope.tcl]]
