@@ -92,9 +92,9 @@ XRINP  sum envp 0 sky130_fd_pr__res_high_po_0p35 L=29.1 mult=1 m=1
 XRINN  sum envn 0 sky130_fd_pr__res_high_po_0p35 L=29.1 mult=1 m=1
 .control
 save v(rfout)
-ac lin 1 915meg 915meg
-let front = vdb(rfout)
-echo "front_gain_db = $&front[0]"
+ac lin 3 905meg 925meg
+meas ac front find vdb(rfout) at=915meg
+echo "front_gain_db = $&front"
 .endc
 }
     dict get [run $bench front "front gain at the carrier" $body front_gain_db] front_gain_db
@@ -107,7 +107,11 @@ echo "front_gain_db = $&front[0]"
 # Carrier at RFOUT through the RF stage's load resistance, at two levels
 # aimed at the detector input of the -45 and -35 dBm rows, with a gap
 # between them for the fall. The AC run first gives the divider from the
-# source to RFOUT, so the two levels land near their aim.
+# source to RFOUT, so the two levels land near their aim. The output
+# carries a ripple at the carrier as large as the envelope, so each time
+# constant is the area between the edge and its final value over the step,
+# which is exact for a first-order response, and the averages run over
+# whole carrier periods (200 ns is 183 of them).
 proc fit::detector {bench front_gain_db} {
     variable vdd
     set aim_a [expr {10**($front_gain_db/20.0)*[envelope::available_peak -45]}]
@@ -128,42 +132,42 @@ XRINN  sum envn 0 sky130_fd_pr__res_high_po_0p35 L=29.1 mult=1 m=1
 .option reltol=1e-5
 .control
 save v(rfout) v(envp) v(envn)
-ac lin 1 915meg 915meg
-let divider = mag(v(rfout))
-let drive_a = @AIMA@/divider[0]
-let drive_b = @AIMB@/divider[0]
+ac lin 3 905meg 925meg
+meas ac divider find vm(rfout) at=915meg
+let drive_a = @AIMA@/divider
+let drive_b = @AIMB@/divider
 alter VLEVA dc = $&drive_a
 alter VLEVB dc = $&drive_b
 tran 0.1n 1.4u 0 0.1n
 let env = v(envp) - v(envn)
 meas tran e_quiet avg env from=50n to=100n
-meas tran e_a avg env from=450n to=600n
+meas tran e_a avg env from=400n to=600n
 meas tran e_gap avg env from=820n to=900n
-meas tran e_b avg env from=1250n to=1400n
-meas tran rf_a pp v(rfout) from=450n to=600n
-meas tran rf_b pp v(rfout) from=1250n to=1400n
+meas tran e_b avg env from=1200n to=1400n
+meas tran rf_a pp v(rfout) from=400n to=600n
+meas tran rf_b pp v(rfout) from=1200n to=1400n
 let step_a = e_a - e_quiet
 let step_b = e_b - e_gap
 let amplitude_a = rf_a/2
 let amplitude_b = rf_b/2
-let rise_level = e_quiet + 0.5*step_a
-let fall_level = e_quiet + 0.5*step_a
-meas tran t_rise when env = rise_level rise=1 from=100n to=600n
-meas tran t_fall when env = fall_level fall=1 from=600n to=900n
-let delay_rise = t_rise - 105n
-let delay_fall = t_fall - 605n
+let rising = e_a - env
+let falling = env - e_gap
+meas tran area_rise integ rising from=105n to=355n
+meas tran area_fall integ falling from=605n to=855n
+let tau_rise = area_rise/step_a
+let tau_fall = area_fall/step_a
 echo "amplitude_a = $&amplitude_a"
 echo "amplitude_b = $&amplitude_b"
 echo "step_a = $&step_a"
 echo "step_b = $&step_b"
 echo "recovered = $&e_gap"
 echo "quiet = $&e_quiet"
-echo "delay_rise = $&delay_rise"
-echo "delay_fall = $&delay_fall"
+echo "tau_rise = $&tau_rise"
+echo "tau_fall = $&tau_fall"
 .endc
 }]
     set figures [run $bench detector "detector law at two carrier levels" $body \
-        {amplitude_a amplitude_b step_a step_b recovered quiet delay_rise delay_fall}]
+        {amplitude_a amplitude_b step_a step_b recovered quiet tau_rise tau_fall}]
     dict with figures {}
     if {abs($recovered - $quiet) > 0.1*$step_a} {
         stop $bench "detector output did not recover between the levels ($quiet V before, $recovered V after)"
@@ -172,12 +176,10 @@ echo "delay_fall = $&delay_fall"
         stop $bench $law
     }
     lassign $law n_ut load
-    if {$delay_rise <= 0 || $delay_fall <= 0} {
-        stop $bench "detector delays $delay_rise and $delay_fall are not positive"
+    if {$tau_rise <= 0 || $tau_fall <= 0} {
+        stop $bench "detector time constants $tau_rise and $tau_fall are not positive"
     }
-    # The model's detector is first order, so a half-step delay is tau ln 2
-    dict create n_ut $n_ut load $load tau_det [expr {$delay_rise/log(2.0)}] \
-        tau_det_fall [expr {$delay_fall/log(2.0)}] \
+    dict create n_ut $n_ut load $load tau_det $tau_rise tau_det_fall $tau_fall \
         amplitude_a $amplitude_a step_a $step_a amplitude_b $amplitude_b step_b $step_b
 }
 
@@ -186,9 +188,13 @@ echo "delay_fall = $&delay_fall"
 # ------------------------------------------------------------------------------
 
 # Fed by the quiet detector with a source in series with ENVP, as the
-# envelope moves ENVP alone, and loaded by the comparator at code 16. A DC
-# sweep gives the gain at the pins and the compression, a 2 mV step the
-# pole and the stretch at half of the step.
+# envelope moves ENVP alone, and loaded by the comparator at code 16. A
+# 2 mV step gives the pole and the stretch at half of the step, and a slow
+# ramp after it gives the gain at the pins and the compression. DC sweeps
+# of this circuit fall back to gmin stepping at every point, about 0.2 s
+# each, so the curve is taken from the ramp. The ramp lags the curve by the
+# amplifier's delay, about 0.6 mV of input at 10 mV/us, which leaves the
+# gain as it is.
 proc fit::baseband {bench} {
     variable folder
     variable vdd
@@ -199,23 +205,18 @@ XBIAS  vdda 0 0 ibdet ibbb ibcmp itrim biasok bw_bias
 VRF    source 0 @HALF@
 RSRC   source rfout 1.9k
 XDET   vdda 0 rfout envp_det envn ibdet bw_envdet
-VX     envp envp_det dc 0 PWL(0 0 200n 0 210n 2m 1200n 2m 1210n 0)
+VX     envp envp_det PWL(0 0 200n 0 210n 2m 1200n 2m 1210n 0 2200n 0 2400n -4m 22.4u 200m)
 XBB    vdda 0 envp envn bbp bbn ibbb bw_bbamp
 XCMP   vdda vdda 0 bbp bbn vdda 0 0 0 0 0 0 cmp ibcmp itrim bw_comp
 .control
 save v(envp) v(envn) v(bbp) v(bbn)
-dc VX -4m 200m 0.25m
+tran 2n 22.4u 0 10n
 let x = v(envp) - v(envn)
 let y = v(bbp) - v(bbn)
 let cm = (v(bbp) + v(bbn))/2
-meas dc cm_out find cm at=0
-meas dc cm_in find v(envn) at=0
-wrdata @CURVE@ x y
-echo "cm_out = $&cm_out"
-echo "cm_in = $&cm_in"
-
-tran 1n 2.2u 0 2n
-let y = v(bbp) - v(bbn)
+meas tran cm_out avg cm from=100n to=200n
+meas tran cm_in avg v(envn) from=100n to=200n
+meas tran x_before avg x from=100n to=200n
 meas tran y_before avg y from=100n to=200n
 meas tran y_on avg y from=1000n to=1200n
 meas tran y_after avg y from=2000n to=2200n
@@ -226,46 +227,48 @@ meas tran t_fall when y = fall_level fall=1 from=1200n to=2200n
 let delay_rise = t_rise - 205n
 let delay_fall = t_fall - 1205n
 let step_out = y_on - y_before
+wrdata @CURVE@ x y
+echo "cm_out = $&cm_out"
+echo "cm_in = $&cm_in"
+echo "x_before = $&x_before"
+echo "y_before = $&y_before"
 echo "step_out = $&step_out"
 echo "delay_rise = $&delay_rise"
 echo "delay_fall = $&delay_fall"
 .endc
 }]
-    set figures [run $bench baseband "baseband amplifier curve and step" $body \
-        {cm_out cm_in step_out delay_rise delay_fall}]
+    set figures [run $bench baseband "baseband amplifier step and ramp" $body \
+        {cm_out cm_in x_before y_before step_out delay_rise delay_fall}]
     dict with figures {}
 
-    # Curve relative to the zero-input point
+    # Ramp relative to the quiet point
     set channel [open $curve]
     set rows [split [string trim [read $channel]] \n]
     close $channel
     set xs {}
     set ys {}
     foreach row $rows {
-        if {[llength $row] != 4 || ![string is double -strict [lindex $row 1]]
+        if {[llength $row] != 4 || ![string is double -strict [lindex $row 0]]
+                || ![string is double -strict [lindex $row 1]]
                 || ![string is double -strict [lindex $row 3]]} {
             stop $bench "baseband_curve.txt: unreadable row '$row'"
         }
-        lappend sweep [lindex $row 0]
-        lappend xs [lindex $row 1]
-        lappend ys [lindex $row 3]
-    }
-    if {[llength $xs] < 100} {
-        stop $bench "baseband_curve.txt holds [llength $xs] points"
-    }
-    set x0 [envelope::interpolate $sweep $xs 0.0]
-    set y0 [envelope::interpolate $sweep $ys 0.0]
-    set xs [lmap x $xs {expr {$x - $x0}}]
-    set ys [lmap y $ys {expr {$y - $y0}}]
-    foreach x $xs {
-        if {[info exists last] && $x <= $last} {
-            stop $bench "the amplifier's input does not rise with the sweep"
+        if {[lindex $row 0] < 2.5e-6} {
+            continue
         }
-        set last $x
+        set x [expr {[lindex $row 1] - $x_before}]
+        if {[llength $xs] && $x <= [lindex $xs end]} {
+            continue
+        }
+        lappend xs $x
+        lappend ys [expr {[lindex $row 3] - $y_before}]
+    }
+    if {[llength $xs] < 100 || [lindex $xs 0] > -1.5e-3 || [lindex $xs end] < 0.15} {
+        stop $bench "baseband_curve.txt: the ramp holds [llength $xs] points from [lindex $xs 0] to [lindex $xs end] V"
     }
 
     # Gain between -1 and +1 mV at the pins, then the knee through the top
-    # of the sweep and the point where the straight line meets the top
+    # of the ramp and the point where the straight line meets the top
     set gain [expr {([envelope::interpolate $xs $ys 1e-3] - [envelope::interpolate $xs $ys -1e-3])/2e-3}]
     set x_top [lindex $xs end]
     set y_top [lindex $ys end]
@@ -288,59 +291,74 @@ echo "delay_fall = $&delay_fall"
 # Comparator
 # ------------------------------------------------------------------------------
 
-# Toggle points from DC sweeps up and down of the differential input about
-# the amplifier's output common mode: code 16 with THREN low and high, then
-# codes 0 and 31. The mean of the two directions cancels any hysteresis.
+# Toggle points from ramps of the differential input about the amplifier's
+# output common mode, up and then down in each window: code 16 with THREN
+# low and high, then codes 0 and 31. The mean of the two crossings cancels
+# the comparator's delay and any hysteresis.
 proc fit::comparator {bench cm_out} {
     variable vdd
     set half [expr {$vdd/2.0}]
+    set window 10e-6
     set cases {
-        centre    {1 0 0 0 0 0} 40m 0.1m
-        threshold {1 0 0 0 0 1} 40m 0.1m
-        low       {0 0 0 0 0 0} 140m 0.5m
-        high      {1 1 1 1 1 0} 140m 0.5m
+        centre    {1 0 0 0 0 0} 0.02
+        threshold {1 0 0 0 0 1} 0.02
+        low       {0 0 0 0 0 0} 0.14
+        high      {1 1 1 1 1 0} 0.14
     }
-    set sweeps ""
+    set ramp "0 0"
+    set logic [dict create]
+    set measures ""
     set names {}
-    foreach {name bits span step} $cases {
-        set alters ""
+    set start 0.0
+    foreach {name bits span} $cases {
+        set middle [expr {$start + $window/2}]
+        set finish [expr {$start + $window}]
+        append ramp [format " %.6g %.6g %.6g %.6g %.6g %.6g" [expr {$start + 1e-9}] -$span \
+            $middle $span $finish -$span]
         foreach source {VT4 VT3 VT2 VT1 VT0 VTH} bit $bits {
-            append alters "alter $source dc = [expr {$bit ? $vdd : 0}]\n"
+            dict lappend logic $source [format "%.6g %g %.6g %g" $start [expr {$bit*$vdd}] \
+                [expr {$finish - 2e-9}] [expr {$bit*$vdd}]]
         }
-        append sweeps [string map [list @ALTERS@ $alters @SPAN@ $span @STEP@ $step @N@ $name @HALF@ $half] {
-@ALTERS@dc VD -@SPAN@ @SPAN@ @STEP@
-meas dc up_@N@ when v(cmp) = @HALF@ rise=1
-meas dc low_@N@ when v(cmp) = @LOW@ rise=1
-meas dc top_@N@ when v(cmp) = @TOP@ rise=1
-dc VD @SPAN@ -@SPAN@ -@STEP@
-meas dc down_@N@ when v(cmp) = @HALF@ fall=1
-let toggle = (up_@N@ + down_@N@)/2
-let width = abs(top_@N@ - low_@N@)
+        append measures [string map [list @N@ $name @S@ [expr {$start + 0.5e-6}] @M@ $middle \
+            @F@ $finish @HALF@ $half @LOW@ [expr {0.1*$vdd}] @TOP@ [expr {0.9*$vdd}]] {
+meas tran t_up_@N@ when v(cmp) = @HALF@ rise=1 from=@S@ to=@M@
+meas tran t_down_@N@ when v(cmp) = @HALF@ fall=1 from=@M@ to=@F@
+meas tran t_low_@N@ when v(cmp) = @LOW@ rise=1 from=@S@ to=@M@
+meas tran t_top_@N@ when v(cmp) = @TOP@ rise=1 from=@S@ to=@M@
+meas tran d_up_@N@ find difference at=t_up_@N@
+meas tran d_down_@N@ find difference at=t_down_@N@
+meas tran d_low_@N@ find difference at=t_low_@N@
+meas tran d_top_@N@ find difference at=t_top_@N@
+let toggle = (d_up_@N@ + d_down_@N@)/2
+let width = abs(d_top_@N@ - d_low_@N@)
 echo "toggle_@N@ = $&toggle"
 echo "width_@N@ = $&width"
 }]
         lappend names toggle_$name width_$name
+        set start $finish
     }
-    set body [string map [list @CM@ $cm_out @SWEEPS@ $sweeps] {
+    set sources ""
+    dict for {source points} $logic {
+        set net [dict get {VT4 trim4 VT3 trim3 VT2 trim2 VT1 trim1 VT0 trim0 VTH thren} $source]
+        append sources "$source $net 0 PWL([join $points])\n"
+    }
+    set body [string map [list @CM@ $cm_out @RAMP@ $ramp @SOURCES@ $sources @MEASURES@ $measures \
+        @STOP@ $start] {
 VDD    vdda 0 {vdd}
 XBIAS  vdda 0 0 0 ibbb ibcmp itrim biasok bw_bias
 VCM    cm 0 @CM@
-VD     difference 0 0
+VD     difference 0 PWL(@RAMP@)
 BP     bbp_source 0 V = v(cm) + v(difference)/2
 BN     bbn_source 0 V = v(cm) - v(difference)/2
 RP     bbp_source bbp 1k
 RN     bbn_source bbn 1k
-VT4    trim4 0 0
-VT3    trim3 0 0
-VT2    trim2 0 0
-VT1    trim1 0 0
-VT0    trim0 0 0
-VS     search 0 0
-VTH    thren 0 0
+@SOURCES@VS     search 0 0
 XCMP   vdda vdda 0 bbp bbn trim4 trim3 trim2 trim1 trim0 search thren cmp ibcmp itrim bw_comp
 .control
-save v(cmp)
-@SWEEPS@
+save v(cmp) v(difference)
+tran 5n @STOP@ 0 20n
+let difference = v(difference)
+@MEASURES@
 .endc
 }]
     set figures [run $bench comparator "comparator toggle points" $body $names]
@@ -351,9 +369,8 @@ save v(cmp)
         stop $bench "comparator threshold $threshold V and trim step $step V at its input"
     }
     set width [expr {max($width_centre, $width_threshold)}]
-    # A transition narrower than the sweep step reads as one step wide
     dict create threshold $threshold trim_step $step \
-        softness [expr {max($width, 1e-5)/(2.0*atanh(0.8))}] offset $toggle_centre
+        softness [expr {max($width, 1e-5)/log(9.0)}] offset $toggle_centre
 }
 
 # ------------------------------------------------------------------------------

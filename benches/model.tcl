@@ -25,7 +25,7 @@ fit::print $parameters
 set timing {
 .param t_on   = 100n
 .param t_edge = 20n
-.param t_end  = 1.2u
+.param t_end  = 1.0u
 .csparam t_on  = {t_on}
 .csparam t_end = {t_end}
 }

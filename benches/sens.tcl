@@ -158,12 +158,15 @@ foreach row $rows {
         lappend sampled($c) [expr {$value > $half}]
     }
 }
+# Samples inside the first and the last 1 bit
+set first [list [expr {int(ceil(($t_start + $t_bit)/$clock))}] [expr {int(floor(($t_start + 2*$t_bit)/$clock))}]]
+set last  [list [expr {int(ceil(($t_start + 4*$t_bit)/$clock))}] [expr {int(floor(($t_start + 5*$t_bit)/$clock))}]]
 set results {}
 set c 0
 foreach level $levels {
     set decoded 0
     for {set record 1} {$record <= $records} {incr record} {
-        incr decoded [envelope::decode $sampled($c)]
+        incr decoded [envelope::decode $sampled($c) $first $last]
         incr c
     }
     lappend results [list $level $decoded]

@@ -25,7 +25,7 @@ module bleepwake_chain(vav, noise, env, bb, cmp);
     parameter real swing     = 0.6   from (0:inf);
     parameter real knee      = 2.0   from (0:inf);
     parameter real tau_bb    = 80n   from (0:inf);
-    parameter real stretch   = 0.0   from [0:inf);
+    parameter real stretch   = 0.0;
 
     // Comparator: threshold and trim at its input, output rail
     parameter real threshold = 8m;
@@ -76,7 +76,7 @@ module bleepwake_chain(vav, noise, env, bb, cmp);
         target = linear / pow(1.0 + pow(abs(linear)/swing, knee), 1.0/knee);
 
         // Baseband pole, slower when falling
-        tau_fall = tau_bb + stretch/ln(2.0);
+        tau_fall = max(tau_bb + stretch/ln(2.0), 0.01*tau_bb);
         tau = tau_fall + (tau_bb - tau_fall) * 0.5 * (1.0 + tanh((target - V(amp))/blend));
         I(amp) <+ c_node * (V(amp) - target) / tau;
         I(amp) <+ ddt(c_node * V(amp));

@@ -177,10 +177,13 @@ proc envelope::available_peak {dbm} {
 # Decoding
 # ------------------------------------------------------------------------------
 
-# The 1001 rule on decisions sampled once a clock: exactly two rising
-# edges, 20 to 27 samples apart, the first high run under 14 samples. The
-# record must start low.
-proc envelope::decode {samples} {
+# The 1001 rule on decisions sampled once a clock, as the decoder applies
+# it to the stream: the first pair of successive rising edges 20 to 27
+# samples apart, whose first high run is under 14 samples, raises WAKE.
+# The record decodes when that pair is the pattern's, its first edge within
+# the samples of the first 1 bit and its second within those of the last.
+# A record that starts high has a rising edge at its first sample.
+proc envelope::decode {samples first last} {
     set rising {}
     set previous 0
     set index 0
@@ -188,28 +191,29 @@ proc envelope::decode {samples} {
         if {$sample ni {0 1}} {
             error "envelope: decision '$sample' is not 0 or 1"
         }
-        if {$index == 0 && $sample == 1} {
-            return 0
-        }
         if {$sample == 1 && $previous == 0} {
             lappend rising $index
         }
         set previous $sample
         incr index
     }
-    if {[llength $rising] != 2} {
-        return 0
+    foreach a [lrange $rising 0 end-1] b [lrange $rising 1 end] {
+        set spacing [expr {$b - $a}]
+        if {$spacing < 20 || $spacing > 27} {
+            continue
+        }
+        set run 0
+        while {[lindex $samples $a+$run] == 1} {
+            incr run
+        }
+        if {$run >= 14} {
+            continue
+        }
+        lassign $first first_low first_high
+        lassign $last last_low last_high
+        return [expr {$a >= $first_low && $a <= $first_high && $b >= $last_low && $b <= $last_high}]
     }
-    lassign $rising first second
-    set spacing [expr {$second - $first}]
-    if {$spacing < 20 || $spacing > 27} {
-        return 0
-    }
-    set run 0
-    while {[lindex $samples $first+$run] == 1} {
-        incr run
-    }
-    expr {$run < 14}
+    return 0
 }
 
 # Lowest level of a falling sweep down to which every record decoded.

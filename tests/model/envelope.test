@@ -144,39 +144,61 @@ test available_peak-1.0 {-45 dBm into 50 ohm is 1.78 mV peak} -body {
 # Decoding
 # ------------------------------------------------------------------------------
 
+# The pattern's 1 bits cover samples 12 to 19 and 36 to 43
+set first {12 19}
+set last  {36 43}
+
 test decode-1.0 {1001 at 8 samples a bit decodes} -body {
-    envelope::decode [pattern 12 8 16 8]
+    envelope::decode [pattern 12 8 16 8] $first $last
 } -result 1
 
 test decode-1.1 {a stretched first 1 of 13 samples still decodes} -body {
-    envelope::decode [pattern 12 13 11 8]
+    envelope::decode [pattern 12 13 11 8] $first $last
 } -result 1
 
 test decode-1.2 {a first high run of 14 samples fails} -body {
-    envelope::decode [pattern 12 14 10 8]
+    envelope::decode [pattern 12 14 10 8] $first $last
 } -result 0
 
 test decode-1.3 {rising edges 19 or 28 samples apart fail, 20 and 27 pass} -body {
-    list [envelope::decode [pattern 12 8 11 8]] [envelope::decode [pattern 12 8 12 8]] \
-        [envelope::decode [pattern 12 8 19 8]] [envelope::decode [pattern 12 8 20 8]]
+    list [envelope::decode [pattern 12 8 11 8] {12 19} {31 31}] \
+        [envelope::decode [pattern 12 8 12 8] {12 19} {32 32}] \
+        [envelope::decode [pattern 12 8 19 8] {12 19} {39 39}] \
+        [envelope::decode [pattern 12 8 20 8] {12 19} {40 40}]
 } -result {0 1 1 0}
 
-test decode-1.4 {a third rising edge fails} -body {
+test decode-1.4 {a stray edge after the pattern leaves it decoded} -body {
     set samples [pattern 12 8 16 8]
     lset samples 50 1
-    envelope::decode $samples
+    envelope::decode $samples $first $last
+} -result 1
+
+test decode-1.5 {a stray edge before the pattern leaves it decoded} -body {
+    set samples [pattern 12 8 16 8]
+    lset samples 1 1
+    list [envelope::decode $samples $first $last] [envelope::decode [lreplace $samples 0 0 1] $first $last]
+} -result {1 1}
+
+test decode-1.6 {a pair of edges a bit ahead of the pattern wakes too early} -body {
+    envelope::decode [pattern 12 8 16 8] {20 27} {44 51}
 } -result 0
 
-test decode-1.5 {a missing 1 fails, and so does a record that starts high} -body {
-    list [envelope::decode [pattern 12 8 0 0]] [envelope::decode [concat 1 [lrange [pattern 12 8 16 8] 1 end]]]
-} -result {0 0}
-
-test decode-1.6 {a swapped pattern, 0110, fails} -body {
-    envelope::decode [pattern 20 16 21 0]
+test decode-1.7 {a missing last 1 fails} -body {
+    envelope::decode [pattern 12 8 0 0] $first $last
 } -result 0
+
+test decode-1.8 {a swapped pattern, 0110, fails} -body {
+    envelope::decode [pattern 20 16 21 0] $first $last
+} -result 0
+
+test decode-1.9 {a dropout inside the first 1 still decodes on its second edge} -body {
+    set samples [pattern 12 8 16 8]
+    lset samples 14 0
+    envelope::decode $samples $first $last
+} -result 1
 
 test decode-2.0 {a garbled decision fails} -body {
-    envelope::decode {0 0 1 x 0}
+    envelope::decode {0 0 1 x 0} $first $last
 } -returnCodes error -match glob -result {*not 0 or 1*}
 
 test sensitivity-1.0 {the sweep stops at the first level that misses a record} -body {
