@@ -189,12 +189,11 @@ echo "tau_fall = $&tau_fall"
 
 # Fed by the quiet detector with a source in series with ENVP, as the
 # envelope moves ENVP alone, and loaded by the comparator at code 16. A
-# 2 mV step gives the pole and the stretch at half of the step, and a slow
-# ramp after it gives the gain at the pins and the compression. DC sweeps
-# of this circuit fall back to gmin stepping at every point, about 0.2 s
-# each, so the curve is taken from the ramp. The ramp lags the curve by the
-# amplifier's delay, about 0.6 mV of input at 10 mV/us, which leaves the
-# gain as it is.
+# 2 mV step gives the gain at the pins, the pole and the stretch at half of
+# the step, and a slow ramp after it the compression. DC sweeps of this
+# circuit fall back to gmin stepping at every point, about 0.2 s each, so
+# the curve is taken from the ramp. The ramp's output lags by about 0.5 mV
+# of input at 10 mV/us, so the curve is shifted to pass through zero.
 proc fit::baseband {bench} {
     variable folder
     variable vdd
@@ -219,6 +218,7 @@ meas tran cm_in avg v(envn) from=100n to=200n
 meas tran x_before avg x from=100n to=200n
 meas tran y_before avg y from=100n to=200n
 meas tran y_on avg y from=1000n to=1200n
+meas tran x_on avg x from=1000n to=1200n
 meas tran y_after avg y from=2000n to=2200n
 let rise_level = (y_before + y_on)/2
 let fall_level = (y_on + y_after)/2
@@ -227,18 +227,20 @@ meas tran t_fall when y = fall_level fall=1 from=1200n to=2200n
 let delay_rise = t_rise - 205n
 let delay_fall = t_fall - 1205n
 let step_out = y_on - y_before
+let step_in = x_on - x_before
 wrdata @CURVE@ x y
 echo "cm_out = $&cm_out"
 echo "cm_in = $&cm_in"
 echo "x_before = $&x_before"
 echo "y_before = $&y_before"
 echo "step_out = $&step_out"
+echo "step_in = $&step_in"
 echo "delay_rise = $&delay_rise"
 echo "delay_fall = $&delay_fall"
 .endc
 }]
     set figures [run $bench baseband "baseband amplifier step and ramp" $body \
-        {cm_out cm_in x_before y_before step_out delay_rise delay_fall}]
+        {cm_out cm_in x_before y_before step_out step_in delay_rise delay_fall}]
     dict with figures {}
 
     # Ramp relative to the quiet point
@@ -267,9 +269,15 @@ echo "delay_fall = $&delay_fall"
         stop $bench "baseband_curve.txt: the ramp holds [llength $xs] points from [lindex $xs 0] to [lindex $xs end] V"
     }
 
-    # Gain between -1 and +1 mV at the pins, then the knee through the top
-    # of the ramp and the point where the straight line meets the top
-    set gain [expr {([envelope::interpolate $xs $ys 1e-3] - [envelope::interpolate $xs $ys -1e-3])/2e-3}]
+    if {$step_in <= 0 || $step_out <= 0} {
+        stop $bench "baseband step of $step_in V in and $step_out V out"
+    }
+    set gain [expr {$step_out/$step_in}]
+
+    # Knee through the top of the ramp and the point where the straight
+    # line meets the top
+    set lag [envelope::interpolate $ys $xs 0.0]
+    set xs [lmap x $xs {expr {$x - $lag}}]
     set x_top [lindex $xs end]
     set y_top [lindex $ys end]
     set x_knee [expr {$y_top/$gain}]
@@ -279,8 +287,8 @@ echo "delay_fall = $&delay_fall"
     }
     lassign $knee swing sharpness
 
-    if {$step_out <= 0 || $delay_rise <= 0 || $delay_fall <= 0} {
-        stop $bench "baseband step of $step_out V with delays $delay_rise and $delay_fall"
+    if {$delay_rise <= 0 || $delay_fall <= 0} {
+        stop $bench "baseband delays $delay_rise and $delay_fall are not positive"
     }
     dict create gain $gain swing $swing knee $sharpness \
         tau_bb [expr {$delay_rise/log(2.0)}] stretch [expr {$delay_fall - $delay_rise}] \
