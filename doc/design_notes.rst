@@ -313,6 +313,57 @@ block runs made while designing (scratch decks), not from CI.
        gave 0.763. The resistor then went from L 0.7 um to 0.9 um, which
        gave 0.710 (section 2).
 
+1.6 Model
+~~~~~~~~~
+
+The failures below were met while building the envelope model and its
+benches. Figures are from the extracted core (bw_lna and bw_envdet extracted,
+the other blocks schematic) at tt unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The DC sweep of the baseband fit took 2.6 CPU minutes for 817
+       points (the fit deck rerun alone).
+     - Every point of the sweep fell back to dynamic gmin stepping.
+     - The transfer curve is taken from a slow transient ramp (10 mV/us)
+       after the step, and the comparator's toggle points from ramps up
+       and down, as in the trim bench. The four block fits then take about
+       13 s together.
+   * - The detector's half-step delays came out as 0.35 ns and -4.1 ns
+       (model bench).
+     - At -45 dBm the detector output carries a ripple at the carrier of
+       about 1.2 mV peak on a 1.3 mV envelope, and the crossings were taken
+       on the ripple.
+     - Each detector time constant is the area between the response and
+       its final value over the step, which is exact for a first-order
+       response, and every average runs over 200 ns, a whole number of
+       carrier periods.
+   * - The model refused its fitted stretch of -0.005 ns (model bench).
+     - The parameter was limited to zero and above.
+     - The stretch may be negative, and the falling time constant is held
+       to at least a hundredth of the rising one.
+   * - The model's gain was 0.31 dB above the chain's at tt and 0.65 dB at
+       slow_hot (model bench, -45 dBm).
+     - The gain was the slope of the ramp between -1 and +1 mV at the
+       pins, where the ramp's output lag was still settling from its
+       start. The slope read 15.48 where the 2 mV step gives 14.95.
+     - The gain is taken from the plateaus of the 2 mV step, as the
+       chain's is, and the ramp, shifted to pass through zero, serves the
+       compression alone. The error at -45 dBm then fell to 0.0003 dB at tt
+       and 0.007 dB at slow_hot.
+   * - The first decode of the sensitivity bench rejected 4 of the 20
+       records at -40 dBm (sens, tt).
+     - Noise crossed the threshold in the idle bits, and the decode asked
+       for exactly two rising edges in the whole record.
+     - The decode applies the decoder's rule to the stream of samples, so
+       a stray edge is judged as the decoder would judge it. A pair that
+       wakes outside the pattern's 1 bits still fails the record.
+
 2. Series stabilising resistor
 ------------------------------
 
