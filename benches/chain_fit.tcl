@@ -435,7 +435,8 @@ proc fit::print {parameters} {
         gain "" 1 swing mV 1e3 knee "" 1 tau_bb ns 1e9 stretch ns 1e9
         threshold mV 1e3 trim_step mV 1e3 softness uV 1e6
     } {
-        set label [expr {$unit eq "" ? "fit_$key" : "fit_${key}_[string map {uV uv mV mv} $unit]"}]
+        set suffix [string tolower $unit]
+        set label [expr {$unit eq "" || [string match *_$suffix $key] ? "fit_$key" : "fit_${key}_$suffix"}]
         puts [format "%s = %.5g" $label [expr {[dict get $parameters $key]*$scale}]]
     }
 }

@@ -173,16 +173,16 @@ foreach level $levels {
     puts [format "decoded_%s_dbm = %d" [string map {- m} $level] $decoded]
 }
 
-if {[catch {envelope::sensitivity $results $records} sensitivity]} {
-    fit::stop sens $sensitivity
-}
 set worst_rms [tcl::mathfunc::max {*}$record_rms]
 set threshold_detector [expr {[dict get $parameters threshold]/[dict get $parameters gain]}]
-set law_at [expr {[dict get $parameters load]*[envelope::law [dict get $parameters n_ut] \
-    [expr {10**([dict get $parameters front_gain_db]/20.0)*[envelope::available_peak $sensitivity]}]]}]
-
 puts "sensitivity_dbm is an estimate: the envelope model, with noise records shaped to the .noise spectrum at the detector output"
 puts [format "noise_record_rms_uv = %.4g" [expr {$worst_rms*1e6}]]
 puts [format "threshold_at_detector_mv = %.4g" [expr {$threshold_detector*1e3}]]
+
+if {[catch {envelope::sensitivity $results $records} sensitivity]} {
+    fit::stop sens "$sensitivity, so the sweep gives no sensitivity at this corner"
+}
+set law_at [expr {[dict get $parameters load]*[envelope::law [dict get $parameters n_ut] \
+    [expr {10**([dict get $parameters front_gain_db]/20.0)*[envelope::available_peak $sensitivity]}]]}]
 puts [format "envelope_at_sensitivity_mv = %.4g" [expr {$law_at*1e3}]]
 puts [format "sensitivity_dbm = %.1f" $sensitivity]

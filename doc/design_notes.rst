@@ -589,3 +589,198 @@ The scratch operating-point run of section 1.2 took the trip point where
 the two load nodes are equal, so it left out the second stage's mirrors,
 which the trim bench includes. That is why it gave the comparator 0.24 mV
 against the 0.46 mV of the earlier column.
+
+3.4 Model agreement and sensitivity
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The envelope model (model/bleepwake.va, compiled by OpenVAF) holds the
+front gain, the detector's n U_T ln I0 law with a rising and a falling time
+constant, the baseband amplifier's gain, output swing, knee, pole and
+stretch, and the comparator's threshold and trim step. The model bench fits
+them at its corner from four block runs: an AC run of the match, bw_lna
+with 1 nH in its ground return and bw_envdet for the front gain, a carrier
+at two levels into bw_envdet loaded as the amplifier loads it for n U_T and
+the loaded share, a 2 mV step and a slow ramp into bw_bbamp fed by the
+quiet detector and loaded by bw_comp, and ramps into bw_comp at codes 16, 0
+and 31 with THREN low and high. It then runs the transistor chain (bw_afe
+with the match and 1 nH) with a carrier burst at the row's level and the
+model at the same level, and compares the gain from the detector output to
+the comparator input, each taken from plateaus 0.8 to 1.0 us after the
+carrier starts. The chain settles there to within 0.001 dB (a 2 us run of
+the chain deck at tt, -45 dBm).
+
+The fitted parameters below are from the sens bench runs of the table at
+the end of this section, which make the same fits as the model bench. The
+threshold and trim step are at the comparator input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Front gain
+     - n U_T
+     - Loaded share
+     - Baseband gain
+     - Baseband pole
+     - Threshold
+     - Trim step
+   * - tt
+     - 21.66 dB
+     - 52.2 mV
+     - 0.615
+     - 14.95
+     - 82 ns
+     - 6.49 mV
+     - 4.36 mV
+   * - slow_cold
+     - 19.52 dB
+     - 43.1 mV
+     - 0.634
+     - 14.94
+     - 90 ns
+     - 6.27 mV
+     - 4.19 mV
+   * - slow_hot
+     - 20.27 dB
+     - 55.2 mV
+     - 0.594
+     - 14.97
+     - 93 ns
+     - 6.51 mV
+     - 4.36 mV
+   * - fast_cold
+     - 22.32 dB
+     - 49.0 mV
+     - 0.641
+     - 14.94
+     - 69 ns
+     - 6.57 mV
+     - 4.35 mV
+   * - fast_hot
+     - 23.25 dB
+     - 65.7 mV
+     - 0.633
+     - 14.96
+     - 71 ns
+     - 6.68 mV
+     - 4.49 mV
+
+The n U_T of the fit is the effective slope of the loaded follower, which
+includes the loading's own compression at -35 dBm, so it lies above the
+kit's subthreshold slope. The baseband amplifier shows no stretch of its own
+at a 2 mV step (under 0.02 ns at every corner), so the stretch of the
+chain's decisions comes from the threshold crossing on its pole.
+
+The gains of the model_agreement row are given below, from `signoff sim
+signoff/bleepwake.toml model` at each corner and level on the extracted core
+(bw_lna and bw_envdet extracted with their fingers joined, the other blocks
+schematic). Each run took 1.9 to 2.3 CPU minutes, of which the chain's
+carrier transient took 1.7 to 2.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistor gain, -45 dBm
+     - Model gain, -45 dBm
+     - Error, -55 dBm
+     - Error, -45 dBm
+     - Error, -35 dBm
+   * - tt
+     - 23.494 dB
+     - 23.494 dB
+     - 0.002 dB
+     - 0.000 dB
+     - 0.001 dB
+   * - slow_cold
+     - 23.472 dB
+     - 23.484 dB
+     - 0.039 dB
+     - 0.012 dB
+     - 0.004 dB
+   * - slow_hot
+     - 23.493 dB
+     - 23.500 dB
+     - 0.130 dB
+     - 0.007 dB
+     - 0.006 dB
+   * - fast_cold
+     - 23.485 dB
+     - 23.485 dB
+     - 0.004 dB
+     - 0.000 dB
+     - 0.000 dB
+   * - fast_hot
+     - 23.499 dB
+     - 23.500 dB
+     - 0.006 dB
+     - 0.001 dB
+     - 0.001 dB
+
+The model's envelope at the detector output lies within 0.75 dB of the
+chain's at every corner and level of the same runs (1.353 against
+1.340 mV at tt, -45 dBm, and 0.161 against 0.175 mV at fast_hot,
+-55 dBm, the largest miss). At -35 dBm the comparator input is near 0.2 V against a fitted
+swing of 1.3 to 1.6 V, so the rows do not reach the compression.
+
+The planted fault baseband_inputs_doubled repeats the amplifier's input
+resistors in bw_afe, between the detector and the amplifier, which the
+block fits do not see. One run of the model bench on a patched copy gave a
+transistor gain of 17.48 dB against the model's 23.49 dB at tt, -45 dBm
+(error 6.01 dB), and 6.05 dB at slow_hot, -55 dBm.
+
+The sensitivity is an estimate on the model, with noise taken from a .noise
+run of the transistor chain at the detector output (carrier off, Sparse
+solver). The sens bench draws 20 seeded noise records of 14 us from that
+spectrum up to 10 MHz, runs the model with idle, 1001 and idle at 500 kb/s
+from -40 to -62 dBm in 1 dB steps, samples the comparator on a 4 MHz clock
+and decodes each record by the decoder's rule. The sensitivity is the lowest
+level of the falling sweep down to which every record decodes. The table
+below is from one `signoff sim signoff/bleepwake.toml sens` run at each
+corner on the extracted core, about 0.35 CPU minutes each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Noise, 1 kHz to 100 MHz
+     - Record noise, to 10 MHz
+     - Threshold at the detector output
+     - Sensitivity, estimate
+   * - tt
+     - 239 uV
+     - 219 uV
+     - 0.434 mV
+     - -47 dBm
+   * - slow_cold
+     - 185 uV
+     - 174 uV
+     - 0.420 mV
+     - -46 dBm
+   * - slow_hot
+     - 280 uV
+     - 262 uV
+     - 0.435 mV
+     - none (17 of 20 records at -40 dBm)
+   * - fast_cold
+     - 187 uV
+     - 168 uV
+     - 0.440 mV
+     - -48 dBm
+   * - fast_hot
+     - 284 uV
+     - 252 uV
+     - 0.446 mV
+     - none (19 of 20 records at -40 dBm)
+
+The estimate misses the specification's -55 dBm, and the noise limits it.
+Its threshold of 1.5 trim steps is only 1.7 to 2.6 times the rms noise
+of the records at the detector output, so at the hot corners the noise alone raises the decision
+in an idle or 0 bit of some records at every level, and no level decodes
+all 20. At tt the noise density at the detector output is about
+150 nV/rtHz between 0.1 and 2 MHz, and at 500 kHz it comes mostly from the
+bias core's devices (XM4, XM1, XM3 and R1 of bw_bias) and the RF stage's
+gate bias resistor (R2 of bw_lna). By reading the circuit, it reaches the
+signal follower's gate through the RF stage and the detector's input capacitor, which the replica follower does
+not see, so it does not cancel in the difference. The .noise run has no
+carrier, so RF noise that the carrier folds down is left out.
