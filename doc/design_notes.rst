@@ -774,13 +774,14 @@ corner on the extracted core, about 0.35 CPU minutes each.
      - none (19 of 20 records at -40 dBm)
 
 The estimate misses the specification's -55 dBm, and the noise limits it.
-Its threshold of 1.5 trim steps is only 1.7 to 2.6 times the rms noise
-of the records at the detector output, so at the hot corners the noise alone raises the decision
-in an idle or 0 bit of some records at every level, and no level decodes
-all 20. At tt the noise density at the detector output is about
-150 nV/rtHz between 0.1 and 2 MHz, and at 500 kHz it comes mostly from the
-bias core's devices (XM4, XM1, XM3 and R1 of bw_bias) and the RF stage's
+Its threshold of 1.5 trim steps is only 1.7 to 2.6 times the rms noise of
+the records at the detector output, so at the hot corners the noise alone
+raises the decision in an idle or 0 bit of some records at every level, and
+no level decodes all 20. At tt the noise density at the detector output is
+about 150 nV/rtHz between 0.1 and 2 MHz, and at 500 kHz it comes mostly from
+the bias core's devices (XM4, XM1, XM3 and R1 of bw_bias) and the RF stage's
 gate bias resistor (R2 of bw_lna). By reading the circuit, it reaches the
-signal follower's gate through the RF stage and the detector's input capacitor, which the replica follower does
-not see, so it does not cancel in the difference. The .noise run has no
-carrier, so RF noise that the carrier folds down is left out.
+signal follower's gate through the RF stage and the detector's input
+capacitor, which the replica follower does not see, so it does not cancel in
+the difference. The .noise run has no carrier, so RF noise that the carrier
+folds down is left out.

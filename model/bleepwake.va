@@ -37,8 +37,8 @@ module bleepwake_chain(vav, noise, env, bb, cmp);
 
     // Each stage picks its rising or falling time constant by a tanh of its
     // error, because an analog operator under a condition is not allowed.
-    // The baseband's falling one is longer, so that a falling edge crosses
-    // half of its step later than a rising edge by the stretch.
+    // The baseband's falling one is set so that a falling edge crosses half
+    // of its step later than a rising edge by the stretch.
     parameter real blend     = 10u   from (0:inf);
     parameter real c_node    = 1p    from (0:inf);
 
