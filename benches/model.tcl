@@ -106,3 +106,86 @@ foreach {name figures} [list transistor $transistor model $model] {
 puts [format "gain_transistor_db = %.4f" $gain_db(transistor)]
 puts [format "gain_model_db = %.4f" $gain_db(model)]
 puts [format "gain_error_db = %.4f" [expr {abs($gain_db(transistor) - $gain_db(model))}]]
+
+# ------------------------------------------------------------------------------
+# Controller around the model
+# ------------------------------------------------------------------------------
+
+# The controller runs through d_cosim on the model's comparator output with
+# the pattern of the wake bench, at the ends of the clock's range. The model
+# holds the trimmed threshold, so the search runs but its code does not move
+# the model. WAKE must stay low until the pattern's second carrier edge and
+# be high at the end. Levels under -45 dBm lie below the decision threshold
+# and are not run.
+if {$pin >= -45} {
+    set wake_ok 1
+    foreach f_clk {3.6e6 4.4e6} {
+        set name [format "wake_%.0fk" [expr {$f_clk/1e3}]]
+        set deck [string map [list @OSDI@ $fit::osdi @VDD@ $fit::vdd @F_CLK@ $f_clk \
+            @CARD@ [fit::card chain $parameters] @PEAK@ [envelope::available_peak $pin]] {
+.param f_clk  = @F_CLK@
+.param t_rst  = 1u
+.param t0     = 15u
+.param t_bit  = 2u
+.param t_edge = 20n
+.param t_stop = {t0 + 6*t_bit + 0.5u}
+.csparam t0     = {t0}
+.csparam t_bit  = {t_bit}
+.csparam t_stop = {t_stop}
+@CARD@
+
+* idle 1 0 0 1 idle after the wake-up
+VAV    vav 0 PWL(0 0 {t0 + t_bit} 0 {t0 + t_bit + t_edge} @PEAK@ {t0 + 2*t_bit} @PEAK@
++ {t0 + 2*t_bit + t_edge} 0 {t0 + 4*t_bit} 0 {t0 + 4*t_bit + t_edge} @PEAK@
++ {t0 + 5*t_bit} @PEAK@ {t0 + 5*t_bit + t_edge} 0)
+VNOISE noise 0 0
+NCHAIN vav noise env bb cmp chain
+
+* clock and bias-good through real edges
+VCLK   clk_s 0 PULSE(0 @VDD@ 0 2n 2n {0.5/f_clk - 2n} {1/f_clk})
+RCLK   clk_s clk 100
+CCLK   clk 0 50f
+VRST   rst_s 0 PWL(0 0 {t_rst} 0 {t_rst + 20n} @VDD@)
+RRST   rst_s rst 1k
+
+.model bw_ctrl_shell d_cosim simulation="@ROOT@/build/shell/bw_ctrl_shell.so"
+.model bw_logic_in  adc_bridge in_low={@VDD@/2} in_high={@VDD@/2} rise_delay=100p fall_delay=100p
+.model bw_logic_out dac_bridge out_low=0 out_high=@VDD@ out_undef={@VDD@/2} t_rise=1n t_fall=1n
+AIN  [clk rst cmp] [clk_d rst_d cmp_d] bw_logic_in
+ACTL [clk_d rst_d cmp_d]
++    [trim4_d trim3_d trim2_d trim1_d trim0_d search_d thren_d ready_d dout_d wake_d]
++    bw_ctrl_shell
+AOUT [ready_d dout_d wake_d] [ready dout wake] bw_logic_out
+
+.control
+pre_osdi @OSDI@
+save v(ready) v(dout) v(wake)
+tran 2n $&t_stop 0 5n
+let half = @VDD@/2
+let t_first = t0 + t_bit
+let t_second = t0 + 4*t_bit
+meas tran t_ready when v(ready)=half rise=1
+meas tran wake_early max v(wake) from=0 to=$&t_second
+let t_late = t_stop - 0.1u
+meas tran wake_end find v(wake) at=$&t_late
+let t_ready_us = t_ready*1e6
+let wake_early_v = wake_early
+let wake_end_v = wake_end
+let ready_in_time = t_ready lt t_first
+echo "t_ready_us = $&t_ready_us"
+echo "ready_in_time = $&ready_in_time"
+echo "wake_early_v = $&wake_early_v"
+echo "wake_end_v = $&wake_end_v"
+.endc
+}]
+        set figures [fit::run model $name "controller around the model, CLK [expr {$f_clk/1e6}] MHz, $pin dBm" \
+            $deck {t_ready_us ready_in_time wake_early_v wake_end_v}]
+        set half [expr {$fit::vdd/2.0}]
+        set ok [expr {[dict get $figures ready_in_time] > 0.5
+                      && [dict get $figures wake_early_v] < $half
+                      && [dict get $figures wake_end_v] > $half}]
+        puts [format "%s_ok = %d" $name $ok]
+        set wake_ok [expr {min($wake_ok, $ok)}]
+    }
+    puts "wake_ok = $wake_ok"
+}

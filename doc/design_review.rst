@@ -62,14 +62,17 @@ for none, and the test or run that covers it.
      - medium
      - CLK stated as 4 MHz ±10 %, decoder measures run lengths and realigns
        on each rising edge.
-     - not built yet (pattern decoder)
+     - logic bench, the pattern at 3.6, 4.0 and 4.4 MHz (logic_bench).
+       model_wake at 3.6 and 4.4 MHz. `make wake_clocks` on transistors at
+       tt and slow_cold, recorded in the design notes.
    * - R6
      - A one-slope detector model misses by 2.9 dB at -35 dBm, and a signed
        error passes a lone maximum.
      - high
      - Model detector follows the n U_T ln I0 law, the bench prints the
        absolute error.
-     - not built yet (model)
+     - model_agreement at -55, -45 and -35 dBm at all five corners, with
+       n U_T fitted at each corner. The fault baseband_inputs_doubled.
    * - R7
      - A carrier during the search pins the code or nulls the carrier.
      - medium
@@ -111,8 +114,9 @@ for none, and the test or run that covers it.
      - medium
      - Baseband bandwidth of at least 2 MHz. WAKE cases at -45 and -35 dBm
        with CLK at 3.6 and 4.4 MHz in the logic bench around the model.
-     - loop bench prints bw_mhz. Decoder cases not built yet, listed as
-       pending.
+     - loop bench prints bw_mhz. model_wake at -45 and -35 dBm with CLK
+       at 3.6 and 4.4 MHz, five corners (controller through d_cosim
+       around the model).
    * - C4
      - Both power rows leave out the logic domain. A 1.48 mW transistor
        part passes while the macro takes 1.53 mW, and an unloaded VDDD
@@ -120,8 +124,9 @@ for none, and the test or run that covers it.
      - medium
      - active_mw adds the logic's power, labelled as an estimate. The pd
        bench loads VDDD with 100 kohm to VSS.
-     - wake bench, active_mw with logic_estimate_mw (the plan's figure until
-       the flow's power report exists). pd bench.
+     - wake bench, active_mw with logic_mw, the flow's power report at
+       4 MHz (logic_power holds the flow's figure to what the wake bench
+       adds). pd bench.
    * - R9
      - An ideal ground hides the case the stabiliser exists for. With an
        inductance in the RF stage's ground return Rmin grows from 0 to
@@ -169,8 +174,9 @@ for none, and the test or run that covers it.
      - high
      - Two rising edges 3 bits apart with a short first high run. The wake
        bench prints the stretch.
-     - wake prints stretch_us. The decoder and its clock cases are not
-       built yet (listed as pending).
+     - wake prints stretch_us and wake_ok (wake_decode, five corners).
+       logic bench with stretches of 0 to 0.9 us. `make wake_clocks` at tt
+       and slow_cold, recorded in the design notes.
    * - R14
      - The CPU budget does not hold the new carrier runs.
      - medium
