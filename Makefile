@@ -25,7 +25,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 MODEL    := build/model/bleepwake.osdi
 
-.PHONY: all netlists shell layout model pictures venv unit crosscheck test wake wake_search wake_clocks shares residual_corners clean
+.PHONY: all netlists shell layout model pictures plots venv unit crosscheck test wake wake_search wake_clocks shares residual_corners clean
 
 all: netlists shell layout model
 
@@ -144,6 +144,26 @@ wake_clocks: all
 residual_corners: all
 	signoff sim signoff/bleepwake.toml trim --corner slow_hot,fast_cold --samples 20 \
 	    -j $(CORES) --out build/residual_corners
+
+# ------------------------------------------------------------------------------
+# Datasheet curves, from a finished signoff run
+# ------------------------------------------------------------------------------
+
+RUN      ?= build/signoff/bleepwake
+DOC_VENV := build/venv-doc
+
+$(DOC_VENV)/bin/python: doc/plots/requirements.txt
+	python3 -m venv $(DOC_VENV)
+	$(DOC_VENV)/bin/pip install --quiet -r doc/plots/requirements.txt
+	@touch $@
+
+plots: $(DOC_VENV)/bin/python
+	tclsh doc/plots/rf.tcl $(RUN) build/plots
+	tclsh doc/plots/levels.tcl $(RUN) build/plots
+	tclsh doc/plots/timing.tcl $(RUN) build/plots
+	$(DOC_VENV)/bin/python doc/plots/plot.py rf build/plots doc/datasheet_rf.png
+	$(DOC_VENV)/bin/python doc/plots/plot.py levels build/plots doc/datasheet_levels.png
+	$(DOC_VENV)/bin/python doc/plots/plot.py timing build/plots doc/datasheet_timing.png
 
 clean:
 	rm -rf build

@@ -34,7 +34,18 @@ chain settle for 16 clocks, runs a 5-bit search of 3 clocks a bit, lowers
 SEARCH, waits 8 clocks for the unmuted stage to settle, switches in the
 1.5-step threshold (THREN) and raises READY 2 clocks later, 44 clocks after
 reset. DOUT is the comparator taken through a two-flop synchroniser. The
-pattern decoder that drives WAKE is not built yet, so WAKE stays low.
+pattern decoder samples DOUT once a clock through a majority of three
+samples and raises WAKE at a rising edge that comes 20 to 27 samples after
+the one before, with a first high run of at most 13 samples and no rising
+edge between. The interval between rising edges does not move with the
+chain's stretch (fall delay less rise delay), so 1001 is heard at CLK
+3.6 to 4.4 MHz with up to 0.9 us of stretch. WAKE is held until reset.
+
+The chain is also described by an envelope model in Verilog-A
+(model/bleepwake.va, compiled by OpenVAF): the front gain, the detector's
+n U_T ln I0 law with its time constants, the baseband gain, swing and pole,
+and the comparator's threshold and trim step. Its parameters are fitted
+from block runs at each corner, and it is held to the transistor chain.
 
 The cells are listed in the following table.
 
@@ -48,7 +59,8 @@ The cells are listed in the following table.
 | bw_bias | xschem | beta multiplier with start-up, mirrors, band-gap type trim reference, BIASOK |
 | bw_pwr | xschem | PMOS headers, always-on PD buffer, output clamps |
 | bw_afe | SPICE | all analog leaves wired |
-| bw_ctrl | SystemVerilog | sequencer and trim search |
+| bw_ctrl | SystemVerilog | sequencer, trim search and pattern decoder |
+| bleepwake_chain | Verilog-A | envelope model of the chain |
 | bleepwake | SPICE | bw_afe with bw_ctrl through d_cosim and Verilator |
 
 All six leaf schematics are drawn by hand in xschem, with the reasons for
@@ -69,7 +81,7 @@ The macro's pins are listed below.
 | CLK | in | 4 MHz ±10% |
 | READY | out | trim done, decisions valid |
 | DOUT | out | decision, synchronised to CLK, low from READY until a carrier |
-| WAKE | out | pattern 1001 seen (not built yet, low) |
+| WAKE | out | pattern 1001 heard, held until PD rises |
 
 ## 2. Integration
 
@@ -163,8 +175,9 @@ pattern decoder and the model.
 Sign-off needs the `signoff` command on the PATH: only its last line
 SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending. The kit is read from `$PDK_ROOT`
-(sky130A), and ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog,
-Verilator and tclsh must be on the PATH.
+(sky130A) and the stock OpenROAD flow from `$FLOW_HOME`, and ngspice,
+xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, OpenVAF, Yosys,
+OpenROAD and tclsh must be on the PATH.
 
 The wake bench at the typical corner, the main job, builds the netlists,
 the layouts and the controller's shell and prints errors, t_ready_us,
@@ -180,6 +193,8 @@ in signoff/) run with:
 
 Sweeps too long for CI are make targets, whose results are recorded in the
 design notes: `make wake_search` (a carrier on during the search),
+`make wake_clocks` (the wake bench with CLK at 3.6 and 4.4 MHz at tt and
+slow_cold),
 `make residual_corners` (the residual over 20 samples at the corners of the
 smallest and largest step) and `make shares` (the offset before trim with
 mismatch in one block at a time).
@@ -205,7 +220,11 @@ times of each run's files (one thread a run).
 
 ## 6. Documents
 
-The plan review's findings, each with the test or run that covers it, are
-in the design review. The design failures met, with their causes and fixes,
-the sizing of the series resistor and the trim figures are in the design
-notes.
+The datasheet (doc/datasheet.rst) describes the macro for integration. The
+plan review's findings, each with the test or run that covers it, are in
+the design review. The design failures met, with their causes and fixes,
+the sizing of the series resistor, the trim figures, the model's agreement
+and the decoder's and flow's figures are in the design notes. The
+datasheet's curves are drawn by `make plots` from a finished
+`signoff run` (scripts in doc/plots, matplotlib in a virtual environment of
+their own).
