@@ -163,6 +163,31 @@ block runs made while designing (scratch decks), not from CI.
      - None yet. A larger opamp pair and longer branch devices in the trim
        reference brought the step sigma from bw_bias only from 0.026 to
        0.023 mV (same scratch run) and were not kept.
+   * - The sensitivity estimate found no level up to -40 dBm at which all
+       20 noise records decode at slow_hot and fast_hot, because noise
+       raised decisions in idle bits (sens, extracted core). The noise at
+       the detector output was 219 uV from 1 kHz to 10 MHz at tt.
+     - .noise of the chain (scratch copy of the sens bench's deck at tt)
+       put about 90 % of the noise from 100 kHz to 1 MHz in the bias core
+       (M4, M1, M3 and M2A to M2D of bw_bias). It reaches the RF stage
+       through the IBLNA mirror, moves RFOUT and passes the detector's
+       input capacitor to the signal follower only, so it does not cancel
+       against the replica. A capacitor on IBLNA in the scratch deck took
+       the band's 130 uV to 53 uV, and one on IBDET or IBBB changed
+       nothing.
+     - The IBLNA mirror's gate is filtered by 400 kohm of res_high_po and
+       2.4 pF of MIM (1 us). The noise records' rms to 10 MHz fell from
+       219 to 151 uV at tt, from 262 to 171 uV at slow_hot and from 252 to
+       177 uV at fast_hot, and sens then gave -48 dBm at tt, -46 dBm at
+       slow_hot and -49 dBm at fast_hot (sens, extracted core).
+   * - With the filter capacitor to VDDA, BIASOK never rose at slow_cold
+       in either case of the startup bench.
+     - The capacitor carried the supply ramp to the mirror gate and,
+       through the 400 kohm, held pbias near VDDA, against the kick that
+       starts the core.
+     - The capacitor goes to VSS, so the ramp pulls pbias down and helps
+       the start. BIASOK then came 0.22 to 0.48 us after PD fell at the
+       five corners against 0.47 to 1.01 us before (startup).
 
 1.4 Macro and controller
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -117,11 +117,26 @@ N 660 -770 780 -770 {lab=nbias}
 T {Bias outputs} 1000 -1140 0 0 0.4 0.4 {}
 N 820 -920 880 -920 {lab=pbias}
 N 880 -920 960 -920 {lab=pbias}
-N 960 -1000 960 -920 {lab=pbias}
 N 960 -920 960 -880 {lab=pbias}
 N 960 -880 960 -760 {lab=pbias}
 N 960 -760 960 -640 {lab=pbias}
-N 960 -1000 1000 -1000 {lab=pbias}
+N 960 -1000 1000 -1000 {lab=pbias_lna}
+N 960 -1030 960 -1000 {lab=pbias_lna}
+N 960 -1000 960 -980 {lab=pbias_lna}
+C {devices/lab_wire.sym} 980 -1000 0 0 {name=l99 lab=pbias_lna}
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 -950 0 0 {name=RFLT
+L=400
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 940 -950 0 0 {name=l100 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -1060 2 0 {name=CFLT model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 -1090 0 1 {name=l101 lab=VSS}
+T {RF stage's mirror gate filtered,} 760 -1125 0 0 0.2 0.2 {}
+T {400 k and 2.4 pF, 1 us: the core's} 760 -1110 0 0 0.2 0.2 {}
+T {noise would reach the detector.} 760 -1095 0 0 0.2 0.2 {}
+T {To VSS, so the supply ramp pulls} 760 -1080 0 0 0.2 0.2 {}
+T {pbias down and helps the start-up} 760 -1065 0 0 0.2 0.2 {}
 N 960 -880 1000 -880 {lab=pbias}
 N 960 -760 1000 -760 {lab=pbias}
 N 960 -640 1000 -640 {lab=pbias}
