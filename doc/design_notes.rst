@@ -608,6 +608,11 @@ over half a step in the worst samples, so the offset with the RF stage
 muted during the search differs from the offset in use by a few tens of
 microvolts. One trim run takes about 1.5 CPU minutes at tt.
 
+The filter on the RF stage's bias mirror (section 1.3) adds two devices to
+bw_bias, so each seed's draws fall on other devices from there on. In the
+clean-clone run after it (commit 58ace1a, extracted core) the worst
+residual was 0.234 mV (sample 19) and the pre-trim sigma 0.87 mV.
+
 The same 20 seeds on schematic netlists (`signoff sim` trim with
 --schematic) draw other values, because the extracted cells hold other
 devices, and there sample 18 ended at a residual of 0.306 mV: its offset
@@ -810,6 +815,10 @@ carrier transient took 1.7 to 2.1.
      - 0.001 dB
      - 0.001 dB
 
+In the clean-clone run at commit 58ace1a, after the filter on the RF
+stage's bias mirror, the worst error was 0.078 dB (slow_hot, -55 dBm) and
+the transistor gain 23.42 to 23.50 dB.
+
 The model's envelope at the detector output lies within 0.75 dB of the
 chain's at every corner and level of the same runs (1.353 against
 1.340 mV at tt, -45 dBm, and 0.161 against 0.175 mV at fast_hot,
@@ -829,54 +838,58 @@ spectrum up to 10 MHz, runs the model with idle, 1001 and idle at 500 kb/s
 from -40 to -62 dBm in 1 dB steps, samples the comparator on a 4 MHz clock
 and decodes each record by the decoder's rule. The sensitivity is the lowest
 level of the falling sweep down to which every record decodes. The table
-below is from one `signoff sim signoff/bleepwake.toml sens` run at each
-corner on the extracted core, about 0.35 CPU minutes each.
+below is from the sens runs of the clean-clone run at commit 58ace1a, after
+the filter on the RF stage's bias mirror (section 1.3), on the extracted
+core, together with the records' noise of the run before the filter (one
+`signoff sim signoff/bleepwake.toml sens` run at each corner). Each run
+takes about 0.4 to 0.6 CPU minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Noise, 1 kHz to 100 MHz
-     - Record noise, to 10 MHz
+     - Record noise to 10 MHz, before the filter
+     - Record noise to 10 MHz
      - Threshold at the detector output
      - Sensitivity, estimate
    * - tt
-     - 239 uV
      - 219 uV
+     - 151 uV
      - 0.434 mV
-     - -47 dBm
-   * - slow_cold
-     - 185 uV
-     - 174 uV
-     - 0.420 mV
-     - -46 dBm
-   * - slow_hot
-     - 280 uV
-     - 262 uV
-     - 0.435 mV
-     - none (17 of 20 records at -40 dBm)
-   * - fast_cold
-     - 187 uV
-     - 168 uV
-     - 0.440 mV
      - -48 dBm
+   * - slow_cold
+     - 174 uV
+     - 117 uV
+     - 0.420 mV
+     - -47 dBm
+   * - slow_hot
+     - 262 uV
+     - 171 uV
+     - 0.435 mV
+     - -46 dBm
+   * - fast_cold
+     - 168 uV
+     - 121 uV
+     - 0.440 mV
+     - -50 dBm
    * - fast_hot
-     - 284 uV
      - 252 uV
+     - 177 uV
      - 0.446 mV
-     - none (19 of 20 records at -40 dBm)
+     - -49 dBm
 
-The estimate misses the specification's -55 dBm, and the noise limits it.
-Its threshold of 1.5 trim steps is only 1.7 to 2.6 times the rms noise of
-the records at the detector output, so at the hot corners the noise alone
-raises the decision in an idle or 0 bit of some records at every level, and
-no level decodes all 20. At tt the noise density at the detector output is
-about 150 nV/rtHz between 0.1 and 2 MHz, and at 500 kHz it comes mostly from
-the bias core's devices (XM4, XM1, XM3 and R1 of bw_bias) and the RF stage's
-gate bias resistor (R2 of bw_lna). By reading the circuit, it reaches the
-signal follower's gate through the RF stage and the detector's input
-capacitor, which the replica follower does not see, so it does not cancel in
-the difference. The .noise run has no carrier, so RF noise that the carrier
+Before the filter, slow_hot and fast_hot gave no figure: 17 and 19 of the
+20 records decoded at -40 dBm, because the noise raised decisions in idle
+or 0 bits at every level. The estimate still misses the specification's
+-55 dBm, and the threshold now limits it first. The threshold of 1.5 trim
+steps (0.42 to 0.45 mV at the detector output) must stay above the
+residual offset, while the envelope at -55 dBm is 0.10 to 0.19 mV
+(model bench, extracted core), and the envelope grows with the square of
+the front gain, so 4 to 7 dB more front gain would be needed before any
+noise margin. Of the remaining noise, the largest share at tt comes from
+the RF stage's gate bias resistor and its input and cascode devices
+(scratch .noise of the sens deck), which only a new bw_lna would change.
+The .noise run has no carrier, so RF noise that the carrier
 folds down is left out.
 
 3.5 Decoder and flow

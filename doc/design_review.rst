@@ -182,4 +182,6 @@ for none, and the test or run that covers it.
      - medium
      - A table of CPU minutes by bench in the README, and sweeps too long
        for CI as make targets with recorded results.
-     - README table and CI wall time.
+     - README table and CI wall time. Not met: the last clean-clone run
+       took 43 min 19 s (27 min 30 s in the run before), against the aim
+       of 30 minutes, with the five wake runs setting it.

@@ -9,6 +9,7 @@
 
 lappend auto_path [file join [pwd] tcl]
 package require twoport
+source [file join [file dirname [info script]] rerun.tcl]
 
 lassign $argv run out
 if {$run eq "" || $out eq ""} {
@@ -37,29 +38,17 @@ foreach corner $corners {
 }
 
 # S11 over a wider band: the match runs again with a longer sweep
-set spiceinit [file join $run spice .spiceinit]
 foreach corner $corners {
     set folder [file join $run spec match $corner]
     set scratch [file join $out match_$corner]
-    file delete -force $scratch
-    file mkdir $scratch
-    file copy [file join $folder cells.spice] $spiceinit $scratch
-    set channel [open [file join $folder run.sp]]
-    set deck [read $channel]
-    close $channel
+    set deck [rerun::deck $run $folder $scratch]
     set sweep "ac lin 27 902meg 928meg"
     if {[string first $sweep $deck] < 0} {
         puts stderr "rf: the match deck of $corner has no '$sweep'"
         exit 1
     }
     set deck [string map [list $sweep "ac lin 241 700meg 1.18g\nlet s11_db = db(v(port) - 1)\nwrdata s11.txt s11_db"] $deck]
-    set channel [open [file join $scratch run.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
-    exec sh -c "cd $scratch && ngspice -b run.sp > run.log 2>&1"
-    set channel [open [file join $scratch s11.txt]]
-    set rows [split [string trim [read $channel]] \n]
-    close $channel
+    set rows [rerun::table $scratch $deck s11.txt]
     set channel [open [file join $out s11_$corner.csv] w]
     puts $channel "hz,s11_db"
     foreach row $rows {

@@ -9,6 +9,8 @@
 # The composed wake deck runs again with the controller's nodes saved, which
 # takes as long as the wake bench itself.
 
+source [file join [file dirname [info script]] rerun.tcl]
+
 lassign $argv run out
 if {$run eq "" || $out eq ""} {
     puts stderr "usage: tclsh doc/plots/timing.tcl RUN OUT"
@@ -16,33 +18,22 @@ if {$run eq "" || $out eq ""} {
 }
 set folder [file join $run spec wake tt_pin_dbm_-45]
 set scratch [file join $out wake_tt]
-file delete -force $scratch
-file mkdir $scratch
-file copy [file join $folder cells.spice] [file join $run spice .spiceinit] $scratch
 
 set nodes {
     v(pd) v(xdut.biasok) v(xdut.search) v(xdut.trim4) v(xdut.trim3)
     v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) v(xdut.thren) v(ready)
     v(dout) v(wake) v(xdut.cmp)
 }
-set channel [open [file join $folder run.sp]]
-set deck [read $channel]
-close $channel
+set deck [rerun::deck $run $folder $scratch]
 if {![regexp -line {^save .*$} $deck save] || ![regexp -line {^tran .*$} $deck tran]} {
     puts stderr "timing: the wake deck has no save or tran line"
     exit 1
 }
 set deck [string map [list $save "save [join $nodes]" \
     $tran "$tran\nwrdata timing.txt [join $nodes]\nquit"] $deck]
-set channel [open [file join $scratch run.sp] w]
-puts -nonewline $channel $deck
-close $channel
-exec sh -c "cd $scratch && ngspice -b run.sp > run.log 2>&1"
 
 # wrdata writes a time column before each vector
-set channel [open [file join $scratch timing.txt]]
-set rows [split [string trim [read $channel]] \n]
-close $channel
+set rows [rerun::table $scratch $deck timing.txt]
 set names {time pd biasok search trim4 trim3 trim2 trim1 trim0 thren ready dout wake cmp}
 set channel [open [file join $out timing_tt.csv] w]
 puts $channel [join $names ,]

@@ -125,7 +125,9 @@ The figures below come from two kinds of run. The extracted columns are
 from the clean-clone CI run (`signoff run signoff/bleepwake.toml`), in
 which bw_lna and bw_envdet are their extracted layouts (capacitance only,
 fingers joined) and the other four cells their schematics. The schematic
-column is from `signoff sim ... --schematic` at tt on the same sources.
+column is from `signoff sim ... --schematic` at tt, run before the filter
+on the RF stage's bias mirror (design notes, section 1.3), which moved
+READY and the envelope by a few percent.
 The worst column is the worst of the five corners, with its corner, where
 the row runs at all five. signoff/pending lists what stays open.
 
@@ -139,19 +141,28 @@ the row runs at all five. signoff/pending lists what stays open.
 | S11, 902 to 928 MHz, LGND 2 nH | match_2nh | -15.5 dB | -22.5 dB | -18.7 dB (slow_cold) | at most -9 dB |
 | Port voltage to detector input | match | 23.7 dB | 21.7 dB | 20.0 dB (slow_hot) | at least 18 dB (stretch) |
 | Decode errors at -45 dBm | wake | 0 | 0 | 0 (all five) | 0 |
-| PD release to READY | wake | 11.25 us | 11.25 us | 11.51 us (slow_cold) | at most 20 us |
-| Active power, logic estimate included | wake | 1.15 mW | 1.15 mW | | at most 1.5 mW at tt |
-| Envelope at the detector output, -45 dBm | wake | 2.23 mV | 1.35 mV | 0.87 mV (slow_hot) | |
-| Comparator fall less rise delay | wake | 0.109 us | 0.065 us | 0.073 us (fast_hot) | |
+| PD release to READY | wake | 11.25 us | 11.26 us | 11.26 us (slow_cold) | at most 20 us |
+| Active power, controller included | wake, flow | | 1.11 mW | 1.68 mW (fast_hot) | at most 1.5 mW at tt |
+| WAKE after the pattern and not before | wake | | 1 | 1 (all five) | 1 (project row) |
+| WAKE after the second carrier edge | wake | | 1.00 us | 1.01 us (slow_cold) | |
+| Envelope at the detector output, -45 dBm | wake | 2.23 mV | 1.39 mV | 0.93 mV (slow_hot) | |
+| Comparator fall less rise delay | wake | 0.109 us | 0.063 us | 0.072 us (fast_hot) | |
 | Power-down current at fast_hot | pd | | | 0.014 uA | at most 1 uA |
-| Residual offset, 20 mismatch samples | trim | 0.306 mV | 0.219 mV | | at most 0.25 mV |
-| Offset before trim, sigma of 20 samples | trim | 0.97 mV | 0.95 mV | | reported |
+| Residual offset, 20 mismatch samples | trim | 0.306 mV | 0.234 mV | | at most 0.25 mV |
+| Offset before trim, sigma of 20 samples | trim | 0.97 mV | 0.87 mV | | reported |
 | Trim step | trim | 0.364 mV | 0.364 mV | 0.361 to 0.373 mV | |
 | Trim half span | trim | 5.63 mV | 5.63 mV | 5.60 mV (slow_hot) | at least 5 mV |
 | Baseband loops' phase margin | loop | | 64.4 deg | 58.6 deg (fast_hot) | at least 45 deg |
 | Baseband settling to a tenth of a 2 mV step | loop | | 0.12 us | 0.19 us (fast_hot) | at most 0.45 us |
 | Bias start-up from supply and PD ramps | startup | | started | started at all five | started |
 | Controller bench and reset test | logic | 0 failures, 0 unknowns | | | 0 |
+| Model against transistors, detector output to comparator input | model | | 0.020 dB | 0.078 dB (slow_hot, -55 dBm) | at most 1.5 dB |
+| WAKE around the model, -45 and -35 dBm, CLK 3.6 and 4.4 MHz | model | | 1 | 1 (all five) | 1 (project row) |
+| Sensitivity, estimate on the model with noise from .noise | sens | | -48 dBm | -46 dBm (slow_hot) | at most -55 dBm (stretch) |
+| Controller setup slack, slow corner, 5 % derate | flow | 179 ns | | | at least 0 |
+| Controller hold slack, fast corner, 5 % derate | flow | 0.18 ns | | | at least 0 |
+| Routing violations | flow | 0 | | | 0 |
+| Controller power at 4 MHz | flow | 0.018 mW | | | at most 0.0181 mW (project row) |
 | bw_lna alone, Rollett k, 187 fF load | lna_sparam | | 2.59 | 2.43 (fast_cold) | at least 1 |
 | bw_envdet alone, envelope at the -45 dBm level | envdet_carrier | | 2.13 mV | 1.76 mV (fast_hot) | at least 0.85 mV |
 
@@ -163,11 +174,26 @@ also hold DRC (Magic and KLayout) and LVS: bw_lna is 13,442 um2 with
 wiring capacitance, so its S11 is that of a match fixed for the extracted
 core. On the schematic one of the 20 trim samples ends at 0.306 mV, over
 the limit, at the trim's major carry (design notes, section 3.2). Active
-power adds 0.054 mW for the controller, the plan's estimate at 4 MHz, until
-the flow's power report exists. DOUT's own fall less rise delay is one clock
-(0.25 us) at the slow corners and near zero at the others, because DOUT
-moves on clock edges. The WAKE rows and the model's rows wait for the
-pattern decoder and the model.
+power adds the controller's 0.0181 mW from the flow's power report at
+4 MHz (flow bench, typical Liberty) to the analog supply power of the wake
+bench. The limit holds at tt, and fast_hot draws 1.68 mW. DOUT's own fall
+less rise delay is one clock (0.25 us) at the slow corners and near zero at
+the others, because DOUT moves on clock edges. The logic and flow rows have
+no corner of their own and sit in the first column.
+
+Sensitivity is a stretch row, estimated on the envelope model with seeded
+noise records shaped to the transistor chain's .noise spectrum at the
+detector output, because ngspice's devices are silent in transient. It
+gives -46 to -50 dBm over the corners and misses -55 dBm. The decision
+threshold limits it. The threshold of 1.5 trim steps (0.42 to 0.45 mV at
+the detector output in the model's fit) must stay above the residual
+offset, while the envelope at -55 dBm is 0.10 to 0.19 mV, and the envelope
+grows with the square of the front gain. Noise takes the rest: the
+records hold 117 to 177 uV rms to 10 MHz, mostly from the RF stage's gate
+bias resistor and its input devices. It reaches the signal follower and
+not the replica, so it does not cancel. The bias core's noise took that
+path too, until the filter on the RF stage's bias mirror removed most of
+it (design notes, section 1.3).
 
 
 ## 5. Use
@@ -199,24 +225,31 @@ slow_cold),
 smallest and largest step) and `make shares` (the offset before trim with
 mismatch in one block at a time).
 
-The last clean-clone run of `.ci/run` (commit 3363d46, empty HOME, 8 cores,
-nothing else running) took 18 min 17 s of wall time, of which the
-receiver's configuration took 16 min 8 s for its benches and 78 s for its
-faults. CPU minutes by bench in that run are listed below, taken from the
-times of each run's files (one thread a run).
+The last clean-clone run of `.ci/run` (commit 58ace1a, empty HOME, 8 cores)
+took 43 min 19 s of wall time, over the 30 minutes that CI aims at. The
+receiver's configuration took 37 min 8 s for its benches and 4 min 40 s for
+its faults. CPU minutes by bench in that run are listed below, taken from
+the times of each run's files (one thread a run). The same benches ran
+about 1.6 times faster in the run before (commit 51ec798, 27 min 30 s), so
+the CPU minutes of this machine vary from run to run. The five wake runs,
+about 34 minutes each in this run, set the wall time.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| wake | 5 corners | 79.1 |
-| trim | 5 corners and 20 mismatch samples | 19.3 |
-| trim, fault trim_msb_eight_units | 5 corners | 3.1 |
-| loop | 5 corners | 0.6 |
-| startup | 5 corners | 0.4 |
-| pd | fast_hot | 0.3 |
+| wake | 5 corners | 169.2 |
+| model | 5 corners at 3 levels | 58.8 |
+| trim | 5 corners and 20 mismatch samples | 45.4 |
+| trim, fault trim_msb_eight_units | 5 corners | 7.1 |
+| model, fault baseband_inputs_doubled | tt at -45 dBm | 3.9 |
+| flow | one | 3.2 |
+| sens | 5 corners | 3.0 |
+| loop | 5 corners | 1.0 |
+| pd | fast_hot | 0.7 |
+| startup | 5 corners | 0.7 |
 | sparam, sparam_2nh, match, match_2nh | 5 corners each | 0.1 |
 | logic, fault search_two_clocks | one | under 0.1 |
-| bw_lna and bw_envdet configurations | DRC, LVS, extraction, one bench each | 0.3 |
-| Total | | 103 |
+| bw_lna and bw_envdet configurations | DRC, LVS, extraction, one bench each, one fault | 0.7 |
+| Total | | 294 |
 
 ## 6. Documents
 
