@@ -317,8 +317,8 @@ shown below at the five corners.
 .. figure:: datasheet_rf.png
 
    S11 of the fixed match and the RF stage, and k from 10 MHz to 6 GHz
-   (match and sparam runs of the CI run, extracted core, S11 rerun over a
-   wider sweep). Drawn by doc/plots/rf.tcl and doc/plots/plot.py.
+   (match and sparam runs of the CI run at commit 58ace1a, extracted core,
+   S11 rerun over a wider sweep). Drawn by doc/plots/rf.tcl and doc/plots/plot.py.
 
 The envelope step at the detector output and the baseband step at the
 comparator input are shown against the input power. The envelope follows
@@ -329,8 +329,8 @@ and flattens slightly toward -35 dBm, and the baseband amplifier adds about
 .. figure:: datasheet_levels.png
 
    Detector output and baseband steps against input power, transistors
-   (circles) and model (crosses), five corners (model runs of the CI run,
-   extracted core). Drawn by doc/plots/levels.tcl and doc/plots/plot.py.
+   (circles) and model (crosses), five corners (model runs of the CI run
+   at commit 58ace1a, extracted core). Drawn by doc/plots/levels.tcl and doc/plots/plot.py.
 
 7. Trim procedure
 -----------------
@@ -392,15 +392,17 @@ The wake-up and the pattern as the macro sees them are drawn below from a
 wake run at tt. PD falls at 1 us. BIASOK follows when the bias is up, the
 controller raises SEARCH, settles, runs the search (the code moves from 16
 through 24, 20, 18 and 17 back to 16 in this run), lowers SEARCH, raises
-THREN 8 clocks later and READY 2 clocks after that. CMP is high while the
-unmuted RF stage settles, but DOUT is gated by READY and stays low. The
+THREN 8 clocks later and READY 2 clocks after that. CMP moves while the
+bias starts and is high while the unmuted RF stage settles, but DOUT is
+gated by READY and stays low. The
 carrier's first 1 gives one DOUT pulse, and WAKE rises about 1 us after the
 second 1 begins.
 
 .. figure:: datasheet_timing.png
 
-   Wake-up timing at -45 dBm, tt, CLK 4 MHz (wake run of the CI run rerun
-   with the controller's nodes saved, extracted core). Drawn by
+   Wake-up timing at -45 dBm, tt, CLK 4 MHz (wake run of the CI run at
+   commit 58ace1a, rerun with the controller's nodes saved, extracted
+   core). Drawn by
    doc/plots/timing.tcl and doc/plots/plot.py. The carrier row is the
    bench's pattern, and TRIM[4:0] is shown as its code.
 
