@@ -330,7 +330,8 @@ and flattens slightly toward -35 dBm, and the baseband amplifier adds about
 
    Detector output and baseband steps against input power, transistors
    (circles) and model (crosses), five corners (model runs of the CI run
-   at commit 58ace1a, extracted core). Drawn by doc/plots/levels.tcl and doc/plots/plot.py.
+   at commit 58ace1a, extracted core). Drawn by doc/plots/levels.tcl and
+   doc/plots/plot.py.
 
 7. Trim procedure
 -----------------
