@@ -80,11 +80,13 @@ proc fit::stop {bench message} {
 proc fit::front {bench} {
     set body {
 .include @ROOT@/benches/match_network.spice
+.include @ROOT@/benches/rf_pad.spice
 VDD    vdda 0 {vdd}
 XBIAS  vdda 0 iblna ibdet 0 0 0 biasok bw_bias
 VANT   antenna 0 dc 0 ac 2
 RANT   antenna port 50
 XMATCH port rfin match_network
+XPAD   rfin vdda 0 rf_pad
 XLNA   vdda vssrf rfin rfout iblna 0 bw_lna
 LGND   vssrf 0 1n
 XDET   vdda 0 rfout envp envn ibdet bw_envdet
@@ -392,6 +394,7 @@ proc fit::chain {} {
     return {
 .include @ROOT@/netlist/bw_afe.spice
 .include @ROOT@/benches/match_network.spice
+.include @ROOT@/benches/rf_pad.spice
 VDD    vdd 0 {vdd}
 VPD    pd_source 0 0
 RPD    pd_source pd 1k
@@ -413,6 +416,7 @@ CWK    wake 0 1p
 LGND   vssrf 0 1n
 RSRC   carrier port 50
 XMATCH port rfin match_network
+XPAD   rfin vdd 0 rf_pad
 }
 }
 

@@ -6,6 +6,7 @@
 * return.
 
 .include $ROOT/benches/match_network.spice
+.include $ROOT/benches/rf_pad.spice
 
 * ------------------------------------------------------------------------------
 * Supply and bias currents
@@ -22,6 +23,7 @@ IDET    vdda    ibdet   4u
 VANT    antenna 0       dc 0 ac 2
 RANT    antenna port    50
 XMATCH  port    rfin    match_network
+XPAD    rfin    vdda    0       rf_pad
 
 * ------------------------------------------------------------------------------
 * RF stage and detector

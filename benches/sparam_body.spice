@@ -15,6 +15,8 @@ IDET    vdda    ibdet   4u
 * ------------------------------------------------------------------------------
 * RF stage and detector
 * ------------------------------------------------------------------------------
+.include $ROOT/benches/rf_pad.spice
+XPAD    rfin    vdda    0       rf_pad
 XLNA    vdda vssrf rfin rfout iblna 0 bw_lna
 LGND    vssrf   0       {lgnd}
 XDET    vdda 0 rfout envp envn ibdet bw_envdet

@@ -13,6 +13,7 @@
 .include ../netlist/bw_afe.spice
 .include ../netlist/bleepwake.spice
 .include match_network.spice
+.include rf_pad.spice
 
 XDUT vdd 0 vssrf rfin pd clk ready dout wake bleepwake
 
@@ -63,6 +64,7 @@ CWK  wake  0 1p
 BRF  src 0 V = {v_open} * v(env) * sin(2*pi*915e6*time)
 RSRC src port 50
 XMATCH port rfin match_network
+XPAD   rfin vdd 0 rf_pad
 
 * The AC-coupled detector gates drift by integration error at the default
 * reltol, which inflates and stretches the envelope, so the carrier runs at
