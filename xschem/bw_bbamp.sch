@@ -23,11 +23,11 @@ N 60 -290 180 -290 {lab=IBBB}
 N 180 -290 260 -290 {lab=IBBB}
 N 260 -290 460 -290 {lab=IBBB}
 N 180 -290 180 -260 {lab=IBBB}
-N 180 -260 180 -160 {lab=IBBB}
-N 180 -160 180 -60 {lab=IBBB}
+N 180 -260 180 -100 {lab=IBBB}
+N 180 -100 180 60 {lab=IBBB}
 N 180 -260 220 -260 {lab=IBBB}
-N 180 -160 220 -160 {lab=IBBB}
-N 180 -60 220 -60 {lab=IBBB}
+N 180 -100 220 -100 {lab=IBBB}
+N 180 60 220 60 {lab=IBBB}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -260 0 0 {name=MNB
 L=8
 W=16
@@ -43,9 +43,17 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 260 -260 0 1 {name=l1 lab=VSS}
-C {devices/lab_pin.sym} 260 -230 0 1 {name=l2 lab=VSS}
+N 260 -230 270 -230 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 -230 1 0 {name=RSB
+L=21.6
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 -250 0 1 {name=l101 lab=VSS}
+C {devices/lab_pin.sym} 330 -230 0 1 {name=l102 lab=VSS}
+T {0.23 V of degeneration, the loads' ratio in resistor} 340 -245 0 0 0.2 0.2 {}
 T {IBBB diode, 10 uA, the loads' L} 320 -275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 -160 0 0 {name=MNC
+C {sky130_fd_pr/nfet_01v8.sym} 240 -100 0 0 {name=MNC
 L=8
 W=16
 nf=8
@@ -59,12 +67,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 260 -160 0 1 {name=l3 lab=VSS}
-C {devices/lab_pin.sym} 260 -130 0 1 {name=l4 lab=VSS}
-N 260 -190 340 -190 {lab=cmtail}
-C {devices/lab_pin.sym} 340 -190 0 1 {name=l5 lab=cmtail}
-T {CMFB tail, equal to IBBB} 480 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 -60 0 0 {name=MNP
+C {devices/lab_pin.sym} 260 -100 0 1 {name=l3 lab=VSS}
+N 260 -70 270 -70 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 -70 1 0 {name=RSC
+L=21.6
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 -90 0 1 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 330 -70 0 1 {name=l104 lab=VSS}
+N 260 -130 340 -130 {lab=cmtail}
+C {devices/lab_pin.sym} 340 -130 0 1 {name=l5 lab=cmtail}
+T {CMFB tail, equal to IBBB} 480 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 60 0 0 {name=MNP
 L=8
 W=16
 nf=8
@@ -78,16 +93,23 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 260 -60 0 1 {name=l6 lab=VSS}
-C {devices/lab_pin.sym} 260 -30 0 1 {name=l7 lab=VSS}
-T {feeds the source diode, equal to IBBB} 160 0 0 0 0.2 0.2 {}
-N 260 -90 300 -90 {lab=pbias}
-N 300 -90 340 -90 {lab=pbias}
-C {devices/lab_wire.sym} 300 -90 0 0 {name=l8 lab=pbias}
-N 340 -90 400 -90 {lab=pbias}
-N 340 -120 340 -90 {lab=pbias}
-N 340 -120 360 -120 {lab=pbias}
-C {sky130_fd_pr/pfet_01v8.sym} 380 -120 0 0 {name=MPB
+C {devices/lab_pin.sym} 260 60 0 1 {name=l6 lab=VSS}
+N 260 90 270 90 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 90 1 0 {name=RSP
+L=21.6
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 70 0 1 {name=l105 lab=VSS}
+C {devices/lab_pin.sym} 330 90 0 1 {name=l106 lab=VSS}
+T {feeds the source diode, equal to IBBB} 160 190 0 0 0.2 0.2 {}
+N 260 30 300 30 {lab=pbias}
+N 300 30 340 30 {lab=pbias}
+C {devices/lab_wire.sym} 300 30 0 0 {name=l8 lab=pbias}
+N 340 30 400 30 {lab=pbias}
+N 340 0 340 30 {lab=pbias}
+N 340 0 360 0 {lab=pbias}
+C {sky130_fd_pr/pfet_01v8.sym} 380 0 0 0 {name=MPB
 L=1
 W=4
 nf=2
@@ -101,9 +123,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 400 -150 0 1 {name=l9 lab=VDDA}
-C {devices/lab_pin.sym} 400 -120 0 1 {name=l10 lab=VDDA}
-T {diode, 1:3 to each second-stage source} 480 -110 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 -30 0 1 {name=l9 lab=VDDA}
+C {devices/lab_pin.sym} 400 0 0 1 {name=l10 lab=VDDA}
+T {diode, 1:3 to each second-stage source} 480 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1360 -740 0 0 {name=RREFT
 L=270
 model=res_high_po_0p35
@@ -262,8 +284,16 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 -400 0 1 {name=l28 lab=VSS}
-C {devices/lab_pin.sym} 520 -370 0 1 {name=l29 lab=VSS}
-T {15 uA load, L of 8 keeps its gm and offset share low} 480 -320 0 0 0.2 0.2 {}
+N 520 -370 530 -370 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 560 -370 1 0 {name=RS1
+L=14.4
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 560 -390 0 1 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 590 -370 0 1 {name=l108 lab=VSS}
+T {15 uA load, L of 8 keeps its gm and offset share low,} 830 -300 0 0 0.2 0.2 {}
+T {RS1 cuts its noise current and offset by three} 830 -285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -400 0 0 {name=MN2
 L=8
 W=24
@@ -279,8 +309,15 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 -400 0 1 {name=l30 lab=VSS}
-C {devices/lab_pin.sym} 720 -370 0 1 {name=l31 lab=VSS}
-T {matched to MN1} 780 -380 0 0 0.2 0.2 {}
+N 720 -370 730 -370 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 760 -370 1 0 {name=RS2
+L=14.4
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 760 -390 0 1 {name=l109 lab=VSS}
+C {devices/lab_pin.sym} 790 -370 0 1 {name=l110 lab=VSS}
+T {matched to MN1} 800 -350 0 0 0.2 0.2 {}
 N 460 -290 460 -330 {lab=IBBB}
 N 460 -330 460 -400 {lab=IBBB}
 N 460 -400 480 -400 {lab=IBBB}
@@ -393,15 +430,15 @@ C {devices/lab_pin.sym} 1150 -500 0 0 {name=l45 lab=VSS}
 N 820 -520 850 -520 {lab=zp}
 N 850 -520 870 -520 {lab=zp}
 C {devices/lab_wire.sym} 850 -520 0 0 {name=l60 lab=zp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -520 3 0 {name=CCP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-T {Miller capacitor, 1 pF} 820 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -520 3 0 {name=CCP model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+T {Miller capacitor, 2 pF, sets the 1.6 MHz bandwidth} 760 -580 0 0 0.2 0.2 {}
 N 930 -520 960 -520 {lab=BBP}
 N 960 -520 960 -480 {lab=BBP}
 N 960 -480 1020 -480 {lab=BBP}
 N 1180 -520 1200 -520 {lab=zn}
 N 1200 -520 1220 -520 {lab=zn}
 C {devices/lab_wire.sym} 1200 -520 0 0 {name=l61 lab=zn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -520 3 0 {name=CCN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -520 3 0 {name=CCN model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 N 1020 -530 1020 -480 {lab=BBP}
 N 1020 -480 1020 -430 {lab=BBP}
 N 1020 -480 1100 -480 {lab=BBP}
