@@ -6,8 +6,9 @@ package require Tcl 8.6
 package provide envelope 1.0
 
 namespace eval envelope {
-    namespace export ln_i0 law fit_law fit_knee compress interpolate \
-        figures gain_db decode sensitivity noise_record rms available_peak
+    namespace export ln_i0 law fit_law fit_knee compress interpolate majority wake_pair \
+        figures gain_db decode sensitivity rising_edges trim_code residual bins band_rms \
+        fourier noise_records rms noise_contributors margin available_peak
 }
 
 # ------------------------------------------------------------------------------
@@ -173,47 +174,70 @@ proc envelope::available_peak {dbm} {
     expr {sqrt(2.0*50.0*1e-3*10.0**($dbm/10.0))}
 }
 
+
 # ------------------------------------------------------------------------------
 # Decoding
 # ------------------------------------------------------------------------------
 
-# The 1001 rule on decisions sampled once a clock, as the decoder applies
-# it to the stream: the first pair of successive rising edges 20 to 27
-# samples apart, whose first high run is under 14 samples, raises WAKE.
-# The record decodes when that pair is the pattern's, its first edge within
-# the samples of the first 1 bit and its second within those of the last.
-# A record that starts high has a rising edge at its first sample.
-proc envelope::decode {samples first last} {
-    set rising {}
-    set previous 0
-    set index 0
+# The decoder's level: a majority of each sample and the two before it,
+# with low samples before the first
+proc envelope::majority {samples} {
+    set levels {}
+    set old 0
+    set older 0
     foreach sample $samples {
         if {$sample ni {0 1}} {
             error "envelope: decision '$sample' is not 0 or 1"
         }
-        if {$sample == 1 && $previous == 0} {
+        lappend levels [expr {$sample + $old + $older >= 2}]
+        set older $old
+        set old $sample
+    }
+    return $levels
+}
+
+# The 1001 rule on decisions sampled once a clock, as the decoder applies
+# it to the stream: the first pair of successive rising edges of its level
+# 20 to 27 samples apart, whose first high run is under 14 samples, raises
+# WAKE. Returns the sample indices of that pair, or nothing.
+proc envelope::wake_pair {samples} {
+    set rising {}
+    set runs {}
+    set previous 0
+    set index 0
+    foreach level [majority $samples] {
+        if {$level && !$previous} {
             lappend rising $index
+            lappend runs 0
         }
-        set previous $sample
+        if {$level} {
+            lset runs end [expr {[lindex $runs end] + 1}]
+        }
+        set previous $level
         incr index
     }
-    foreach a [lrange $rising 0 end-1] b [lrange $rising 1 end] {
+    foreach a [lrange $rising 0 end-1] b [lrange $rising 1 end] run [lrange $runs 0 end-1] {
         set spacing [expr {$b - $a}]
-        if {$spacing < 20 || $spacing > 27} {
-            continue
+        if {$spacing >= 20 && $spacing <= 27 && $run < 14} {
+            return [list $a $b]
         }
-        set run 0
-        while {[lindex $samples $a+$run] == 1} {
-            incr run
-        }
-        if {$run >= 14} {
-            continue
-        }
-        lassign $first first_low first_high
-        lassign $last last_low last_high
-        return [expr {$a >= $first_low && $a <= $first_high && $b >= $last_low && $b <= $last_high}]
     }
-    return 0
+    return {}
+}
+
+# A record decodes when the pair that raises WAKE is the pattern's, its
+# first edge within the samples of the first 1 bit and its second within
+# those of the last (each window one sample later than the bit, for the
+# majority).
+proc envelope::decode {samples first last} {
+    set pair [wake_pair $samples]
+    if {[llength $pair] == 0} {
+        return 0
+    }
+    lassign $pair a b
+    lassign $first first_low first_high
+    lassign $last last_low last_high
+    expr {$a >= $first_low && $a <= $first_high && $b >= $last_low && $b <= $last_high}
 }
 
 # Lowest level of a falling sweep down to which every record decoded.
@@ -237,15 +261,71 @@ proc envelope::sensitivity {results records} {
     return $lowest
 }
 
+# Upward crossings of a level by a waveform. A waveform that starts above
+# the level counts one at its first value.
+proc envelope::rising_edges {values level} {
+    if {[llength $values] == 0} {
+        error "envelope: no values"
+    }
+    set count 0
+    set above 0
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "envelope: '$value' is not a number"
+        }
+        set now [expr {$value > $level}]
+        if {$now && !$above} {
+            incr count
+        }
+        set above $now
+    }
+    return $count
+}
+
 # ------------------------------------------------------------------------------
-# Noise records
+# Trim
 # ------------------------------------------------------------------------------
 
-# Samples every dt over a record of length span, as a sum of cosines on
-# the record's own frequency grid up to f_max, each of the power that the
-# one-sided density (V/rtHz, log-log interpolated) holds in its bin, with
-# phases drawn from the seed.
-proc envelope::noise_record {frequencies densities span dt f_max seed} {
+# Code of the trim bits, TRIM4 first, from their voltages. A voltage
+# between a tenth and nine tenths of the supply is no logic level.
+proc envelope::trim_code {voltages vdd} {
+    if {[llength $voltages] != 5} {
+        error "envelope: trim_code needs 5 bits, got [llength $voltages]"
+    }
+    set code 0
+    foreach voltage $voltages {
+        if {![string is double -strict $voltage] || ($voltage > 0.1*$vdd && $voltage < 0.9*$vdd)} {
+            error "envelope: trim bit at '$voltage' V is no logic level"
+        }
+        set code [expr {2*$code + ($voltage > 0.5*$vdd)}]
+    }
+    return $code
+}
+
+# Trip point left at a code by a die whose trip at code 16 lies at
+# offset. The trip rises with the code, so a positive offset is nulled
+# by a code under 16.
+proc envelope::residual {offset step code} {
+    foreach value [list $offset $step $code] {
+        if {![string is double -strict $value]} {
+            error "envelope: residual needs numbers, got '$offset' '$step' '$code'"
+        }
+    }
+    if {$step <= 0} {
+        error "envelope: a trim step of $step does not raise the trip point"
+    }
+    expr {$offset + $step*($code - 16)}
+}
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+# Peak amplitudes of the bins k/span from f_low to f_high, each holding
+# the power that the one-sided density (V/rtHz, log-log interpolated and
+# held flat beyond its ends) gives its width. Returns k and amplitude
+# pairs.
+proc envelope::bins {frequencies densities span f_low f_high} {
     if {[llength $frequencies] < 2 || [llength $frequencies] != [llength $densities]} {
         error "envelope: the noise spectrum needs two or more points"
     }
@@ -256,17 +336,15 @@ proc envelope::noise_record {frequencies densities span dt f_max seed} {
     }
     set log_f [lmap f $frequencies {expr {log($f)}}]
     set log_d [lmap d $densities {expr {log(max($d, 1e-30))}}]
-    set step [expr {1.0/$span}]
-    set bins [expr {int($f_max/$step)}]
-    if {$bins < 1} {
-        error "envelope: no frequency bin below $f_max Hz"
+    set width [expr {1.0/$span}]
+    set first [expr {max(1, int(ceil($f_low*$span - 1e-9)))}]
+    set last [expr {int(floor($f_high*$span + 1e-9))}]
+    if {$last < $first} {
+        error "envelope: no frequency bin between $f_low and $f_high Hz"
     }
-    expr {srand(int($seed))}
-    set amplitudes {}
-    set phases {}
-    for {set k 1} {$k <= $bins} {incr k} {
-        set f [expr {$k*$step}]
-        set lf [expr {log($f)}]
+    set found {}
+    for {set k $first} {$k <= $last} {incr k} {
+        set lf [expr {log($k*$width)}]
         if {$lf <= [lindex $log_f 0]} {
             set ld [lindex $log_d 0]
         } elseif {$lf >= [lindex $log_f end]} {
@@ -274,23 +352,116 @@ proc envelope::noise_record {frequencies densities span dt f_max seed} {
         } else {
             set ld [interpolate $log_f $log_d $lf]
         }
-        lappend amplitudes [expr {sqrt(2.0*exp(2.0*$ld)*$step)}]
-        lappend phases [expr {2.0*acos(-1)*rand()}]
+        lappend found $k [expr {sqrt(2.0*exp(2.0*$ld)*$width)}]
     }
-    set count [expr {int(round($span/$dt))}]
-    set samples {}
-    set two_pi [expr {2.0*acos(-1)}]
-    for {set i 0} {$i < $count} {incr i} {
-        set t [expr {$i*$dt}]
-        set sum 0.0
-        set k 1
-        foreach a $amplitudes p $phases {
-            set sum [expr {$sum + $a*cos($two_pi*$k*$step*$t + $p)}]
-            incr k
+    return $found
+}
+
+# Rms of a record of length span drawn from the density, which is the
+# rms of every record that noise_records draws
+proc envelope::band_rms {frequencies densities span f_low f_high} {
+    set power 0.0
+    foreach {k amplitude} [bins $frequencies $densities $span $f_low $f_high] {
+        set power [expr {$power + 0.5*$amplitude*$amplitude}]
+    }
+    expr {sqrt($power)}
+}
+
+# Unscaled discrete Fourier transform with the positive exponent, radix 2,
+# so a spectrum of phasors gives their sum at each sample
+proc envelope::fourier {re im} {
+    set n [llength $re]
+    if {$n < 2 || ($n & ($n - 1)) || [llength $im] != $n} {
+        error "envelope: the transform needs a power of two points, got $n and [llength $im]"
+    }
+    set j 0
+    for {set i 0} {$i < $n - 1} {incr i} {
+        if {$i < $j} {
+            set t [lindex $re $i]
+            lset re $i [lindex $re $j]
+            lset re $j $t
+            set t [lindex $im $i]
+            lset im $i [lindex $im $j]
+            lset im $j $t
         }
-        lappend samples $sum
+        set m [expr {$n >> 1}]
+        while {$m >= 1 && ($j & $m)} {
+            set j [expr {$j ^ $m}]
+            set m [expr {$m >> 1}]
+        }
+        set j [expr {$j | $m}]
     }
-    return $samples
+    set two_pi [expr {2.0*acos(-1)}]
+    for {set size 2} {$size <= $n} {set size [expr {2*$size}]} {
+        set half [expr {$size/2}]
+        set cosines {}
+        set sines {}
+        for {set k 0} {$k < $half} {incr k} {
+            lappend cosines [expr {cos($two_pi*$k/$size)}]
+            lappend sines [expr {sin($two_pi*$k/$size)}]
+        }
+        for {set start 0} {$start < $n} {incr start $size} {
+            set p $start
+            set q [expr {$start + $half}]
+            foreach c $cosines s $sines {
+                set xr [lindex $re $q]
+                set xi [lindex $im $q]
+                set tr [expr {$c*$xr - $s*$xi}]
+                set ti [expr {$c*$xi + $s*$xr}]
+                set ur [lindex $re $p]
+                set ui [lindex $im $p]
+                lset re $p [expr {$ur + $tr}]
+                lset im $p [expr {$ui + $ti}]
+                lset re $q [expr {$ur - $tr}]
+                lset im $q [expr {$ui - $ti}]
+                incr p
+                incr q
+            }
+        }
+    }
+    list $re $im
+}
+
+# Seeded noise records of count samples dt apart (count a power of two),
+# each a sum of cosines on the bins k/(count dt) from f_low to f_high at
+# phases drawn from the seed. The record repeats after count samples.
+# Two records share one transform as its real and imaginary parts.
+proc envelope::noise_records {frequencies densities count dt f_low f_high seed records} {
+    if {![string is integer -strict $count] || $count < 4 || ($count & ($count - 1))} {
+        error "envelope: a record needs a power of two samples, got '$count'"
+    }
+    if {![string is integer -strict $records] || $records < 1} {
+        error "envelope: '$records' records"
+    }
+    set bins [bins $frequencies $densities [expr {$count*$dt}] $f_low $f_high]
+    if {[lindex $bins end-1] >= $count/2} {
+        error "envelope: $f_high Hz lies at or above half the sample rate"
+    }
+    expr {srand(int($seed))}
+    set two_pi [expr {2.0*acos(-1)}]
+    set found {}
+    for {set pair 0} {2*$pair < $records} {incr pair} {
+        set re [lrepeat $count 0.0]
+        set im [lrepeat $count 0.0]
+        foreach {k amplitude} $bins {
+            set a [expr {$two_pi*rand()}]
+            set b [expr {$two_pi*rand()}]
+            set ar [expr {0.5*$amplitude*cos($a)}]
+            set ai [expr {0.5*$amplitude*sin($a)}]
+            set br [expr {0.5*$amplitude*cos($b)}]
+            set bi [expr {0.5*$amplitude*sin($b)}]
+            lset re $k [expr {$ar - $bi}]
+            lset im $k [expr {$ai + $br}]
+            lset re [expr {$count - $k}] [expr {$ar + $bi}]
+            lset im [expr {$count - $k}] [expr {$br - $ai}]
+        }
+        lassign [fourier $re $im] re im
+        lappend found $re
+        if {2*$pair + 1 < $records} {
+            lappend found $im
+        }
+    }
+    return $found
 }
 
 proc envelope::rms {samples} {
@@ -302,4 +473,84 @@ proc envelope::rms {samples} {
         set sum [expr {$sum + $s*$s}]
     }
     expr {sqrt($sum/[llength $samples])}
+}
+
+# Contributors to the integrated output noise, from the "onoise_total... =
+# value" lines (V rms over the band) that ngspice prints of its noise2
+# plot. An entry whose name extends another entry's by "." or "_" is a
+# part of it (a transistor's id and 1overf, a resistor's _thermal) and is
+# not counted again. A device is named by the instance that holds it, so
+# the primitive, and a kit resistor's inner x0, are dropped. Returns the
+# total and the device and power share pairs, the largest first.
+proc envelope::noise_contributors {log} {
+    set entries [dict create]
+    foreach {line name value} [regexp -all -line -inline {^onoise_total(\S*) = (\S+)\s*$} $log] {
+        if {![string is double -strict $value] || $value < 0} {
+            error "envelope: noise entry 'onoise_total$name' is '$value'"
+        }
+        dict set entries $name $value
+    }
+    if {![dict exists $entries ""] || [dict get $entries ""] <= 0} {
+        error "envelope: no positive onoise_total line"
+    }
+    set total [dict get $entries ""]
+    dict unset entries ""
+    if {[dict size $entries] == 0} {
+        error "envelope: no device lines, so .noise ran without points per summary"
+    }
+
+    set powers [dict create]
+    set sum 0.0
+    dict for {name value} $entries {
+        set part 0
+        foreach separator {. _} {
+            set end [string length $name]
+            while {!$part && [set end [string last $separator $name [expr {$end - 1}]]] > 0} {
+                set part [dict exists $entries [string range $name 0 $end-1]]
+            }
+        }
+        if {$part} {
+            continue
+        }
+        set path [string range $name 1 end]
+        if {[regexp {^[a-z]\.(.+)$} $path -> inner]} {
+            set components [lrange [split $inner .] 0 end-1]
+            if {[lindex $components end] eq "x0"} {
+                set components [lrange $components 0 end-1]
+            }
+            set device [join $components .]
+            if {$device eq ""} {
+                set device $inner
+            }
+        } else {
+            set device $path
+        }
+        if {![dict exists $powers $device]} {
+            dict set powers $device 0.0
+        }
+        dict set powers $device [expr {[dict get $powers $device] + $value*$value}]
+        set sum [expr {$sum + $value*$value}]
+    }
+    if {abs($sum/($total*$total) - 1.0) > 0.01} {
+        error [format "envelope: the devices' powers add to %.4g of the total's" [expr {$sum/($total*$total)}]]
+    }
+    set shares {}
+    dict for {device power} $powers {
+        lappend shares [list $device [expr {$power/($total*$total)}]]
+    }
+    list $total [lsort -real -decreasing -index 1 $shares]
+}
+
+# Margin of a threshold over a residual that lowers the trip point, in
+# units of the noise
+proc envelope::margin {threshold residual sigma} {
+    foreach value [list $threshold $residual $sigma] {
+        if {![string is double -strict $value]} {
+            error "envelope: margin needs numbers, got '$threshold' '$residual' '$sigma'"
+        }
+    }
+    if {$sigma <= 0} {
+        error "envelope: a noise of $sigma V gives no margin"
+    }
+    expr {($threshold - abs($residual))/$sigma}
 }
