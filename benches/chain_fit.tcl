@@ -71,18 +71,33 @@ proc fit::stop {bench message} {
 }
 
 # ------------------------------------------------------------------------------
+# Detector load
+# ------------------------------------------------------------------------------
+
+# The baseband amplifier as the detector's load, biased from bw_bias, so
+# the fits follow any change of the amplifier. The comparator behind it is
+# left out: it moved the detector's figures by under 0.1 % and cost 35 s
+# of the carrier run.
+proc fit::load {} {
+    return {
+XBB    vdda 0 envp envn bbp bbn ibbb bw_bbamp
+}
+}
+
+# ------------------------------------------------------------------------------
 # Front gain
 # ------------------------------------------------------------------------------
 
 # Available port voltage to the detector input at the carrier, with the
-# match, the RF stage's 1 nH ground return and the detector loaded as the
-# amplifier loads it
+# match, the RF stage's 1 nH ground return and the detector loaded by the
+# baseband amplifier and the comparator
 proc fit::front {bench} {
-    set body {
+    set body [load]
+    append body {
 .include @ROOT@/benches/match_network.spice
 .include @ROOT@/benches/rf_pad.spice
 VDD    vdda 0 {vdd}
-XBIAS  vdda 0 iblna ibdet 0 0 0 biasok bw_bias
+XBIAS  vdda 0 iblna ibdet ibbb 0 0 biasok bw_bias
 VANT   antenna 0 dc 0 ac 2
 RANT   antenna port 50
 XMATCH port rfin match_network
@@ -90,8 +105,6 @@ XPAD   rfin vdda 0 rf_pad
 XLNA   vdda vssrf rfin rfout iblna 0 bw_lna
 LGND   vssrf 0 1n
 XDET   vdda 0 rfout envp envn ibdet bw_envdet
-XRINP  sum envp 0 sky130_fd_pr__res_high_po_0p35 L=29.1 mult=1 m=1
-XRINN  sum envn 0 sky130_fd_pr__res_high_po_0p35 L=29.1 mult=1 m=1
 .control
 save v(rfout)
 ac lin 3 905meg 925meg
@@ -114,13 +127,20 @@ echo "front_gain_db = $&front"
 # constant is the area between the edge and its final value over the step,
 # which is exact for a first-order response, and the averages run over
 # whole carrier periods (200 ns is 183 of them).
-proc fit::detector {bench front_gain_db} {
+#
+# The amplifier's inputs follow a fast step late, so ENVP overshoots by
+# about a tenth and settles in the amplifier's own time. Areas of step
+# responses in cascade add, so the follower's own time constant is the
+# area at ENVP less the area of the baseband fit's series step (settle),
+# both over 250 ns.
+proc fit::detector {bench front_gain_db settle} {
     variable vdd
     set aim_a [expr {10**($front_gain_db/20.0)*[envelope::available_peak -45]}]
     set aim_b [expr {10**($front_gain_db/20.0)*[envelope::available_peak -35]}]
-    set body [string map [list @AIMA@ $aim_a @AIMB@ $aim_b @HALF@ [expr {$vdd/2.0}]] {
+    set body [string map [list @LOAD@ [load] @AIMA@ $aim_a @AIMB@ $aim_b @HALF@ [expr {$vdd/2.0}]] {
+@LOAD@
 VDD    vdda 0 {vdd}
-XBIAS  vdda 0 0 ibdet 0 0 0 biasok bw_bias
+XBIAS  vdda 0 0 ibdet ibbb 0 0 biasok bw_bias
 VLEVA  level_a 0 1
 VLEVB  level_b 0 1
 VONA   on_a 0 PWL(0 0 0.1u 0 0.11u 1 0.6u 1 0.61u 0)
@@ -129,8 +149,6 @@ BRF    carrier 0 V = (v(level_a)*v(on_a) + v(level_b)*v(on_b)) * sin(2*pi*915e6*
 VAC    source carrier dc @HALF@ ac 1
 RSRC   source rfout 1.9k
 XDET   vdda 0 rfout envp envn ibdet bw_envdet
-XRINP  sum envp 0 sky130_fd_pr__res_high_po_0p35 L=29.1 mult=1 m=1
-XRINN  sum envn 0 sky130_fd_pr__res_high_po_0p35 L=29.1 mult=1 m=1
 .option reltol=1e-5
 .control
 save v(rfout) v(envp) v(envn)
@@ -178,6 +196,8 @@ echo "tau_fall = $&tau_fall"
         stop $bench $law
     }
     lassign $law n_ut load
+    set tau_rise [expr {$tau_rise - [dict get $settle settle_rise]}]
+    set tau_fall [expr {$tau_fall - [dict get $settle settle_fall]}]
     if {$tau_rise <= 0 || $tau_fall <= 0} {
         stop $bench "detector time constants $tau_rise and $tau_fall are not positive"
     }
@@ -192,7 +212,9 @@ echo "tau_fall = $&tau_fall"
 # Fed by the quiet detector with a source in series with ENVP, as the
 # envelope moves ENVP alone, and loaded by the comparator at code 16. A
 # 2 mV step gives the gain at the pins, the pole and the stretch at half of
-# the step, and a slow ramp after it the compression. DC sweeps of this
+# the step, and a slow ramp after it the compression. The share of the
+# step that reaches the pins refers the trim bench's series source to
+# ENVP. DC sweeps of this
 # circuit fall back to gmin stepping at every point, about 0.2 s each, so
 # the curve is taken from the ramp. The ramp's output lags by about 0.5 mV
 # of input at 10 mV/us, so the curve is shifted to pass through zero.
@@ -222,6 +244,7 @@ meas tran y_before avg y from=100n to=200n
 meas tran y_on avg y from=1000n to=1200n
 meas tran x_on avg x from=1000n to=1200n
 meas tran y_after avg y from=2000n to=2200n
+meas tran x_after avg x from=2000n to=2200n
 let rise_level = (y_before + y_on)/2
 let fall_level = (y_on + y_after)/2
 meas tran t_rise when y = rise_level rise=1 from=200n to=1200n
@@ -230,6 +253,12 @@ let delay_rise = t_rise - 205n
 let delay_fall = t_fall - 1205n
 let step_out = y_on - y_before
 let step_in = x_on - x_before
+let late_rise = x_on - x
+let late_fall = x - x_after
+meas tran area_rise integ late_rise from=205n to=455n
+meas tran area_fall integ late_fall from=1205n to=1455n
+let settle_rise = area_rise/step_in
+let settle_fall = area_fall/step_in
 wrdata @CURVE@ x y
 echo "cm_out = $&cm_out"
 echo "cm_in = $&cm_in"
@@ -239,10 +268,12 @@ echo "step_out = $&step_out"
 echo "step_in = $&step_in"
 echo "delay_rise = $&delay_rise"
 echo "delay_fall = $&delay_fall"
+echo "settle_rise = $&settle_rise"
+echo "settle_fall = $&settle_fall"
 .endc
 }]
     set figures [run $bench baseband "baseband amplifier step and ramp" $body \
-        {cm_out cm_in x_before y_before step_out step_in delay_rise delay_fall}]
+        {cm_out cm_in x_before y_before step_out step_in delay_rise delay_fall settle_rise settle_fall}]
     dict with figures {}
 
     # Ramp relative to the quiet point
@@ -294,42 +325,46 @@ echo "delay_fall = $&delay_fall"
     }
     dict create gain $gain swing $swing knee $sharpness \
         tau_bb [expr {$delay_rise/log(2.0)}] stretch [expr {$delay_fall - $delay_rise}] \
-        cm_out $cm_out cm_in $cm_in
+        cm_out $cm_out cm_in $cm_in series_share [expr {$step_in/2e-3}] \
+        settle_rise $settle_rise settle_fall $settle_fall
 }
 
 # ------------------------------------------------------------------------------
 # Comparator
 # ------------------------------------------------------------------------------
 
-# Toggle points from ramps of the differential input about the amplifier's
-# output common mode, up and then down in each window: code 16 with THREN
-# low and high, then codes 0 and 31. The mean of the two crossings cancels
-# the comparator's delay and any hysteresis.
-proc fit::comparator {bench cm_out} {
+# Toggle points from ramps of the differential input, up and then down in
+# each window: code 16 with SEARCH and THREN low, with THREN high and with
+# SEARCH high, then codes 0 and 31. The mean of the two crossings cancels
+# the comparator's delay and any hysteresis. The circuit takes the ramp at
+# node difference and the logic at trim4 to trim0, search and thren, and
+# decides at cmp. The time step is at most step.
+proc fit::toggles {bench name title circuit control step} {
     variable vdd
     set half [expr {$vdd/2.0}]
     set window 10e-6
     set cases {
-        centre    {1 0 0 0 0 0} 0.02
-        threshold {1 0 0 0 0 1} 0.02
-        low       {0 0 0 0 0 0} 0.14
-        high      {1 1 1 1 1 0} 0.14
+        centre    {1 0 0 0 0 0 0} 0.02
+        threshold {1 0 0 0 0 0 1} 0.02
+        search    {1 0 0 0 0 1 0} 0.02
+        low       {0 0 0 0 0 0 0} 0.14
+        high      {1 1 1 1 1 0 0} 0.14
     }
     set ramp "0 0"
     set logic [dict create]
     set measures ""
     set names {}
     set start 0.0
-    foreach {name bits span} $cases {
+    foreach {case bits span} $cases {
         set middle [expr {$start + $window/2}]
         set finish [expr {$start + $window}]
         append ramp [format " %.6g %.6g %.6g %.6g %.6g %.6g" [expr {$start + 1e-9}] -$span \
             $middle $span $finish -$span]
-        foreach source {VT4 VT3 VT2 VT1 VT0 VTH} bit $bits {
+        foreach source {VT4 VT3 VT2 VT1 VT0 VS VTH} bit $bits {
             dict lappend logic $source [format "%.6g %g %.6g %g" $start [expr {$bit*$vdd}] \
                 [expr {$finish - 2e-9}] [expr {$bit*$vdd}]]
         }
-        append measures [string map [list @N@ $name @S@ [expr {$start + 0.5e-6}] @M@ $middle \
+        append measures [string map [list @N@ $case @S@ [expr {$start + 0.5e-6}] @M@ $middle \
             @F@ $finish @HALF@ $half @LOW@ [expr {0.1*$vdd}] @TOP@ [expr {0.9*$vdd}]] {
 meas tran t_up_@N@ when v(cmp) = @HALF@ rise=1 from=@S@ to=@M@
 meas tran t_down_@N@ when v(cmp) = @HALF@ fall=1 from=@M@ to=@F@
@@ -344,60 +379,100 @@ let width = abs(d_top_@N@ - d_low_@N@)
 echo "toggle_@N@ = $&toggle"
 echo "width_@N@ = $&width"
 }]
-        lappend names toggle_$name width_$name
+        lappend names toggle_$case width_$case
         set start $finish
     }
     set sources ""
     dict for {source points} $logic {
-        set net [dict get {VT4 trim4 VT3 trim3 VT2 trim2 VT1 trim1 VT0 trim0 VTH thren} $source]
+        set net [dict get {VT4 trim4 VT3 trim3 VT2 trim2 VT1 trim1 VT0 trim0 VS search VTH thren} $source]
         append sources "$source $net 0 PWL([join $points])\n"
     }
-    set body [string map [list @CM@ $cm_out @RAMP@ $ramp @SOURCES@ $sources @MEASURES@ $measures \
-        @STOP@ $start] {
-VDD    vdda 0 {vdd}
-XBIAS  vdda 0 0 0 ibbb ibcmp itrim biasok bw_bias
-VCM    cm 0 @CM@
+    set body [string map [list @RAMP@ $ramp @SOURCES@ $sources @CIRCUIT@ $circuit \
+        @CONTROL@ $control @MEASURES@ $measures @STOP@ $start @STEP@ $step] {
 VD     difference 0 PWL(@RAMP@)
-BP     bbp_source 0 V = v(cm) + v(difference)/2
-BN     bbn_source 0 V = v(cm) - v(difference)/2
-RP     bbp_source bbp 1k
-RN     bbn_source bbn 1k
-@SOURCES@VS     search 0 0
-XCMP   vdda vdda 0 bbp bbn trim4 trim3 trim2 trim1 trim0 search thren cmp ibcmp itrim bw_comp
+@SOURCES@@CIRCUIT@
 .control
+@CONTROL@
 save v(cmp) v(difference)
-tran 5n @STOP@ 0 20n
+tran 5n @STOP@ 0 @STEP@
 let difference = v(difference)
 @MEASURES@
 .endc
 }]
-    set figures [run $bench comparator "comparator toggle points" $body $names]
+    run $bench $name $title $body $names
+}
+
+# Transistor comparator, its inputs about the amplifier's output common
+# mode through 1 kohm each
+proc fit::comparator {bench cm_out} {
+    set circuit [string map [list @CM@ $cm_out] {
+VDD    vdda 0 {vdd}
+XBIAS  vdda 0 0 0 ibbb ibcmp itrim biasok bw_bias
+VCM    cm 0 @CM@
+BP     bbp_source 0 V = v(cm) + v(difference)/2
+BN     bbn_source 0 V = v(cm) - v(difference)/2
+RP     bbp_source bbp 1k
+RN     bbn_source bbn 1k
+XCMP   vdda vdda 0 bbp bbn trim4 trim3 trim2 trim1 trim0 search thren cmp ibcmp itrim bw_comp
+}]
+    set figures [toggles $bench comparator "comparator toggle points" $circuit "" 20e-9]
     dict with figures {}
+
+    # The model's law takes the trip as rising with the code, THREN raising
+    # it and SEARCH lowering it. A sign the other way, or a code 16 that
+    # lies off the line through codes 0 and 31, stops the fit.
     set threshold [expr {$toggle_threshold - $toggle_centre}]
+    set search_step [expr {$toggle_centre - $toggle_search}]
     set step [expr {($toggle_high - $toggle_low)/31.0}]
-    if {$threshold <= 0 || $step <= 0} {
-        stop $bench "comparator threshold $threshold V and trim step $step V at its input"
+    if {$threshold <= 0 || $step <= 0 || $search_step <= 0} {
+        stop $bench "comparator threshold $threshold V, SEARCH step $search_step V and trim step $step V at its input"
+    }
+    set centre_miss [expr {$toggle_centre - ($toggle_low + 16*$step)}]
+    if {abs($centre_miss) > 0.25*$step} {
+        stop $bench "code 16 toggles [expr {$centre_miss/$step}] steps off the line through codes 0 and 31"
     }
     set width [expr {max($width_centre, $width_threshold)}]
-    dict create threshold $threshold trim_step $step \
-        softness [expr {max($width, 1e-5)/log(9.0)}] offset $toggle_centre
+    dict merge $figures [dict create threshold $threshold trim_step $step search_step $search_step \
+        softness [expr {max($width, 1e-5)/log(9.0)}] centre $toggle_centre centre_miss $centre_miss]
+}
+
+# The model's comparator through the same ramps, its offset at the
+# transistor comparator's toggle at code 16. The ramp enters at the noise
+# input, which adds to the quiet baseband at the comparator. Every toggle
+# must land within a tenth of a step of the transistor's, so a sign of the
+# trim, SEARCH or THREN that the model takes the other way stops the fit.
+# The model switches within a few tens of microvolts, so its time step is
+# short enough that the ramp moves under 0.1 mV in one.
+proc fit::model_toggles {bench parameters} {
+    variable osdi
+    set circuit [string map [list @CARD@ [card chain $parameters [dict get $parameters centre]]] {
+@CARD@
+VAV    vav 0 0
+BNOISE noise 0 V = v(difference)
+NCHAIN vav noise env bb cmp trim4 trim3 trim2 trim1 trim0 search thren chain
+}]
+    set figures [toggles $bench model_toggles "model comparator toggle points" $circuit "pre_osdi $osdi" 1e-9]
+    set step [dict get $parameters trim_step]
+    set worst 0.0
+    foreach case {centre threshold search low high} {
+        set miss [expr {[dict get $figures toggle_$case] - [dict get $parameters toggle_$case]}]
+        if {abs($miss) > abs($worst)} {
+            set worst $miss
+        }
+    }
+    if {abs($worst) > 0.1*$step} {
+        stop $bench "the model's comparator toggles [expr {$worst/$step}] steps from the transistor's"
+    }
+    return $worst
 }
 
 # ------------------------------------------------------------------------------
 # Transistor chain
 # ------------------------------------------------------------------------------
 
-# The whole front end with the logic inputs held at code 16, SEARCH low and
-# THREN high, fed from the node carrier through 50 ohm and the match, with
-# 1 nH in the RF stage's ground return
-proc fit::chain {} {
+# Logic inputs held at code 16, SEARCH low and THREN high
+proc fit::held {} {
     return {
-.include @ROOT@/netlist/bw_afe.spice
-.include @ROOT@/benches/match_network.spice
-.include @ROOT@/benches/rf_pad.spice
-VDD    vdd 0 {vdd}
-VPD    pd_source 0 0
-RPD    pd_source pd 1k
 VT4    trim4 0 {vdd}
 VT3    trim3 0 0
 VT2    trim2 0 0
@@ -405,6 +480,20 @@ VT1    trim1 0 0
 VT0    trim0 0 0
 VS     search 0 0
 VTH    thren 0 {vdd}
+}
+}
+
+# The whole front end with the logic inputs held, fed from the node carrier
+# through 50 ohm and the match, with 1 nH in the RF stage's ground return
+proc fit::chain {} {
+    set deck [held]
+    append deck {
+.include @ROOT@/netlist/bw_afe.spice
+.include @ROOT@/benches/match_network.spice
+.include @ROOT@/benches/rf_pad.spice
+VDD    vdd 0 {vdd}
+VPD    pd_source 0 0
+RPD    pd_source pd 1k
 VRI    readyi 0 0
 VDI    douti 0 0
 VWI    wakei 0 0
@@ -418,16 +507,20 @@ RSRC   carrier port 50
 XMATCH port rfin match_network
 XPAD   rfin vdd 0 rf_pad
 }
+    return $deck
 }
 
 # ------------------------------------------------------------------------------
 # Model card
 # ------------------------------------------------------------------------------
 
-proc fit::card {name parameters} {
-    set card ".model $name bleepwake_chain vdd=$fit::vdd"
+# The die's trip point at code 16, SEARCH and THREN low, is offset (V at
+# the comparator input). The fitted comparator's own toggle at code 16
+# is not used: the model places the trip where the bench puts it.
+proc fit::card {name parameters offset} {
+    set card ".model $name bleepwake_chain vdd=$fit::vdd offset=$offset"
     foreach key {front_gain_db n_ut load tau_det tau_det_fall gain swing knee tau_bb stretch
-                 threshold trim_step softness} {
+                 trim_step search_step threshold softness} {
         append card "\n+ $key=[dict get $parameters $key]"
     }
     return $card
@@ -437,7 +530,8 @@ proc fit::print {parameters} {
     foreach {key unit scale} {
         front_gain_db dB 1 n_ut mV 1e3 load "" 1 tau_det ns 1e9 tau_det_fall ns 1e9
         gain "" 1 swing mV 1e3 knee "" 1 tau_bb ns 1e9 stretch ns 1e9
-        threshold mV 1e3 trim_step mV 1e3 softness uV 1e6
+        series_share "" 1 threshold mV 1e3 trim_step mV 1e3 search_step mV 1e3 softness uV 1e6
+        centre mV 1e3 centre_miss mV 1e3 model_toggle_miss mV 1e3
     } {
         set suffix [string tolower $unit]
         set label [expr {$unit eq "" || [string match *_$suffix $key] ? "fit_$key" : "fit_${key}_$suffix"}]
@@ -449,8 +543,9 @@ proc fit::print {parameters} {
 proc fit::all {bench} {
     inputs $bench
     set parameters [dict create front_gain_db [front $bench]]
-    set parameters [dict merge $parameters [detector $bench [dict get $parameters front_gain_db]]]
     set parameters [dict merge $parameters [baseband $bench]]
+    set parameters [dict merge $parameters [detector $bench [dict get $parameters front_gain_db] $parameters]]
     set parameters [dict merge $parameters [comparator $bench [dict get $parameters cm_out]]]
+    dict set parameters model_toggle_miss [model_toggles $bench $parameters]
     return $parameters
 }

@@ -5,10 +5,10 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module bleepwake_chain(vav, noise, env, bb, cmp);
-    input  vav, noise;
+module bleepwake_chain(vav, noise, env, bb, cmp, trim4, trim3, trim2, trim1, trim0, search, thren);
+    input  vav, noise, trim4, trim3, trim2, trim1, trim0, search, thren;
     output env, bb, cmp;
-    electrical vav, noise, env, bb, cmp;
+    electrical vav, noise, env, bb, cmp, trim4, trim3, trim2, trim1, trim0, search, thren;
     electrical det, amp;
 
     // Front: available port voltage to detector input, 915 MHz
@@ -27,13 +27,15 @@ module bleepwake_chain(vav, noise, env, bb, cmp);
     parameter real tau_bb    = 80n   from (0:inf);
     parameter real stretch   = 0.0;
 
-    // Comparator: threshold and trim at its input, output rail
-    parameter real threshold = 8m;
-    parameter real trim_step = 5.4m  from (0:inf);
-    parameter integer trim_code = 16 from [0:31];
-    parameter integer trim_null = 16 from [0:31];
-    parameter real softness  = 50u   from (0:inf);
-    parameter real vdd       = 1.8   from (0:inf);
+    // Comparator at its input: the die's trip point at code 16 with SEARCH
+    // and THREN low, the trim step, the SEARCH unit that lowers the trip by
+    // about half a step, the THREN units that raise it; output rail
+    parameter real offset      = 0.0;
+    parameter real trim_step   = 4.4m  from (0:inf);
+    parameter real search_step = 2.2m  from [0:inf);
+    parameter real threshold   = 6.5m  from [0:inf);
+    parameter real softness    = 50u   from (0:inf);
+    parameter real vdd         = 1.8   from (0:inf);
 
     // Each stage picks its rising or falling time constant by a tanh of its
     // error, because an analog operator under a condition is not allowed.
@@ -43,7 +45,7 @@ module bleepwake_chain(vav, noise, env, bb, cmp);
     parameter real c_node    = 1p    from (0:inf);
 
     real amplitude, x, i0, law, target, linear, tau_fall, tau, trip;
-    real shift, tau_shift;
+    real shift, tau_shift, code, logic_swing;
 
     analog begin
         // Front gain
@@ -69,7 +71,7 @@ module bleepwake_chain(vav, noise, env, bb, cmp);
         tau_shift = tau_det_fall + (tau_det - tau_det_fall) * 0.5 * (1.0 + tanh((shift - V(det))/blend));
         I(det) <+ c_node * (V(det) - shift) / tau_shift;
         I(det) <+ ddt(c_node * V(det));
-        V(env) <+ V(det) + V(noise);
+        V(env) <+ V(det);
 
         // Baseband gain with a knee of the given sharpness into the output swing
         linear = gain * V(env);
@@ -80,10 +82,20 @@ module bleepwake_chain(vav, noise, env, bb, cmp);
         tau = tau_fall + (tau_bb - tau_fall) * 0.5 * (1.0 + tanh((target - V(amp))/blend));
         I(amp) <+ c_node * (V(amp) - target) / tau;
         I(amp) <+ ddt(c_node * V(amp));
-        V(bb) <+ V(amp);
 
-        // Comparator with the 1.5-step threshold and the trim offset
-        trip = threshold + trim_step * (trim_code - trim_null);
+        // Noise enters at the comparator input, behind the baseband pole
+        V(bb) <+ V(amp) + V(noise);
+
+        // Logic inputs read against half the supply
+        logic_swing = 0.02 * vdd;
+        code = 16.0 * 0.5 * (1.0 + tanh((V(trim4) - 0.5*vdd)/logic_swing))
+             +  8.0 * 0.5 * (1.0 + tanh((V(trim3) - 0.5*vdd)/logic_swing))
+             +  4.0 * 0.5 * (1.0 + tanh((V(trim2) - 0.5*vdd)/logic_swing))
+             +  2.0 * 0.5 * (1.0 + tanh((V(trim1) - 0.5*vdd)/logic_swing))
+             +        0.5 * (1.0 + tanh((V(trim0) - 0.5*vdd)/logic_swing));
+        trip = offset + trim_step * (code - 16.0)
+             - search_step * 0.5 * (1.0 + tanh((V(search) - 0.5*vdd)/logic_swing))
+             + threshold * 0.5 * (1.0 + tanh((V(thren) - 0.5*vdd)/logic_swing));
         V(cmp) <+ vdd * 0.5 * (1.0 + tanh((V(bb) - trip)/softness));
     end
 endmodule
