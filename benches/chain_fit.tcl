@@ -123,16 +123,15 @@ echo "front_gain_db = $&front"
 # aimed at the detector input of the -45 and -35 dBm rows, with a gap
 # between them for the fall. The AC run first gives the divider from the
 # source to RFOUT, so the two levels land near their aim. The output
-# carries a ripple at the carrier as large as the envelope, so each time
-# constant is the area between the edge and its final value over the step,
-# which is exact for a first-order response, and the averages run over
-# whole carrier periods (200 ns is 183 of them).
-#
-# The amplifier's inputs follow a fast step late, so ENVP overshoots by
-# about a tenth and settles in the amplifier's own time. Areas of step
-# responses in cascade add, so the follower's own time constant is the
-# area at ENVP less the area of the baseband fit's series step (settle),
-# both over 250 ns.
+# carries a ripple at the carrier as large as the envelope, and the
+# amplifier's inputs follow a fast step late, so ENVP overshoots by about
+# a tenth and settles in the amplifier's own time. The averages at ENVP
+# therefore run over whole carrier periods (200 ns is 183 of them) long
+# after each edge. The follower's time constants are taken behind the
+# amplifier, where the ripple is gone: areas of step responses in cascade
+# add, so each is the area between the amplifier's output and its final
+# value over 500 ns after the edge, less the same area for the baseband
+# fit's series step (settle), which is exact for a first-order follower.
 proc fit::detector {bench front_gain_db settle} {
     variable vdd
     set aim_a [expr {10**($front_gain_db/20.0)*[envelope::available_peak -45]}]
@@ -143,39 +142,42 @@ VDD    vdda 0 {vdd}
 XBIAS  vdda 0 0 ibdet ibbb 0 0 biasok bw_bias
 VLEVA  level_a 0 1
 VLEVB  level_b 0 1
-VONA   on_a 0 PWL(0 0 0.1u 0 0.11u 1 0.6u 1 0.61u 0)
-VONB   on_b 0 PWL(0 0 0.9u 0 0.91u 1 1.4u 1)
+VONA   on_a 0 PWL(0 0 0.1u 0 0.11u 1 0.9u 1 0.91u 0)
+VONB   on_b 0 PWL(0 0 1.5u 0 1.51u 1 2.1u 1)
 BRF    carrier 0 V = (v(level_a)*v(on_a) + v(level_b)*v(on_b)) * sin(2*pi*915e6*time)
 VAC    source carrier dc @HALF@ ac 1
 RSRC   source rfout 1.9k
 XDET   vdda 0 rfout envp envn ibdet bw_envdet
 .option reltol=1e-5
 .control
-save v(rfout) v(envp) v(envn)
+save v(rfout) v(envp) v(envn) v(bbp) v(bbn)
 ac lin 3 905meg 925meg
 meas ac divider find vm(rfout) at=915meg
 let drive_a = @AIMA@/divider
 let drive_b = @AIMB@/divider
 alter VLEVA dc = $&drive_a
 alter VLEVB dc = $&drive_b
-tran 0.1n 1.4u 0 0.1n
+tran 0.1n 2.1u 0 0.1n
 let env = v(envp) - v(envn)
+let bb = v(bbp) - v(bbn)
 meas tran e_quiet avg env from=50n to=100n
-meas tran e_a avg env from=400n to=600n
-meas tran e_gap avg env from=820n to=900n
-meas tran e_b avg env from=1200n to=1400n
-meas tran rf_a pp v(rfout) from=400n to=600n
-meas tran rf_b pp v(rfout) from=1200n to=1400n
+meas tran e_a avg env from=700n to=900n
+meas tran e_gap avg env from=1300n to=1500n
+meas tran e_b avg env from=1900n to=2100n
+meas tran rf_a pp v(rfout) from=700n to=900n
+meas tran rf_b pp v(rfout) from=1900n to=2100n
+meas tran b_quiet avg bb from=50n to=100n
+meas tran b_a avg bb from=700n to=900n
 let step_a = e_a - e_quiet
 let step_b = e_b - e_gap
 let amplitude_a = rf_a/2
 let amplitude_b = rf_b/2
-let rising = e_a - env
-let falling = env - e_gap
-meas tran area_rise integ rising from=105n to=355n
-meas tran area_fall integ falling from=605n to=855n
-let tau_rise = area_rise/step_a
-let tau_fall = area_fall/step_a
+let rising = b_a - bb
+let falling = bb - b_quiet
+meas tran area_rise integ rising from=105n to=605n
+meas tran area_fall integ falling from=905n to=1405n
+let tau_rise = area_rise/(b_a - b_quiet)
+let tau_fall = area_fall/(b_a - b_quiet)
 echo "amplitude_a = $&amplitude_a"
 echo "amplitude_b = $&amplitude_b"
 echo "step_a = $&step_a"
@@ -244,7 +246,6 @@ meas tran y_before avg y from=100n to=200n
 meas tran y_on avg y from=1000n to=1200n
 meas tran x_on avg x from=1000n to=1200n
 meas tran y_after avg y from=2000n to=2200n
-meas tran x_after avg x from=2000n to=2200n
 let rise_level = (y_before + y_on)/2
 let fall_level = (y_on + y_after)/2
 meas tran t_rise when y = rise_level rise=1 from=200n to=1200n
@@ -253,12 +254,12 @@ let delay_rise = t_rise - 205n
 let delay_fall = t_fall - 1205n
 let step_out = y_on - y_before
 let step_in = x_on - x_before
-let late_rise = x_on - x
-let late_fall = x - x_after
-meas tran area_rise integ late_rise from=205n to=455n
-meas tran area_fall integ late_fall from=1205n to=1455n
-let settle_rise = area_rise/step_in
-let settle_fall = area_fall/step_in
+let late_rise = y_on - y
+let late_fall = y - y_after
+meas tran area_rise integ late_rise from=205n to=705n
+meas tran area_fall integ late_fall from=1205n to=1705n
+let settle_rise = area_rise/step_out
+let settle_fall = area_fall/step_out
 wrdata @CURVE@ x y
 echo "cm_out = $&cm_out"
 echo "cm_in = $&cm_in"
