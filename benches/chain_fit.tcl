@@ -440,8 +440,10 @@ XCMP   vdda vdda 0 bbp bbn trim4 trim3 trim2 trim1 trim0 search thren cmp ibcmp 
 # The model's comparator through the same ramps, its offset at the
 # transistor comparator's toggle at code 16. The ramp enters at the noise
 # input, which adds to the quiet baseband at the comparator. Every toggle
-# must land within a tenth of a step of the transistor's, so a sign of the
-# trim, SEARCH or THREN that the model takes the other way stops the fit.
+# must land within 0.3 of a step of the transistor's, which leaves room for
+# the major carry's own error (up to 0.25 step, above) while a sign of the
+# trim, SEARCH or THREN that the model takes the other way, a miss of one
+# step or more, stops the fit.
 # The model switches within a few tens of microvolts, so its time step is
 # short enough that the ramp moves under 0.1 mV in one.
 proc fit::model_toggles {bench parameters} {
@@ -461,7 +463,7 @@ NCHAIN vav noise env bb cmp trim4 trim3 trim2 trim1 trim0 search thren chain
             set worst $miss
         }
     }
-    if {abs($worst) > 0.1*$step} {
+    if {abs($worst) > 0.3*$step} {
         stop $bench "the model's comparator toggles [expr {$worst/$step}] steps from the transistor's"
     }
     return $worst
