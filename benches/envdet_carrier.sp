@@ -12,13 +12,13 @@ IDET    vdda    ibdet   4u
 * ------------------------------------------------------------------------------
 * Carrier
 * ------------------------------------------------------------------------------
-* The RF stage drives RFOUT through its 1.9 kohm load at 0.95 V. An open
-* circuit peak of 63 mV gives about 28 mV at RFOUT at tt, the detector input
+* The RF stage drives RFOUT through its 1.6 kohm load at 0.9 V. An open
+* circuit peak of 75 mV gives about 48 mV at RFOUT at tt, the detector input
 * at -45 dBm in the signal level budget. The carrier starts at t_on.
 .param t_on   = 2u
 .param t_stop = 3.5u
-VRF     src     0       SIN(0.95 63m 915meg {t_on})
-RSRC    src     rfout   1.9k
+VRF     src     0       SIN(0.9 75m 915meg {t_on})
+RSRC    src     rfout   1.6k
 
 * ------------------------------------------------------------------------------
 * Detector and the baseband amplifier's input resistors

@@ -15,15 +15,17 @@ open_cell
 # Devices
 # ------------------------------------------------------------------------------
 
-# Each follower half is W 40 nf 4, with one dummy finger at each end
-set follower [device $follower_model {w 10 l 0.5 nf 6 guard 1}]
+# Each follower half is W 20 nf 2, with one dummy finger at each end
+set follower [device $follower_model {w 10 l 0.5 nf 4 guard 1}]
 set bias_pfet [device sky130_fd_pr__pfet_01v8_lvt {w 8 l 1 nf 8 guard 1}]
 set mirror_in   [device sky130_fd_pr__nfet_01v8 {w 4 l 12 nf 1 guard 1}]
 set mirror_bias [device sky130_fd_pr__nfet_01v8 {w 2 l 12 nf 1 guard 1}]
 set mirror_tail [device sky130_fd_pr__nfet_01v8 {w 6 l 12 nf 1 guard 1}]
-set gate_res    [device sky130_fd_pr__res_high_po_0p35 {l 10 guard 0}]
+set gate_len    5.0
+set gate_res    [device sky130_fd_pr__res_high_po_0p35 [list l $gate_len guard 0]]
 set coupling_cap [device sky130_fd_pr__cap_mim_m3_1 {w 26 l 26}]
 set filter_cap   [device sky130_fd_pr__cap_mim_m3_1 {w 30 l 30}]
+set bias_cap     [device sky130_fd_pr__cap_mim_m3_1 {w 14 l 14}]
 
 # ------------------------------------------------------------------------------
 # Follower cross-quad
@@ -63,15 +65,15 @@ proc pocket {cx cy} {
     place $follower $cx $cy
 
     # body ring to the outer source columns
-    rect locali [expr {$cx - 3.025}] [expr {$cy - 1.0}] [expr {$cx - 2.285}] [expr {$cy + 1.0}]
-    rect locali [expr {$cx + 2.285}] [expr {$cy - 1.0}] [expr {$cx + 3.025}] [expr {$cy + 1.0}]
+    rect locali [expr {$cx - 2.235}] [expr {$cy - 1.0}] [expr {$cx - 1.495}] [expr {$cy + 1.0}]
+    rect locali [expr {$cx + 1.495}] [expr {$cy - 1.0}] [expr {$cx + 2.235}] [expr {$cy + 1.0}]
 
     # source strap below, drain strap above
     rect metal2 [expr {$cx - 2.6}] [expr {$cy - 3.7}] [expr {$cx + 2.6}] [expr {$cy - 0.9}]
     rect metal2 [expr {$cx - 2.6}] [expr {$cy + 0.9}] [expr {$cx + 2.6}] [expr {$cy + 3.7}]
-    foreach column {0 1 2 3 4 5 6} {
-        set x [expr {$cx + ($column - 3) * $pitch}]
-        if {$column == 2 || $column == 4} {
+    foreach column {0 1 2 3 4} {
+        set x [expr {$cx + ($column - 2) * $pitch}]
+        if {$column == 2} {
             cut via1 [expr {$x - 0.13}] [expr {$cy + 1.0}] [expr {$x + 0.13}] [expr {$cy + 3.6}] 0
         } else {
             cut via1 [expr {$x - 0.13}] [expr {$cy - 3.6}] [expr {$x + 0.13}] [expr {$cy - 1.0}] 0
@@ -79,13 +81,13 @@ proc pocket {cx cy} {
     }
 
     # active gates, strapped at both ends
-    rect metal1 [expr {$cx - 1.415}] [expr {$cy + 5.16}] [expr {$cx + 1.415}] [expr {$cy + 5.62}]
-    rect metal1 [expr {$cx - 1.415}] [expr {$cy - 5.39}] [expr {$cx + 1.415}] [expr {$cy - 5.16}]
-    cut via1 [expr {$cx - 1.2}] [expr {$cy + 5.2}] [expr {$cx + 1.2}] [expr {$cy + 5.58}]
+    rect metal1 [expr {$cx - 0.625}] [expr {$cy + 5.16}] [expr {$cx + 0.625}] [expr {$cy + 5.62}]
+    rect metal1 [expr {$cx - 0.625}] [expr {$cy - 5.39}] [expr {$cx + 0.625}] [expr {$cy - 5.16}]
+    cut via1 [expr {$cx - 0.45}] [expr {$cy + 5.2}] [expr {$cx + 0.45}] [expr {$cy + 5.58}]
 
     # dummy gates to the source strap
-    foreach finger {0 5} {
-        set x [expr {$cx + ($finger - 2.5) * $pitch}]
+    foreach finger {0 3} {
+        set x [expr {$cx + ($finger - 1.5) * $pitch}]
         rect metal1 [expr {$x - 0.23}] [expr {$cy - 5.62}] [expr {$x + 0.23}] [expr {$cy - 5.16}]
         cut via1 [expr {$x - 0.13}] [expr {$cy - 5.58}] [expr {$x + 0.13}] [expr {$cy - 5.2}] 0
         rect metal2 [expr {$x - 0.13}] [expr {$cy - 5.58}] [expr {$x + 0.13}] [expr {$cy - 3.6}]
@@ -187,43 +189,44 @@ cut via1 [expr {$x - 0.13}] [expr {$bias_y + 4.235}] [expr {$x + 0.13}] [expr {$
 rect metal2 [expr {$x - 0.2}] [expr {$bias_y + 4.2}] [expr {$x + 0.2}] $strap_y1
 rect metal2 [expr {$x - 0.2}] $strap_y0 64.7 $strap_y1
 
-# gate resistors: four 10 um segments each, in series
+# gate resistors: two 5 um segments each, in series, with their top pads
+# where the 10 um segments had theirs
 set res_y 44.0
 proc segment_pad {x y0 y1} {
     rect metal1 [expr {$x - 0.16}] $y0 [expr {$x + 0.16}] $y1
 }
 proc resistor {xs} {
-    global gate_res res_y strap_y0 strap_y1
+    global gate_res gate_len res_y
+    set y [expr {$res_y + 5.0 - $gate_len / 2.0}]
     foreach x $xs {
-        place $gate_res $x $res_y
+        place $gate_res $x $y
     }
-    set top_y0 [expr {$res_y + 4.945}]
-    set top_y1 [expr {$res_y + 7.05}]
-    set bottom_y0 [expr {$res_y - 7.05}]
-    set bottom_y1 [expr {$res_y - 4.945}]
-    foreach {a b} [lrange $xs 0 1] {
-        rect metal1 $a $bottom_y0 $b [expr {$bottom_y0 + 0.5}]
-    }
-    foreach {a b} [lrange $xs 1 2] {
-        rect metal1 $a [expr {$top_y1 - 0.5}] $b $top_y1
-    }
-    foreach {a b} [lrange $xs 2 3] {
-        rect metal1 $a $bottom_y0 $b [expr {$bottom_y0 + 0.5}]
+    set top_y0 [expr {$y + $gate_len / 2.0 - 0.055}]
+    set top_y1 [expr {$y + $gate_len / 2.0 + 2.05}]
+    set bottom_y0 [expr {$y - $gate_len / 2.0 - 2.05}]
+    set bottom_y1 [expr {$y - $gate_len / 2.0 + 0.055}]
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        set a [lindex $xs $i]
+        set b [lindex $xs [expr {$i + 1}]]
+        if {$i % 2 == 0} {
+            rect metal1 $a $bottom_y0 $b [expr {$bottom_y0 + 0.5}]
+        } else {
+            rect metal1 $a [expr {$top_y1 - 0.5}] $b $top_y1
+        }
     }
     foreach x $xs {
         segment_pad $x $bottom_y0 $bottom_y1
         segment_pad $x $top_y0 $top_y1
     }
-
 }
 
-set r1 {47.8 46.4 45.0 43.6}
-set r2 {52.2 53.6 55.0 56.4}
+set r1 {47.8 46.4}
+set r2 {52.2 53.6}
 resistor $r1
 resistor $r2
 
 # far ends on the bias strap
-foreach x [list [lindex $r1 3] [lindex $r2 3]] {
+foreach x [list [lindex $r1 end] [lindex $r2 end]] {
     rect metal1 [expr {$x - 0.16}] [expr {$res_y + 6.9}] [expr {$x + 0.16}] [expr {$strap_y1 + 0.1}]
     cut via1 [expr {$x - 0.13}] [expr {$strap_y0 + 0.12}] [expr {$x + 0.13}] [expr {$strap_y1 - 0.12}] 0
 }
@@ -316,6 +319,7 @@ place $coupling_cap 20.0 70.0
 place $coupling_cap 80.0 70.0
 place $filter_cap   18.0 24.0 180
 place $filter_cap   82.0 24.0
+place $bias_cap     78.0 48.0
 
 # signal and replica across on metal4
 line_rect signal  [expr {$res_y + 5.1}] [expr {$top + 5.7}]
@@ -339,6 +343,12 @@ rect metal4 2.09 4.0 2.57 10.0
 rect metal4 97.43 4.0 97.91 40.5
 rect metal4 93.43 39.5 97.91 40.5
 rect metal4 93.43 39.5 93.91 57.0
+
+# bias capacitor, its top plate from the bias strap and its bottom plate to VSS
+rect metal2 64.5 $strap_y0 68.26 $strap_y1
+stack 68.0 [expr {($strap_y0 + $strap_y1) / 2.0}] metal2 metal4
+rect metal4 67.74 $strap_y0 70.6 $strap_y1
+rect metal4 85.43 44.0 93.91 44.5
 
 # ------------------------------------------------------------------------------
 # Ports

@@ -20,8 +20,8 @@ T {Input coupling} 120 -800 0 0 0.4 0.4 {}
 N 60 -740 160 -740 {lab=RFOUT}
 N 160 -740 160 -710 {lab=RFOUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -680 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-T {1.37 pF, 8 times the} 40 -620 0 0 0.2 0.2 {}
-T {follower gate, loses 1 dB} 40 -605 0 0 0.2 0.2 {}
+T {1.37 pF, 17 times the} 40 -620 0 0 0.2 0.2 {}
+T {follower gate, loses 0.6 dB} 40 -605 0 0 0.2 0.2 {}
 N 160 -650 160 -330 {lab=signal}
 N 160 -330 360 -330 {lab=signal}
 N 360 -330 640 -330 {lab=signal}
@@ -53,20 +53,27 @@ N 460 -830 460 -810 {lab=bias}
 N 460 -810 460 -780 {lab=bias}
 N 360 -780 460 -780 {lab=bias}
 N 460 -780 520 -780 {lab=bias}
+N 520 -780 600 -780 {lab=bias}
+N 600 -780 600 -750 {lab=bias}
 N 360 -780 360 -750 {lab=bias}
 N 520 -780 520 -750 {lab=bias}
 C {devices/lab_wire.sym} 460 -780 0 1 {name=l4 lab=bias}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -720 0 0 {name=C5 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -690 0 1 {name=l22 lab=VSS}
+T {0.4 pF beside M5's own 0.5 pF} 640 -740 0 0 0.2 0.2 {}
+T {holds the carrier off the replica} 640 -725 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 360 -720 0 0 {name=R1
-L=40
+L=10
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 340 -720 0 0 {name=l5 lab=VSS}
-T {44 kohm, so the gate recovers} 220 -560 0 0 0.2 0.2 {}
-T {in 60 ns after a burst} 220 -545 0 0 0.2 0.2 {}
+T {11 kohm, gate corner near 11 MHz: RFOUT's} 220 -575 0 0 0.2 0.2 {}
+T {noise and its own stay out of the baseband} 220 -560 0 0 0.2 0.2 {}
+T {and the gate recovers in 15 ns} 220 -545 0 0 0.2 0.2 {}
 N 360 -690 360 -330 {lab=signal}
 C {sky130_fd_pr/res_high_po_0p35.sym} 520 -720 0 0 {name=R2
-L=40
+L=10
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -85,8 +92,8 @@ T {gate at AC ground} 400 -485 0 0 0.2 0.2 {}
 T {Followers and tails} 640 -800 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -620 0 0 {name=M7
 L=0.5
-W=80
-nf=8
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -125,8 +132,8 @@ C {devices/lab_pin.sym} 680 -440 0 1 {name=l11 lab=VSS}
 T {matched to M3} 720 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -330 0 0 {name=M6
 L=0.5
-W=80
-nf=8
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -138,8 +145,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 680 -360 0 1 {name=l12 lab=VDDA}
-T {nfet_01v8 for its lower Vth mismatch, 40 um2 for 0.5 mV sigma,} 880 -395 0 0 0.2 0.2 {}
-T {W/L 160 for weak inversion} 880 -380 0 0 0.2 0.2 {}
+T {nfet_01v8 for its lower Vth mismatch, 20 um2 for 0.75 mV sigma:} 880 -410 0 0 0.2 0.2 {}
+T {the gate is most of RFOUT's load, so half of 80 um doubles the envelope} 880 -395 0 0 0.2 0.2 {}
+T {W/L 80 for weak inversion} 880 -380 0 0 0.2 0.2 {}
 T {body on source in deep n-well, so the law is n UT ln I0} 880 -365 0 0 0.2 0.2 {}
 N 680 -330 720 -330 {lab=ENVP}
 N 720 -330 720 -270 {lab=ENVP}
