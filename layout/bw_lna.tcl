@@ -6,6 +6,10 @@
 set r1_w 30
 set r1_l 0.9
 
+# Input device fingers and the half length of their row
+set input_nf 70
+set half_row [expr {$input_nf / 2 * 0.64}]
+
 set cell   bw_lna
 set outdir build/layout
 
@@ -32,14 +36,14 @@ proc link {xa xb y0} {
 # Devices
 # ------------------------------------------------------------------------------
 
-set input     [device sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.35 nf 140 guard 1 topc 1 botc 0}]
-set replica   [device sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.35 nf 3 guard 1 topc 1 botc 0}]
-set cascode   [device sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.25 nf 10 guard 1 topc 0 botc 1}]
+set input     [device sky130_fd_pr__nfet_01v8_lvt [list w 5 l 0.35 nf $input_nf guard 1 topc 1 botc 0]]
+set replica   [device sky130_fd_pr__nfet_01v8_lvt {w 5.6 l 0.35 nf 1 guard 1 topc 1 botc 0}]
+set cascode   [device sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.25 nf 6 guard 1 topc 0 botc 1}]
 set series    [device sky130_fd_pr__res_high_po_5p73 [list w $r1_w l $r1_l guard 0]]
-set load_res  [device sky130_fd_pr__res_high_po_2p85 {l 16 guard 0}]
+set load_res  [device sky130_fd_pr__res_high_po_2p85 {l 13 guard 0}]
 set bias_res  [device sky130_fd_pr__res_high_po_0p35 {l 18 guard 0}]
-set upper_res [device sky130_fd_pr__res_high_po_0p35 {l 20 guard 0}]
-set lower_res [device sky130_fd_pr__res_high_po_0p35 {l 18 guard 0}]
+set upper_res [device sky130_fd_pr__res_high_po_0p35 {l 19 guard 0}]
+set lower_res [device sky130_fd_pr__res_high_po_0p35 {l 19 guard 0}]
 set input_cap [device sky130_fd_pr__cap_mim_m3_1 {w 70 l 70}]
 set decouple  [device sky130_fd_pr__cap_mim_m3_1 {w 20 l 20}]
 set logic_n   [device sky130_fd_pr__nfet_01v8 {w 0.5 l 0.15 nf 1 guard 1 topc 1 botc 0}]
@@ -55,28 +59,32 @@ set my 8.0
 place $input $mx $my
 
 # sources straight down into the VSS bus, which also holds the ring
-for {set j 0} {$j <= 140} {incr j} {
-    set x [expr {$mx + ($j - 70) * 0.64}]
+for {set j 0} {$j <= $input_nf} {incr j} {
+    set x [expr {$mx + ($j - $input_nf / 2) * 0.64}]
     if {$j % 2 == 0} {
         rect metal1 [expr {$x - 0.115}] 4.8 [expr {$x + 0.115}] [expr {$my - 2.6}]
     } else {
         cut via1 [expr {$x - 0.13}] [expr {$my - 1.3}] [expr {$x + 0.13}] [expr {$my + 0.1}] 0
     }
 }
-rect metal1 5.8 0.5 148.0 5.04
-rect mcon [expr {$mx - 45.0}] 4.785 [expr {$mx + 45.0}] 4.955
+# The bus steps down under the replica, whose longer finger reaches lower
+rect metal1 5.8 0.5 148.0 4.44
+rect metal1 9.2 0.5 148.0 5.04
+rect mcon [expr {$mx - $half_row - 0.5}] 4.785 [expr {$mx + $half_row + 0.5}] 4.955
 cut via1 6.0 0.8 147.8 4.1
 rect metal2 5.8 0.5 148.0 4.4
 
-# drains on a metal2 strap low over the row, away from the gate bus
-rect metal2 [expr {$mx - 45.0}] [expr {$my - 1.4}] [expr {$mx + 45.0}] [expr {$my + 0.2}]
+# drains on a metal2 strap low over the row, away from the gate bus, and on
+# to the cascode
+set cx 101.0
+rect metal2 [expr {$mx - $half_row - 0.2}] [expr {$my - 1.4}] [expr {$cx + 0.8}] [expr {$my + 0.2}]
 
 # gate strap and gate bus
 set gate_y0 [expr {$my + 2.5}]
 set gate_y1 [expr {$my + 5.4}]
-rect metal1 [expr {$mx - 44.95}] [expr {$my + 2.505}] [expr {$mx + 44.95}] [expr {$my + 2.965}]
-cut via1 [expr {$mx - 44.8}] [expr {$my + 2.56}] [expr {$mx + 44.8}] [expr {$my + 2.91}] 0
-rect metal2 11.6 $gate_y0 [expr {$mx + 45.0}] $gate_y1
+rect metal1 [expr {$mx - $half_row - 0.15}] [expr {$my + 2.505}] [expr {$mx + $half_row + 0.15}] [expr {$my + 2.965}]
+cut via1 [expr {$mx - $half_row}] [expr {$my + 2.56}] [expr {$mx + $half_row}] [expr {$my + 2.91}] 0
+rect metal2 11.6 $gate_y0 [expr {$mx + $half_row + 0.2}] $gate_y1
 
 # ------------------------------------------------------------------------------
 # Series resistor beside the gate and input capacitor
@@ -104,49 +112,49 @@ rect metal4 [expr {$mx - $half_w}] [expr {$r1_y + $pad_in}] [expr {$mx + $half_w
 # Cascode and load
 # ------------------------------------------------------------------------------
 
-set cx 101.0
 set cy 19.0
 place $cascode $cx $cy
 
 # sources and drains on straps at opposite ends, to keep RFOUT off the middle node
-foreach j {0 1 2 3 4 5 6 7 8 9 10} {
-    set x [expr {$cx + ($j - 5) * 0.54}]
+foreach j {0 1 2 3 4 5 6} {
+    set x [expr {$cx + ($j - 3) * 0.54}]
     if {$j % 2 == 0} {
         cut via1 [expr {$x - 0.13}] [expr {$cy - 2.4}] [expr {$x + 0.13}] [expr {$cy - 1.4}] 0
     } else {
         cut via1 [expr {$x - 0.13}] [expr {$cy + 1.4}] [expr {$x + 0.13}] [expr {$cy + 2.4}] 0
     }
 }
-rect metal2 [expr {$cx - 3.0}] [expr {$cy - 2.5}] [expr {$cx + 3.0}] [expr {$cy - 1.3}]
-cut via2 [expr {$cx - 2.8}] [expr {$cy - 2.4}] [expr {$cx + 2.8}] [expr {$cy - 1.4}] 0
-rect metal3 [expr {$cx - 3.0}] [expr {$cy - 2.5}] [expr {$cx + 3.0}] [expr {$cy - 1.3}]
+rect metal2 [expr {$cx - 1.9}] [expr {$cy - 2.5}] [expr {$cx + 1.9}] [expr {$cy - 1.3}]
+cut via2 [expr {$cx - 1.7}] [expr {$cy - 2.4}] [expr {$cx + 1.7}] [expr {$cy - 1.4}] 0
+rect metal3 [expr {$cx - 1.9}] [expr {$cy - 2.5}] [expr {$cx + 1.9}] [expr {$cy - 1.3}]
 rect metal3 [expr {$cx - 0.8}] [expr {$my - 1.4}] [expr {$cx + 0.8}] [expr {$cy - 1.3}]
 cut via2 [expr {$cx - 0.6}] [expr {$my - 1.2}] [expr {$cx + 0.6}] [expr {$my + 0.0}] 0
 
-# body ring to the input device's ring
-rect locali [expr {$cx - 3.3}] [expr {$my + 3.1}] [expr {$cx - 2.3}] [expr {$cy - 3.2}]
+# body ring down to the VSS bus
+rect locali [expr {$cx - 2.275}] 4.785 [expr {$cx - 1.975}] [expr {$cy - 3.2}]
+rect mcon [expr {$cx - 2.21}] 4.785 [expr {$cx - 2.04}] 4.955
 
 # gate contacts alternate ends at this length, so both straps are joined
-rect metal1 [expr {$cx - 2.9}] [expr {$cy - 3.12}] [expr {$cx + 4.8}] [expr {$cy - 2.66}]
-rect metal1 [expr {$cx - 2.9}] [expr {$cy + 2.66}] [expr {$cx + 4.0}] [expr {$cy + 3.12}]
-rect metal1 [expr {$cx + 3.6}] [expr {$cy - 3.12}] [expr {$cx + 4.0}] [expr {$cy + 3.12}]
-cut via1 [expr {$cx + 4.2}] [expr {$cy - 3.02}] [expr {$cx + 4.46}] [expr {$cy - 2.76}]
+rect metal1 [expr {$cx - 1.6}] [expr {$cy - 3.12}] [expr {$cx + 3.7}] [expr {$cy - 2.66}]
+rect metal1 [expr {$cx - 1.6}] [expr {$cy + 2.66}] [expr {$cx + 2.9}] [expr {$cy + 3.12}]
+rect metal1 [expr {$cx + 2.5}] [expr {$cy - 3.12}] [expr {$cx + 2.9}] [expr {$cy + 3.12}]
+cut via1 [expr {$cx + 3.1}] [expr {$cy - 3.02}] [expr {$cx + 3.36}] [expr {$cy - 2.76}]
 set casc_y0 [expr {$cy - 3.1}]
 set casc_y1 [expr {$cy - 2.6}]
-rect metal2 [expr {$cx + 4.0}] $casc_y0 132.0 $casc_y1
+rect metal2 [expr {$cx + 2.9}] $casc_y0 132.0 $casc_y1
 
 # drains up to the load
 set ry 33.0
 place $load_res $cx $ry
-rect metal2 [expr {$cx - 3.0}] [expr {$cy + 1.3}] [expr {$cx + 3.0}] [expr {$cy + 2.5}]
-rect metal2 [expr {$cx - 1.3}] [expr {$cy + 2.5}] [expr {$cx + 1.3}] [expr {$ry - 8.2}]
-cut via1 [expr {$cx - 1.1}] [expr {$ry - 9.8}] [expr {$cx + 1.1}] [expr {$ry - 8.4}] 0
+rect metal2 [expr {$cx - 1.9}] [expr {$cy + 1.3}] [expr {$cx + 1.9}] [expr {$cy + 2.5}]
+rect metal2 [expr {$cx - 1.3}] [expr {$cy + 2.5}] [expr {$cx + 1.3}] [expr {$ry - 6.7}]
+cut via1 [expr {$cx - 1.1}] [expr {$ry - 8.3}] [expr {$cx + 1.1}] [expr {$ry - 6.9}] 0
 set rfout_pin [list [expr {$cx - 1.3}] [expr {$cy + 3.5}] [expr {$cx + 1.3}] [expr {$cy + 4.5}]]
 
 # load to the VDDA bus
 set vdda_y0 44.0
 set vdda_y1 45.5
-rect metal1 [expr {$cx - 1.4}] [expr {$ry + 7.975}] [expr {$cx + 1.4}] $vdda_y1
+rect metal1 [expr {$cx - 1.4}] [expr {$ry + 6.475}] [expr {$cx + 1.4}] $vdda_y1
 cut via1 [expr {$cx - 1.2}] [expr {$vdda_y0 + 0.2}] [expr {$cx + 1.2}] [expr {$vdda_y1 - 0.2}] 0
 rect metal2 [expr {$cx - 1.5}] $vdda_y0 134.6 $vdda_y1
 
@@ -157,8 +165,8 @@ rect metal2 [expr {$cx - 1.5}] $vdda_y0 134.6 $vdda_y1
 set dy 32.0
 set upper {108.0 109.4 110.8 112.2 113.6 115.0 116.4}
 set lower {117.8 119.2 120.6 122.0 123.4 124.8 126.2 127.6 129.0 130.4}
-lassign [chain $upper_res $upper $dy 20] upper_bottom upper_top
-lassign [chain $lower_res $lower $dy 18] lower_bottom lower_top
+lassign [chain $upper_res $upper $dy 19] upper_bottom upper_top
+lassign [chain $lower_res $lower $dy 19] lower_bottom lower_top
 
 # upper chain from VDDA at the top, seven segments
 foreach {a b} [lrange $upper 0 1] {link $a $b $upper_bottom}
@@ -201,17 +209,19 @@ stack 129.87 2.5 metal2 metal4
 # Replica bias
 # ------------------------------------------------------------------------------
 
+# The replica's finger is 0.6 um longer, so it sits 0.3 um lower to keep its
+# gate contact in line with the input row's.
 set bx 8.0
-place $replica $bx $my
-foreach j {0 1 2 3} {
-    set x [expr {$bx + ($j - 1.5) * 0.64}]
+place $replica $bx [expr {$my - 0.3}]
+foreach j {0 1} {
+    set x [expr {$bx + ($j - 0.5) * 0.64}]
     if {$j % 2 == 0} {
-        rect metal1 [expr {$x - 0.115}] 4.8 [expr {$x + 0.115}] [expr {$my - 2.6}]
+        rect metal1 [expr {$x - 0.115}] 4.3 [expr {$x + 0.115}] [expr {$my - 2.6}]
     } else {
         rect metal1 [expr {$x - 0.115}] [expr {$my + 2.2}] [expr {$x + 0.115}] [expr {$my + 2.6}]
     }
 }
-rect mcon [expr {$bx - 1.4}] 4.785 [expr {$bx + 1.4}] 4.955
+rect mcon [expr {$bx - 0.8}] 4.185 [expr {$bx + 0.8}] 4.355
 rect metal1 [expr {$bx - 1.1}] [expr {$my + 2.505}] [expr {$bx + 1.075}] [expr {$my + 2.965}]
 
 # bias resistor from the gate bus up, back down to the replica

@@ -28,8 +28,8 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 280 -350 0 0 {name=l1 lab=VSS}
-T {23.9 ohm, 1.4 times Rmin with 2 nH of} 390 -400 0 0 0.2 0.2 {}
-T {ground return at fast_cold; its value} 390 -385 0 0 0.2 0.2 {}
+T {23.9 ohm, 1.8 times Rmin with 2 nH of} 390 -400 0 0 0.2 0.2 {}
+T {ground return at slow_cold; its value} 390 -385 0 0 0.2 0.2 {}
 T {follows the ground return, not the core} 390 -370 0 0 0.2 0.2 {}
 N 60 -280 160 -280 {lab=RFIN}
 N 160 -280 160 -320 {lab=RFIN}
@@ -60,8 +60,8 @@ N 420 -160 540 -160 {lab=IBLNA}
 N 540 -160 600 -160 {lab=IBLNA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -130 0 0 {name=M0
 L=0.35
-W=15
-nf=3
+W=5.6
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -76,13 +76,14 @@ N 560 -130 540 -130 {lab=IBLNA}
 N 540 -130 540 -160 {lab=IBLNA}
 C {devices/lab_pin.sym} 600 -130 0 1 {name=l5 lab=VSS}
 C {devices/lab_pin.sym} 600 -100 0 1 {name=l6 lab=VSS}
-T {replica of M1, 1:46.7 in 5 um fingers} 720 -140 0 0 0.2 0.2 {}
+T {replica of M1, one 5.6 um finger} 720 -140 0 0 0.2 0.2 {}
+T {against 70 of 5 um, 550 uA at tt} 720 -125 0 0 0.2 0.2 {}
 
 T {Cascode stage} 700 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=M1
 L=0.35
-W=700
-nf=140
+W=350
+nf=70
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -95,12 +96,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 -300 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 720 -270 0 1 {name=l8 lab=VSS}
-T {425 uA near weak inversion, gm 9.4 mS} 840 -310 0 0 0.2 0.2 {}
-T {its gate capacitance gives the match its reactance} 840 -295 0 0 0.2 0.2 {}
+T {550 uA, gm 10.7 mS, 0.56 pF of gate} 840 -310 0 0 0.2 0.2 {}
+T {half the old width raises the match's Q and the gain} 840 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -400 0 0 {name=M2
 L=0.25
-W=50
-nf=10
+W=30
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -113,17 +114,18 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 -400 0 1 {name=l9 lab=VSS}
 T {small, its drain capacitance limits the gain at 915 MHz} 840 -405 0 0 0.2 0.2 {}
+T {and a smaller gm2 lowers Rmin at 2 nH} 840 -390 0 0 0.2 0.2 {}
 N 720 -370 720 -350 {lab=middle}
 N 720 -350 720 -330 {lab=middle}
 C {devices/lab_wire.sym} 720 -350 0 1 {name=l10 lab=middle}
 C {sky130_fd_pr/res_high_po_2p85.sym} 720 -520 0 0 {name=R3
-L=16
+L=13
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 720 -550 0 1 {name=l11 lab=VDDA}
 C {devices/lab_pin.sym} 700 -520 0 0 {name=l12 lab=VSS}
-T {1.9 kohm, RFOUT near 0.95 V keeps} 840 -530 0 0 0.2 0.2 {}
+T {1.6 kohm, RFOUT near 0.9 V keeps} 840 -530 0 0 0.2 0.2 {}
 T {the cascode saturated at 1.7 V} 840 -515 0 0 0.2 0.2 {}
 N 720 -490 720 -450 {lab=RFOUT}
 N 720 -450 720 -430 {lab=RFOUT}
@@ -131,21 +133,21 @@ N 720 -450 960 -450 {lab=RFOUT}
 
 T {Cascode gate} 420 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 -640 0 0 {name=R4
-L=140
+L=133
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 480 -670 0 1 {name=l13 lab=VDDA}
 C {devices/lab_pin.sym} 460 -640 0 0 {name=l14 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 -520 0 0 {name=R5
-L=180
+L=190
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 480 -490 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 460 -520 0 0 {name=l16 lab=VSS}
-T {0.56 VDDA, M1 drain near 0.3 V} 260 -600 0 0 0.2 0.2 {}
-T {and M2 Vds 0.64 V at 1.7 V} 260 -585 0 0 0.2 0.2 {}
+T {0.59 VDDA, M1 drain near 0.2 V at slow_cold} 260 -600 0 0 0.2 0.2 {}
+T {and M2 Vds 0.46 V at slow_hot} 260 -585 0 0 0.2 0.2 {}
 N 480 -610 480 -580 {lab=cascode}
 N 480 -580 480 -550 {lab=cascode}
 N 480 -580 580 -580 {lab=cascode}
