@@ -146,7 +146,7 @@ VONA   on_a 0 PWL(0 0 0.1u 0 0.11u 1 0.9u 1 0.91u 0)
 VONB   on_b 0 PWL(0 0 1.5u 0 1.51u 1 2.1u 1)
 BRF    carrier 0 V = (v(level_a)*v(on_a) + v(level_b)*v(on_b)) * sin(2*pi*915e6*time)
 VAC    source carrier dc @HALF@ ac 1
-RSRC   source rfout 1.9k
+RSRC   source rfout 1.6k
 XDET   vdda 0 rfout envp envn ibdet bw_envdet
 .option reltol=1e-5
 .control
@@ -228,7 +228,7 @@ proc fit::baseband {bench} {
 VDD    vdda 0 {vdd}
 XBIAS  vdda 0 0 ibdet ibbb ibcmp itrim biasok bw_bias
 VRF    source 0 @HALF@
-RSRC   source rfout 1.9k
+RSRC   source rfout 1.6k
 XDET   vdda 0 rfout envp_det envn ibdet bw_envdet
 VX     envp envp_det PWL(0 0 200n 0 210n 2m 1200n 2m 1210n 0 2200n 0 2400n -4m 22.4u 200m)
 XBB    vdda 0 envp envn bbp bbn ibbb bw_bbamp

@@ -34,22 +34,29 @@ set gain [dict get $parameters gain]
 # The chain at its operating point with the carrier off, code 16, SEARCH
 # low and THREN high. ngspice has no periodic noise, so RF noise that the
 # carrier would fold down is not in it. KLU gives wrong .noise results
-# here, so this deck asks for Sparse.
+# here, so this deck asks for Sparse. The devices are ranked over the
+# records' band, because the floor above 10 MHz, which the records leave
+# out, would rank them otherwise. The spectrum comes from the wider run.
 set spectrum [file join $fit::folder noise_spectrum.txt]
-set deck "[fit::chain][string map [list @SPECTRUM@ $spectrum] {
+set deck "[fit::chain][string map [list @SPECTRUM@ $spectrum @LOW@ $f_low @HIGH@ $f_high] {
 VANT   carrier 0 dc 0 ac 1
 .option sparse
 .control
-noise v(xafe.bbp, xafe.bbn) VANT dec 10 1k 100meg 1
-setplot noise1
-wrdata @SPECTRUM@ onoise_spectrum
+noise v(xafe.bbp, xafe.bbn) VANT dec 20 @LOW@ @HIGH@ 1
 setplot noise2
 print all
 let total = onoise_total
 echo "noise_total = $&total"
+noise v(xafe.bbp, xafe.bbn) VANT dec 10 1k 100meg
+setplot noise3
+wrdata @SPECTRUM@ onoise_spectrum
+setplot noise4
+let wide = onoise_total
+echo "noise_wide = $&wide"
 .endc
 }]"
-fit::run sens noise "chain noise at the comparator input" $deck noise_total
+set figures [fit::run sens noise "chain noise at the comparator input" $deck {noise_total noise_wide}]
+set wide [dict get $figures noise_wide]
 set channel [open [file join $fit::folder noise.log]]
 set log [read $channel]
 close $channel
@@ -84,15 +91,15 @@ set sigma [expr {$sigma_cmp/$gain}]
 set threshold [expr {[dict get $parameters threshold]/$gain}]
 set margin [envelope::margin $threshold $residual_aim $sigma]
 
-puts [format "noise at the comparator input: %.3g mV rms from 1 kHz to 100 MHz (.noise), %.3g mV rms over the records' band, %.0f kHz to %.0f MHz" \
-    [expr {$total*1e3}] [expr {$sigma_cmp*1e3}] [expr {$f_low/1e3}] [expr {$f_high/1e6}]]
+puts [format "noise at the comparator input: %.3g mV rms from 1 kHz to 100 MHz (.noise), %.3g mV rms over the records' band, %.1f kHz to %.0f MHz, whose devices are ranked below" \
+    [expr {$wide*1e3}] [expr {$sigma_cmp*1e3}] [expr {$f_low/1e3}] [expr {$f_high/1e6}]]
 foreach pair $shares {
     lassign $pair device share
     if {$share > 0.1} {
         puts [format "contributor %-32s %5.1f %% of the noise power" $device [expr {$share*100}]]
     }
 }
-puts [format "noise_cmp_total_mv = %.4g" [expr {$total*1e3}]]
+puts [format "noise_cmp_total_mv = %.4g" [expr {$wide*1e3}]]
 puts [format "noise_cmp_mv = %.4g" [expr {$sigma_cmp*1e3}]]
 puts [format "sigma_envp_uv = %.4g" [expr {$sigma*1e6}]]
 puts [format "threshold_envp_uv = %.4g" [expr {$threshold*1e6}]]
