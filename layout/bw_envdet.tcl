@@ -15,8 +15,10 @@ open_cell
 # Devices
 # ------------------------------------------------------------------------------
 
-# Each follower half is W 20 nf 2, with one dummy finger at each end
-set follower [device $follower_model {w 10 l 0.5 nf 4 guard 1}]
+# Each follower half is W 30 nf 4, with one dummy finger at each end. Four
+# 7.5 um fingers rather than three of 10 um keep a source column at both
+# ends of the row, so that the dummies short to the source.
+set follower [device $follower_model {w 7.5 l 0.5 nf 6 guard 1}]
 set bias_pfet [device sky130_fd_pr__pfet_01v8_lvt {w 8 l 1 nf 8 guard 1}]
 set mirror_in   [device sky130_fd_pr__nfet_01v8 {w 4 l 12 nf 1 guard 1}]
 set mirror_bias [device sky130_fd_pr__nfet_01v8 {w 2 l 12 nf 1 guard 1}]
@@ -36,6 +38,9 @@ set qy 70.0
 set px 4.6
 set py 7.0
 set pitch 0.79
+
+# Gate contact rows, 0.16 um beyond the ends of the fingers
+set gate_row 3.91
 
 # Vertical metal3 lines in the gap between the pocket columns
 set line(signal)  48.95
@@ -61,19 +66,19 @@ proc line_via3 {net y} {
 
 # One pocket with source and body on the lower strap and drain on VDDA
 proc pocket {cx cy} {
-    global follower pitch
+    global follower pitch gate_row
     place $follower $cx $cy
 
     # body ring to the outer source columns
-    rect locali [expr {$cx - 2.235}] [expr {$cy - 1.0}] [expr {$cx - 1.495}] [expr {$cy + 1.0}]
-    rect locali [expr {$cx + 1.495}] [expr {$cy - 1.0}] [expr {$cx + 2.235}] [expr {$cy + 1.0}]
+    rect locali [expr {$cx - 3.025}] [expr {$cy - 1.0}] [expr {$cx - 2.285}] [expr {$cy + 1.0}]
+    rect locali [expr {$cx + 2.285}] [expr {$cy - 1.0}] [expr {$cx + 3.025}] [expr {$cy + 1.0}]
 
     # source strap below, drain strap above
     rect metal2 [expr {$cx - 2.6}] [expr {$cy - 3.7}] [expr {$cx + 2.6}] [expr {$cy - 0.9}]
     rect metal2 [expr {$cx - 2.6}] [expr {$cy + 0.9}] [expr {$cx + 2.6}] [expr {$cy + 3.7}]
-    foreach column {0 1 2 3 4} {
-        set x [expr {$cx + ($column - 2) * $pitch}]
-        if {$column == 2} {
+    foreach column {0 1 2 3 4 5 6} {
+        set x [expr {$cx + ($column - 3) * $pitch}]
+        if {$column == 2 || $column == 4} {
             cut via1 [expr {$x - 0.13}] [expr {$cy + 1.0}] [expr {$x + 0.13}] [expr {$cy + 3.6}] 0
         } else {
             cut via1 [expr {$x - 0.13}] [expr {$cy - 3.6}] [expr {$x + 0.13}] [expr {$cy - 1.0}] 0
@@ -81,16 +86,18 @@ proc pocket {cx cy} {
     }
 
     # active gates, strapped at both ends
-    rect metal1 [expr {$cx - 0.625}] [expr {$cy + 5.16}] [expr {$cx + 0.625}] [expr {$cy + 5.62}]
-    rect metal1 [expr {$cx - 0.625}] [expr {$cy - 5.39}] [expr {$cx + 0.625}] [expr {$cy - 5.16}]
-    cut via1 [expr {$cx - 0.45}] [expr {$cy + 5.2}] [expr {$cx + 0.45}] [expr {$cy + 5.58}]
+    set y0 [expr {$cy + $gate_row}]
+    set y1 [expr {$cy - $gate_row}]
+    rect metal1 [expr {$cx - 1.415}] $y0 [expr {$cx + 1.415}] [expr {$y0 + 0.46}]
+    rect metal1 [expr {$cx - 1.415}] [expr {$y1 - 0.23}] [expr {$cx + 1.415}] $y1
+    cut via1 [expr {$cx - 1.2}] [expr {$y0 + 0.04}] [expr {$cx + 1.2}] [expr {$y0 + 0.42}]
 
     # dummy gates to the source strap
-    foreach finger {0 3} {
-        set x [expr {$cx + ($finger - 1.5) * $pitch}]
-        rect metal1 [expr {$x - 0.23}] [expr {$cy - 5.62}] [expr {$x + 0.23}] [expr {$cy - 5.16}]
-        cut via1 [expr {$x - 0.13}] [expr {$cy - 5.58}] [expr {$x + 0.13}] [expr {$cy - 5.2}] 0
-        rect metal2 [expr {$x - 0.13}] [expr {$cy - 5.58}] [expr {$x + 0.13}] [expr {$cy - 3.6}]
+    foreach finger {0 5} {
+        set x [expr {$cx + ($finger - 2.5) * $pitch}]
+        rect metal1 [expr {$x - 0.23}] [expr {$y1 - 0.46}] [expr {$x + 0.23}] $y1
+        cut via1 [expr {$x - 0.13}] [expr {$y1 - 0.42}] [expr {$x + 0.13}] [expr {$y1 - 0.04}] 0
+        rect metal2 [expr {$x - 0.13}] [expr {$y1 - 0.42}] [expr {$x + 0.13}] [expr {$cy - 3.6}]
     }
 }
 
@@ -139,16 +146,18 @@ rect metal2 [expr {$line(ENVP) - 0.2}] [expr {$bottom - 3.7}] [expr {$right - 2.
 line_via2 ENVP [expr {$bottom - 3.6}] [expr {$bottom - 2.8}]
 
 # gates into the gap
-rect metal2 [expr {$left - 1.26}] [expr {$top + 5.14}] [expr {$line(signal) + 0.2}] [expr {$top + 5.64}]
-line_via2 signal [expr {$top + 5.2}] [expr {$top + 5.58}]
-rect metal2 [expr {$line(replica) - 0.2}] [expr {$top + 5.14}] [expr {$right + 1.26}] [expr {$top + 5.64}]
-line_via2 replica [expr {$top + 5.2}] [expr {$top + 5.58}]
-rect metal2 [expr {$left - 1.26}] [expr {$bottom + 5.14}] [expr {$line(replica) + 0.2}] [expr {$bottom + 5.64}]
-line_via2 replica [expr {$bottom + 5.2}] [expr {$bottom + 5.58}]
-rect metal2 [expr {$right - 1.26}] [expr {$bottom + 5.14}] [expr {$right + 1.26}] [expr {$bottom + 5.64}]
-rect metal2 [expr {$right - 1.26}] [expr {$bottom + 5.14}] [expr {$right - 0.76}] [expr {$bottom + 6.44}]
-rect metal2 [expr {$line(signal) - 0.2}] [expr {$bottom + 5.94}] [expr {$right - 0.76}] [expr {$bottom + 6.44}]
-line_via2 signal [expr {$bottom + 6.0}] [expr {$bottom + 6.38}]
+set gt [expr {$top + $gate_row}]
+set gb [expr {$bottom + $gate_row}]
+rect metal2 [expr {$left - 1.26}] [expr {$gt - 0.02}] [expr {$line(signal) + 0.2}] [expr {$gt + 0.48}]
+line_via2 signal [expr {$gt + 0.04}] [expr {$gt + 0.42}]
+rect metal2 [expr {$line(replica) - 0.2}] [expr {$gt - 0.02}] [expr {$right + 1.26}] [expr {$gt + 0.48}]
+line_via2 replica [expr {$gt + 0.04}] [expr {$gt + 0.42}]
+rect metal2 [expr {$left - 1.26}] [expr {$gb - 0.02}] [expr {$line(replica) + 0.2}] [expr {$gb + 0.48}]
+line_via2 replica [expr {$gb + 0.04}] [expr {$gb + 0.42}]
+rect metal2 [expr {$right - 1.26}] [expr {$gb - 0.02}] [expr {$right + 1.26}] [expr {$gb + 0.48}]
+rect metal2 [expr {$right - 1.26}] [expr {$gb - 0.02}] [expr {$right - 0.76}] [expr {$gb + 1.28}]
+rect metal2 [expr {$line(signal) - 0.2}] [expr {$gb + 0.78}] [expr {$right - 0.76}] [expr {$gb + 1.28}]
+line_via2 signal [expr {$gb + 0.84}] [expr {$gb + 1.22}]
 
 # ------------------------------------------------------------------------------
 # Gate bias
@@ -322,8 +331,8 @@ place $filter_cap   82.0 24.0
 place $bias_cap     78.0 48.0
 
 # signal and replica across on metal4
-line_rect signal  [expr {$res_y + 5.1}] [expr {$top + 5.7}]
-line_rect replica [expr {$res_y + 5.1}] [expr {$top + 5.7}]
+line_rect signal  [expr {$res_y + 5.1}] [expr {$gt + 0.54}]
+line_rect replica [expr {$res_y + 5.1}] [expr {$gt + 0.54}]
 rect metal4 33.4 79.5 [expr {$line(signal) + 0.2}] 80.5
 line_via3 signal 80.0
 rect metal4 [expr {$line(replica) - 0.2}] 79.5 66.6 80.5

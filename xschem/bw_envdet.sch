@@ -20,8 +20,8 @@ T {Input coupling} 120 -800 0 0 0.4 0.4 {}
 N 60 -740 160 -740 {lab=RFOUT}
 N 160 -740 160 -710 {lab=RFOUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -680 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-T {1.37 pF, 17 times the} 40 -620 0 0 0.2 0.2 {}
-T {follower gate, loses 0.6 dB} 40 -605 0 0 0.2 0.2 {}
+T {1.37 pF, 11 times the} 40 -620 0 0 0.2 0.2 {}
+T {follower gate, loses 0.9 dB} 40 -605 0 0 0.2 0.2 {}
 N 160 -650 160 -330 {lab=signal}
 N 160 -330 360 -330 {lab=signal}
 N 360 -330 640 -330 {lab=signal}
@@ -92,8 +92,8 @@ T {gate at AC ground} 400 -485 0 0 0.2 0.2 {}
 T {Followers and tails} 640 -800 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -620 0 0 {name=M7
 L=0.5
-W=40
-nf=4
+W=60
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -132,8 +132,8 @@ C {devices/lab_pin.sym} 680 -440 0 1 {name=l11 lab=VSS}
 T {matched to M3} 720 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -330 0 0 {name=M6
 L=0.5
-W=40
-nf=4
+W=60
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -145,9 +145,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 680 -360 0 1 {name=l12 lab=VDDA}
-T {nfet_01v8 for its lower Vth mismatch, 20 um2 for 0.75 mV sigma:} 880 -410 0 0 0.2 0.2 {}
-T {the gate is most of RFOUT's load, so half of 80 um doubles the envelope} 880 -395 0 0 0.2 0.2 {}
-T {W/L 80 for weak inversion} 880 -380 0 0 0.2 0.2 {}
+T {nfet_01v8 for its lower Vth mismatch, 30 um2 for 0.61 mV sigma:} 880 -410 0 0 0.2 0.2 {}
+T {the gate is most of RFOUT's load, so W 60 costs 1.2 dB of front gain against W 40} 880 -395 0 0 0.2 0.2 {}
+T {W/L 120 for weak inversion, and a longer gate of the same area loads RFOUT no less} 880 -380 0 0 0.2 0.2 {}
 T {body on source in deep n-well, so the law is n UT ln I0} 880 -365 0 0 0.2 0.2 {}
 N 680 -330 720 -330 {lab=ENVP}
 N 720 -330 720 -270 {lab=ENVP}
