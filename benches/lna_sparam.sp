@@ -15,8 +15,8 @@ LGND    vss     0       1n
 * ------------------------------------------------------------------------------
 XLNA    vdda vss rfin rfout iblna vss bw_lna
 
-* The extracted detector's input at 915 MHz and tt, 121 fF
-CDET    rfout   0       121f
+* The extracted detector's input at 915 MHz and tt, 158 fF
+CDET    rfout   0       158f
 
 .include $ROOT/benches/sparam_ports.spice
 
