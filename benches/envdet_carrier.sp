@@ -13,7 +13,7 @@ IDET    vdda    ibdet   4u
 * Carrier
 * ------------------------------------------------------------------------------
 * The RF stage drives RFOUT through its 1.6 kohm load at 0.9 V. An open
-* circuit peak of 75 mV gives about 48 mV at RFOUT at tt, the detector input
+* circuit peak of 75 mV gives about 41 mV at RFOUT at tt, the detector input
 * at -45 dBm in the signal level budget. The carrier starts at t_on.
 .param t_on   = 2u
 .param t_stop = 3.5u
