@@ -57,7 +57,7 @@ N 720 -600 720 -680 {lab=IBCMP}
 N 720 -680 740 -680 {lab=IBCMP}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -680 0 0 {name=MNTA
 L=16
-W=16
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -71,10 +71,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 -680 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 520 -650 0 1 {name=l4 lab=VSS}
-T {one 5 uA sink a side, copies of the diode} 440 -580 0 0 0.2 0.2 {}
+T {3 uA sinks, the trim units add about 2 uA a side} 440 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 -680 0 0 {name=MNTB
 L=16
-W=16
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -90,28 +90,19 @@ C {devices/lab_pin.sym} 780 -680 0 1 {name=l5 lab=VSS}
 C {devices/lab_pin.sym} 780 -650 0 1 {name=l6 lab=VSS}
 
 T {Trim current} 40 -300 0 0 0.4 0.4 {}
-N 60 -210 260 -210 {lab=ITRIM}
-N 260 -210 320 -210 {lab=ITRIM}
-N 260 -210 260 -180 {lab=ITRIM}
-N 260 -180 280 -180 {lab=ITRIM}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -180 0 0 {name=MTD[1:37]
-L=6
-W=0.7
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 -180 0 1 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 320 -150 0 1 {name=l8 lab=VSS}
-T {ITRIM diode of 37 devices of the unit's size,} 420 -215 0 0 0.2 0.2 {}
-T {so each unit carries ITRIM/37 at every corner} 420 -200 0 0 0.2 0.2 {}
+N 60 -210 240 -210 {lab=ITRIM}
+N 240 -210 380 -210 {lab=ITRIM}
+N 240 -390 240 -210 {lab=ITRIM}
+N 240 -390 380 -390 {lab=ITRIM}
+N 380 -390 420 -390 {lab=ITRIM}
+N 380 -390 380 -370 {lab=ITRIM}
+N 420 -390 420 -370 {lab=ITRIM}
+C {bw_trim_unit.sym} 400 -290 0 0 {name=XTD[36:0]}
+C {devices/lab_pin.sym} 320 -310 0 0 {name=l7 lab=VDDA}
+C {devices/lab_pin.sym} 320 -270 0 0 {name=l8 lab=VSS}
+C {devices/lab_pin.sym} 420 -210 0 1 {name=l300 lab=VSS}
+T {ITRIM diode of 37 unit cells, switch on,} 480 -300 0 0 0.2 0.2 {}
+T {so each unit carries ITRIM/37 at every corner} 480 -285 0 0 0.2 0.2 {}
 
 T {Input stage} 440 -1260 0 0 0.4 0.4 {}
 N 60 -800 380 -800 {lab=BBP}
@@ -135,8 +126,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 -800 0 1 {name=l9 lab=VSS}
-T {lvt pair near weak inversion, 1/gm near 8 kohm,} 100 -960 0 0 0.2 0.2 {}
-T {sinks stay saturated at 0.85 V common mode} 100 -945 0 0 0.2 0.2 {}
+T {lvt pair near weak inversion, its gm drops out} 100 -960 0 0 0.2 0.2 {}
+T {of the step, sinks stay saturated at 1.07 V} 100 -945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 -800 0 0 {name=M2
 L=2
 W=40
@@ -158,15 +149,23 @@ N 520 -740 520 -710 {lab=sa}
 N 520 -740 570 -740 {lab=sa}
 N 570 -740 620 -740 {lab=sa}
 C {devices/lab_wire.sym} 570 -740 0 0 {name=l11 lab=sa}
-C {sky130_fd_pr/res_high_po_0p35.sym} 650 -740 3 0 {name=RD
-L=100
+C {sky130_fd_pr/res_high_po_0p35.sym} 650 -740 3 0 {name=RDA
+L=58
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 650 -720 0 0 {name=l12 lab=VSS}
-T {degeneration RD sets gm,} 540 -1025 0 0 0.2 0.2 {}
-T {so the step is a resistor} 540 -1010 0 0 0.2 0.2 {}
-T {ratio, with no DC drop} 540 -995 0 0 0.2 0.2 {}
+N 620 -740 620 -690 {lab=sa}
+N 680 -740 680 -690 {lab=sb}
+C {sky130_fd_pr/res_high_po_0p35.sym} 650 -690 3 0 {name=RDB
+L=58
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 650 -670 0 0 {name=l301 lab=VSS}
+T {the trim units steer into the} 540 -1025 0 0 0.2 0.2 {}
+T {sources, so a step is one unit} 540 -1010 0 0 0.2 0.2 {}
+T {through RDA and RDB: 4.3 mV} 540 -995 0 0 0.2 0.2 {}
 N 680 -740 730 -740 {lab=sb}
 N 730 -740 780 -740 {lab=sb}
 C {devices/lab_wire.sym} 730 -740 0 0 {name=l13 lab=sb}
@@ -1057,46 +1056,46 @@ N 520 1680 520 1800 {lab=thren_n}
 N 520 1680 540 1680 {lab=thren_n}
 
 T {Trim unit groups} 560 -60 0 0 0.4 0.4 {}
-T {A high bit steers its group from la to lb.} 560 -20 0 0 0.2 0.2 {}
+T {A high bit steers its group from sa to sb.} 560 -20 0 0 0.2 0.2 {}
 C {bw_trim_unit.sym} 620 100 0 0 {name=XTRIM4[15:0]}
-C {devices/lab_pin.sym} 600 20 0 0 {name=l201 lab=lb}
-C {devices/lab_pin.sym} 640 20 0 1 {name=l202 lab=la}
+C {devices/lab_pin.sym} 600 20 0 0 {name=l201 lab=sb}
+C {devices/lab_pin.sym} 640 20 0 1 {name=l202 lab=sa}
 C {devices/lab_pin.sym} 600 180 0 0 {name=l203 lab=ITRIM}
 C {devices/lab_pin.sym} 640 180 0 1 {name=l204 lab=VSS}
 T {TRIM4 group, 16 units} 720 100 0 0 0.2 0.2 {}
 C {bw_trim_unit.sym} 620 360 0 0 {name=XTRIM3[7:0]}
-C {devices/lab_pin.sym} 600 280 0 0 {name=l205 lab=lb}
-C {devices/lab_pin.sym} 640 280 0 1 {name=l206 lab=la}
+C {devices/lab_pin.sym} 600 280 0 0 {name=l205 lab=sb}
+C {devices/lab_pin.sym} 640 280 0 1 {name=l206 lab=sa}
 C {devices/lab_pin.sym} 600 440 0 0 {name=l207 lab=ITRIM}
 C {devices/lab_pin.sym} 640 440 0 1 {name=l208 lab=VSS}
 T {TRIM3 group, 8 units} 720 360 0 0 0.2 0.2 {}
 C {bw_trim_unit.sym} 620 620 0 0 {name=XTRIM2[3:0]}
-C {devices/lab_pin.sym} 600 540 0 0 {name=l209 lab=lb}
-C {devices/lab_pin.sym} 640 540 0 1 {name=l210 lab=la}
+C {devices/lab_pin.sym} 600 540 0 0 {name=l209 lab=sb}
+C {devices/lab_pin.sym} 640 540 0 1 {name=l210 lab=sa}
 C {devices/lab_pin.sym} 600 700 0 0 {name=l211 lab=ITRIM}
 C {devices/lab_pin.sym} 640 700 0 1 {name=l212 lab=VSS}
 T {TRIM2 group, 4 units} 720 620 0 0 0.2 0.2 {}
 C {bw_trim_unit.sym} 620 880 0 0 {name=XTRIM1[1:0]}
-C {devices/lab_pin.sym} 600 800 0 0 {name=l213 lab=lb}
-C {devices/lab_pin.sym} 640 800 0 1 {name=l214 lab=la}
+C {devices/lab_pin.sym} 600 800 0 0 {name=l213 lab=sb}
+C {devices/lab_pin.sym} 640 800 0 1 {name=l214 lab=sa}
 C {devices/lab_pin.sym} 600 960 0 0 {name=l215 lab=ITRIM}
 C {devices/lab_pin.sym} 640 960 0 1 {name=l216 lab=VSS}
 T {TRIM1 group, 2 units} 720 880 0 0 0.2 0.2 {}
 C {bw_trim_unit.sym} 620 1140 0 0 {name=XTRIM0}
-C {devices/lab_pin.sym} 600 1060 0 0 {name=l217 lab=lb}
-C {devices/lab_pin.sym} 640 1060 0 1 {name=l218 lab=la}
+C {devices/lab_pin.sym} 600 1060 0 0 {name=l217 lab=sb}
+C {devices/lab_pin.sym} 640 1060 0 1 {name=l218 lab=sa}
 C {devices/lab_pin.sym} 600 1220 0 0 {name=l219 lab=ITRIM}
 C {devices/lab_pin.sym} 640 1220 0 1 {name=l220 lab=VSS}
 T {TRIM0, 1 unit} 720 1140 0 0 0.2 0.2 {}
 C {bw_trim_unit.sym} 620 1400 0 0 {name=XSEARCH}
-C {devices/lab_pin.sym} 600 1320 0 0 {name=l221 lab=la}
+C {devices/lab_pin.sym} 600 1320 0 0 {name=l221 lab=sa}
 C {devices/lab_pin.sym} 640 1320 0 1 {name=l222 lab=VDDA}
 C {devices/lab_pin.sym} 600 1480 0 0 {name=l223 lab=ITRIM}
 C {devices/lab_pin.sym} 640 1480 0 1 {name=l224 lab=VSS}
 T {SEARCH unit, half a step,} 720 1400 0 0 0.2 0.2 {}
 T {dumped to VDDA when low} 720 1415 0 0 0.2 0.2 {}
 C {bw_trim_unit.sym} 620 1660 0 0 {name=XTHREN[2:0]}
-C {devices/lab_pin.sym} 600 1580 0 0 {name=l225 lab=lb}
+C {devices/lab_pin.sym} 600 1580 0 0 {name=l225 lab=sb}
 C {devices/lab_pin.sym} 640 1580 0 1 {name=l226 lab=VDDA}
 C {devices/lab_pin.sym} 600 1740 0 0 {name=l227 lab=ITRIM}
 C {devices/lab_pin.sym} 640 1740 0 1 {name=l228 lab=VSS}
