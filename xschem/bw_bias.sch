@@ -19,7 +19,21 @@ C {devices/opin.sym} 1700 440 0 0 {name=p7 lab=ITRIM}
 C {devices/opin.sym} 1700 -200 0 0 {name=p8 lab=BIASOK}
 
 T {Beta multiplier} 560 -1140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -770 0 1 {name=M1
+C {sky130_fd_pr/nfet_01v8.sym} 600 -770 0 1 {name=M1T[1:2]
+L=6.25
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -690 0 1 {name=M1B[1:2]
 L=6.25
 W=0.5
 nf=1
@@ -34,9 +48,28 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 580 -770 0 0 {name=l1 lab=VSS}
-C {devices/lab_pin.sym} 580 -740 0 0 {name=l2 lab=VSS}
-T {unit, strong inversion at 1 uA} 440 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -770 0 0 {name=M2A,M2B,M2C,M2D
+N 580 -740 580 -720 {}
+C {devices/lab_pin.sym} 580 -690 0 0 {name=l102 lab=VSS}
+C {devices/lab_pin.sym} 580 -660 0 0 {name=l2 lab=VSS}
+N 660 -770 660 -690 {lab=nbias}
+N 620 -690 660 -690 {lab=nbias}
+T {unit: 2 x 2 devices of W 0.5 L 6.25,} 400 -640 0 0 0.2 0.2 {}
+T {strong inversion at 1 uA} 400 -625 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -770 0 0 {name=M2T[1:8]
+L=6.25
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -690 0 0 {name=M2B[1:8]
 L=6.25
 W=0.5
 nf=1
@@ -51,21 +84,25 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -770 0 1 {name=l3 lab=VSS}
-T {K = 4, one unit each} 700 -840 0 0 0.2 0.2 {}
-N 820 -740 820 -710 {lab=degeneration}
-N 820 -710 820 -680 {lab=degeneration}
-C {devices/lab_wire.sym} 820 -710 0 1 {name=l4 lab=degeneration}
-C {sky130_fd_pr/res_high_po_0p35.sym} 820 -650 0 0 {name=R1
+T {K = 4, 8 x 2 devices} 700 -840 0 0 0.2 0.2 {}
+N 820 -740 820 -720 {}
+C {devices/lab_pin.sym} 820 -690 0 1 {name=l103 lab=VSS}
+N 740 -770 740 -690 {lab=nbias}
+N 740 -690 780 -690 {lab=nbias}
+N 820 -660 820 -645 {lab=degeneration}
+N 820 -645 820 -630 {lab=degeneration}
+C {devices/lab_wire.sym} 820 -645 0 1 {name=l4 lab=degeneration}
+C {sky130_fd_pr/res_high_po_0p35.sym} 820 -600 0 0 {name=R1
 L=150
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 800 -650 0 0 {name=l5 lab=VSS}
-C {devices/lab_pin.sym} 820 -620 0 1 {name=l6 lab=VSS}
-T {150 kohm unit, gm = 1/R} 850 -660 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 800 -600 0 0 {name=l5 lab=VSS}
+C {devices/lab_pin.sym} 820 -570 0 1 {name=l6 lab=VSS}
+T {150 kohm unit, gm = 1/R} 850 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -1000 0 1 {name=M3
-L=2
-W=2
+L=8
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -79,10 +116,11 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 580 -1030 0 0 {name=l7 lab=VDDA}
 C {devices/lab_pin.sym} 580 -1000 0 0 {name=l8 lab=VDDA}
-T {unit PMOS, 1 uA} 480 -960 0 0 0.2 0.2 {}
+T {unit PMOS W 8 L 8, 1 uA: mismatch} 420 -960 0 0 0.2 0.2 {}
+T {here moves the core 3 times over} 420 -945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -1000 0 0 {name=M4
-L=2
-W=2
+L=8
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -112,14 +150,24 @@ N 620 -880 660 -880 {lab=nbias}
 C {devices/lab_wire.sym} 620 -880 0 0 {name=l12 lab=nbias}
 N 660 -880 660 -770 {lab=nbias}
 N 620 -770 660 -770 {lab=nbias}
-N 660 -770 780 -770 {lab=nbias}
+N 660 -770 740 -770 {lab=nbias}
+N 740 -770 780 -770 {lab=nbias}
 
 T {Bias outputs} 1000 -1140 0 0 0.4 0.4 {}
 N 820 -920 880 -920 {lab=pbias}
-N 880 -920 960 -920 {lab=pbias}
-N 960 -920 960 -880 {lab=pbias}
-N 960 -880 960 -760 {lab=pbias}
-N 960 -760 960 -640 {lab=pbias}
+N 880 -920 900 -920 {lab=pbias}
+N 900 -920 900 -850 {lab=pbias}
+N 900 -850 990 -850 {lab=pbias}
+N 990 -850 990 -880 {lab=pbias}
+N 990 -880 1000 -880 {lab=pbias}
+N 960 -920 960 -760 {lab=pout}
+N 960 -760 960 -700 {lab=pout}
+N 960 -700 960 -640 {lab=pout}
+C {devices/lab_wire.sym} 960 -700 0 0 {name=l104 lab=pout}
+N 960 -640 960 -520 {lab=pout}
+N 960 -520 1000 -520 {lab=pout}
+N 960 -520 960 -470 {lab=pout}
+N 960 -470 1040 -470 {lab=pout}
 N 960 -1000 1000 -1000 {lab=pbias_lna}
 N 960 -1030 960 -1000 {lab=pbias_lna}
 N 960 -1000 960 -980 {lab=pbias_lna}
@@ -137,9 +185,8 @@ T {400 k and 2.4 pF, 1 us: the core's} 760 -1110 0 0 0.2 0.2 {}
 T {noise would reach the detector.} 760 -1095 0 0 0.2 0.2 {}
 T {To VSS, so the supply ramp pulls} 760 -1080 0 0 0.2 0.2 {}
 T {pbias down and helps the start-up} 760 -1065 0 0 0.2 0.2 {}
-N 960 -880 1000 -880 {lab=pbias}
-N 960 -760 1000 -760 {lab=pbias}
-N 960 -640 1000 -640 {lab=pbias}
+N 960 -760 1000 -760 {lab=pout}
+N 960 -640 1000 -640 {lab=pout}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 -1000 0 0 {name=M5
 L=2
 W=20
@@ -160,8 +207,8 @@ T {10 units, 10 uA} 1160 -1010 0 0 0.2 0.2 {}
 N 1040 -970 1500 -970 {lab=IBLNA}
 N 1500 -970 1700 -970 {lab=IBLNA}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 -880 0 0 {name=M6
-L=2
-W=8
+L=8
+W=32
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -216,6 +263,60 @@ C {devices/lab_pin.sym} 1040 -670 0 1 {name=l19 lab=VDDA}
 C {devices/lab_pin.sym} 1040 -640 0 1 {name=l20 lab=VDDA}
 T {5 units, 5 uA} 1160 -650 0 0 0.2 0.2 {}
 N 1040 -610 1500 -610 {lab=IBCMP}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 -520 0 0 {name=M31
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1040 -550 0 1 {name=l105 lab=VDDA}
+C {devices/lab_pin.sym} 1040 -520 0 1 {name=l106 lab=VDDA}
+N 1040 -490 1040 -470 {lab=pout}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 -440 0 0 {name=M30T[1:2]
+L=6.25
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 -440 0 0 {name=l107 lab=nbias}
+C {devices/lab_pin.sym} 1040 -440 0 1 {name=l108 lab=VSS}
+N 1040 -410 1040 -390 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 -360 0 0 {name=M30B[1:2]
+L=6.25
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 -360 0 0 {name=l109 lab=nbias}
+C {devices/lab_pin.sym} 1040 -360 0 1 {name=l110 lab=VSS}
+C {devices/lab_pin.sym} 1040 -330 0 1 {name=l111 lab=VSS}
+T {copy of the core on the old W 2 L 2 unit for} 1080 -500 0 0 0.2 0.2 {}
+T {IBLNA, IBBB, IBCMP and the trim tail, so} 1080 -485 0 0 0.2 0.2 {}
+T {their gates stay out of the core loop} 1080 -470 0 0 0.2 0.2 {}
 N 1500 -610 1700 -610 {lab=IBCMP}
 
 T {Wire loads, estimates} 1520 -1080 0 0 0.2 0.2 {}
@@ -536,8 +637,8 @@ T {wire load, estimate} 1590 -160 0 0 0.2 0.2 {}
 T {Trim unit reference} 80 160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 920 380 0 0 {name=M21
 L=2
-W=2
-nf=1
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -548,19 +649,19 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 380 0 0 {name=l65 lab=pbias}
+C {devices/lab_pin.sym} 900 380 0 0 {name=l65 lab=pout}
 C {devices/lab_pin.sym} 940 350 0 1 {name=l66 lab=VDDA}
 C {devices/lab_pin.sym} 940 380 0 1 {name=l67 lab=VDDA}
-T {1 uA tail} 1000 340 0 0 0.2 0.2 {}
+T {4 uA tail slews the branch gates} 1000 340 0 0 0.2 0.2 {}
 N 940 410 940 440 {lab=tail}
 N 840 440 890 440 {lab=tail}
 N 890 440 940 440 {lab=tail}
 N 940 440 1000 440 {lab=tail}
 C {devices/lab_wire.sym} 890 440 0 0 {name=l68 lab=tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 500 0 0 {name=M22
-L=4
-W=8
-nf=1
+L=8
+W=40
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -572,11 +673,12 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 840 500 0 1 {name=l69 lab=VDDA}
-T {large lvt pair, its offset adds to VT ln 8} 700 780 0 0 0.2 0.2 {}
+T {lvt pair, 0.6 mV sigma against VT ln 8,} 700 780 0 0 0.2 0.2 {}
+T {small enough for qa and qb to start} 700 795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 500 0 1 {name=M23
-L=4
-W=8
-nf=1
+L=8
+W=40
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -591,8 +693,8 @@ C {devices/lab_pin.sym} 1000 500 0 0 {name=l70 lab=VDDA}
 N 840 440 840 470 {lab=tail}
 N 1000 440 1000 470 {lab=tail}
 C {sky130_fd_pr/nfet_01v8.sym} 860 620 0 1 {name=M24
-L=8
-W=2
+L=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -607,8 +709,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 840 620 0 0 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 840 650 0 0 {name=l72 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 980 620 0 0 {name=M25
-L=8
-W=2
+L=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -647,10 +749,10 @@ N 1200 300 1400 300 {lab=drive}
 N 200 300 200 380 {lab=drive}
 N 500 300 500 380 {lab=drive}
 N 1400 300 1400 380 {lab=drive}
-C {sky130_fd_pr/pfet_01v8.sym} 220 380 0 0 {name=M26
-L=2
-W=4
-nf=2
+C {sky130_fd_pr/pfet_01v8.sym} 220 380 0 0 {name=M26[1:2]
+L=16
+W=8
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -663,11 +765,11 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 240 350 0 1 {name=l78 lab=VDDA}
 C {devices/lab_pin.sym} 240 380 0 1 {name=l79 lab=VDDA}
-T {branch A, two long fingers for matching} 120 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 380 0 0 {name=M28
-L=2
-W=4
-nf=2
+T {branch A, two units W 8 L 16} 120 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 380 0 0 {name=M28[1:2]
+L=16
+W=8
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -681,9 +783,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 540 350 0 1 {name=l80 lab=VDDA}
 C {devices/lab_pin.sym} 540 380 0 1 {name=l81 lab=VDDA}
 T {branch B, matched to M26} 460 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1420 380 0 0 {name=M27
-L=2
-W=2
+C {sky130_fd_pr/pfet_01v8.sym} 1420 380 0 0 {name=M27[1:4]
+L=16
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -697,7 +799,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1440 350 0 1 {name=l82 lab=VDDA}
 C {devices/lab_pin.sym} 1440 380 0 1 {name=l83 lab=VDDA}
-T {ITRIM, one finger of M26} 1480 340 0 0 0.2 0.2 {}
+T {ITRIM, four units, twice branch A} 1480 340 0 0 0.2 0.2 {}
 N 1440 410 1440 440 {lab=ITRIM}
 N 1440 440 1560 440 {lab=ITRIM}
 N 1560 440 1700 440 {lab=ITRIM}
@@ -763,6 +865,27 @@ T {the loop out of zero current} 20 265 0 0 0.2 0.2 {}
 N 240 410 240 460 {lab=qa}
 N 140 410 140 460 {lab=qa}
 N 140 460 240 460 {lab=qa}
+C {sky130_fd_pr/pfet_01v8.sym} 40 380 0 0 {name=M32
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 380 0 0 {name=l112 lab=BIASOK}
+C {devices/lab_pin.sym} 60 350 0 1 {name=l113 lab=VDDA}
+C {devices/lab_pin.sym} 60 380 0 1 {name=l114 lab=VDDA}
+N 60 410 60 460 {lab=qa}
+N 60 460 140 460 {lab=qa}
+T {pulls A up until BIASOK rises, so the loop} -200 470 0 0 0.2 0.2 {}
+T {has started well before the search} -200 485 0 0 0.2 0.2 {}
 N 240 460 240 530 {lab=qa}
 N 240 460 290 460 {lab=qa}
 N 290 460 340 460 {lab=qa}
