@@ -2,6 +2,37 @@
 # trim.tcl             offset trim search through the controller
 # ==============================================================================
 
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+# Toggle voltages in the log are in volts at the trim bench's node; the
+# figures are in millivolts there, and the carry is in steps.
+proc figures {log} {
+    foreach name {found_code toggle_found toggle_16 toggle_31 toggle_0 toggle_15} {
+        if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
+            error "no '$name = number' in trim.log"
+        }
+        set figure($name) $value
+    }
+    set step [expr {($figure(toggle_31) - $figure(toggle_0))/31}]
+    if {$step == 0} {
+        error "codes 0 and 31 toggle at the same voltage"
+    }
+    return [dict create \
+        found_code  [expr {int($figure(found_code))}] \
+        residual_mv [format %.4f [expr {abs($figure(toggle_found))*1e3}]] \
+        pretrim_mv  [format %.4f [expr {$figure(toggle_16)*1e3}]] \
+        range_mv    [format %.4f [expr {($figure(toggle_31) - $figure(toggle_0))/2*1e3}]] \
+        step_mv     [format %.4f [expr {$step*1e3}]] \
+        carry_dnl   [format %.4f [expr {($figure(toggle_16) - $figure(toggle_15))/$step - 1}]]]
+}
+
+# Sourced by the tests for the figures alone
+if {[info script] ne $::argv0} {
+    return
+}
+
 set root   [pwd]
 set folder $::env(SIGNOFF_DIR)
 set vdd    $::env(SIGNOFF_VDD)
@@ -107,9 +138,11 @@ AOUT [trim4_d trim3_d trim2_d trim1_d trim0_d search_d thren_d ready_d dout_d wa
 +    [ctl4 ctl3 ctl2 ctl1 ctl0 ctls ctlt readyi douti wakei] bw_logic_out
 
 * The search ends by t_found. The found code then stays on with SEARCH
-* and THREN held low, and codes 16, 31 and 0 follow, each for one window
-* in which VX ramps up and down again. The mean of the two crossings
-* cancels the comparator's delay and hysteresis.
+* and THREN held low, and codes 16, 31, 0 and 15 follow, each for one
+* window in which VX ramps up and down again. The mean of the two
+* crossings cancels the comparator's delay and hysteresis. Codes 15 and
+* 16 share their ramp, so the carry between them is read without the
+* ramp's own error.
 .param t_found  = 16u
 .param t_window = 40u
 .param t_a = {t_found}
@@ -117,6 +150,7 @@ AOUT [trim4_d trim3_d trim2_d trim1_d trim0_d search_d thren_d ready_d dout_d wa
 .param t_c = {t_found + 2*t_window}
 .param t_d = {t_found + 3*t_window}
 .param t_e = {t_found + 4*t_window}
+.param t_f = {t_found + 5*t_window}
 .param span_found = 3m
 .param span_wide  = 15m
 .param high = {vdd}
@@ -124,10 +158,10 @@ AOUT [trim4_d trim3_d trim2_d trim1_d trim0_d search_d thren_d ready_d dout_d wa
 VLOW  low   0 PWL(0 0 {t_a} 0 {t_a + 1n} 1)
 VSEL  sel   0 PWL(0 0 {t_b} 0 {t_b + 1n} 1)
 VH4   h4    0 PWL(0 0 {t_b} 0 {t_b + 1n} {high} {t_d} {high} {t_d + 1n} 0)
-VH3   h3    0 PWL(0 0 {t_c} 0 {t_c + 1n} {high} {t_d} {high} {t_d + 1n} 0)
-VH2   h2    0 PWL(0 0 {t_c} 0 {t_c + 1n} {high} {t_d} {high} {t_d + 1n} 0)
-VH1   h1    0 PWL(0 0 {t_c} 0 {t_c + 1n} {high} {t_d} {high} {t_d + 1n} 0)
-VH0   h0    0 PWL(0 0 {t_c} 0 {t_c + 1n} {high} {t_d} {high} {t_d + 1n} 0)
+VH3   h3    0 PWL(0 0 {t_c} 0 {t_c + 1n} {high} {t_d} {high} {t_d + 1n} 0 {t_e} 0 {t_e + 1n} {high})
+VH2   h2    0 PWL(0 0 {t_c} 0 {t_c + 1n} {high} {t_d} {high} {t_d + 1n} 0 {t_e} 0 {t_e + 1n} {high})
+VH1   h1    0 PWL(0 0 {t_c} 0 {t_c + 1n} {high} {t_d} {high} {t_d + 1n} 0 {t_e} 0 {t_e + 1n} {high})
+VH0   h0    0 PWL(0 0 {t_c} 0 {t_c + 1n} {high} {t_d} {high} {t_d + 1n} 0 {t_e} 0 {t_e + 1n} {high})
 B4 trim4  0 V = v(sel) > 0.5 ? v(h4) : v(ctl4)
 B3 trim3  0 V = v(sel) > 0.5 ? v(h3) : v(ctl3)
 B2 trim2  0 V = v(sel) > 0.5 ? v(h2) : v(ctl2)
@@ -140,18 +174,20 @@ BT thren  0 V = v(low) > 0.5 ? 0 : v(ctlt)
 VX envp envp_det PWL(0 0 {t_a} 0 {t_a + 1n} {-span_found} {t_a + t_window/2} {span_found}
 + {t_b} {-span_found} {t_b + 1n} {-span_wide} {t_b + t_window/2} {span_wide}
 + {t_c} {-span_wide} {t_c + t_window/2} {span_wide} {t_d} {-span_wide}
-+ {t_d + t_window/2} {span_wide} {t_e} {-span_wide})
++ {t_d + t_window/2} {span_wide} {t_e} {-span_wide} {t_e + t_window/2} {span_wide}
++ {t_f} {-span_wide})
 .csparam t_a = {t_a}
 .csparam t_b = {t_b}
 .csparam t_c = {t_c}
 .csparam t_d = {t_d}
 .csparam t_e = {t_e}
+.csparam t_f = {t_f}
 .csparam t_window = {t_window}
 
 .control
 set num_threads=1
 save v(ready) v(cmp) v(ctl4) v(ctl3) v(ctl2) v(ctl1) v(ctl0) v(envp) v(envp_det)
-tran 5n $&t_e 0 20n
+tran 5n $&t_f 0 20n
 
 meas tran t_ready when v(ready)=@HALF@ rise=1
 let t_code = t_a - 0.1u
@@ -170,7 +206,7 @@ let vx = v(envp) - v(envp_det)
 }]
 # one block of measures for each window
 set windows ""
-foreach {window start} {found t_a 16 t_b 31 t_c 0 t_d} {
+foreach {window start} {found t_a 16 t_b 31 t_c 0 t_d 15 t_e} {
     append windows [string map [list @W@ $window @S@ $start @HALF@ [expr {$vdd/2.0}]] {
 let start = @S@
 let middle = @S@ + t_window/2
@@ -200,25 +236,14 @@ set channel [open [file join $folder trim.log] w]
 puts $channel $log
 close $channel
 
-foreach name {found_code toggle_found toggle_16 toggle_31 toggle_0} {
-    if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
-        puts stderr "trim: no '$name = number' in trim.log"
-        exit 1
-    }
-    set figure($name) $value
-}
 if {[regexp -line {^Error|error: |failed!} $log line]} {
     puts stderr "trim: ngspice reported: $line"
     exit 1
 }
-
-set residual [expr {abs($figure(toggle_found))*1e3}]
-set pretrim  [expr {$figure(toggle_16)*1e3}]
-set range    [expr {($figure(toggle_31) - $figure(toggle_0))/2*1e3}]
-set step     [expr {($figure(toggle_31) - $figure(toggle_0))/31*1e3}]
-
-puts "found_code = [expr {int($figure(found_code))}]"
-puts [format "residual_mv = %.4f" $residual]
-puts [format "pretrim_mv = %.4f" $pretrim]
-puts [format "range_mv = %.4f" $range]
-puts [format "step_mv = %.4f" $step]
+if {[catch {figures $log} result]} {
+    puts stderr "trim: $result"
+    exit 1
+}
+dict for {name value} $result {
+    puts [format "%s = %s" $name $value]
+}
