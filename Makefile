@@ -142,7 +142,7 @@ wake_clocks: all
 
 # The corners of the smallest and the largest trim step
 residual_corners: all
-	signoff sim signoff/bleepwake.toml trim --corner slow_hot,fast_cold --samples 20 \
+	signoff sim signoff/bleepwake.toml trim --corner slow_cold,fast_cold --samples 20 \
 	    -j $(CORES) --out build/residual_corners
 
 # ------------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ==============================================================================
-# shares.tcl           pre-trim offset sigma by block
+# shares.tcl           pre-trim offset and trim step by block
 # ==============================================================================
 
 # With -table first, the table is printed from runs already made.
@@ -40,28 +40,40 @@ proc sigma {numbers} {
     return [expr {sqrt($sum/($n - 1))}]
 }
 
-puts [format "%-10s %8s %8s" block sigma_mv samples]
+proc mean {numbers} {
+    return [expr {[tcl::mathop::+ {*}$numbers]/double([llength $numbers])}]
+}
+
+# Each sample's log must hold every figure, or the table is not printed
+puts [format "%-10s %9s %8s %8s %8s %8s %9s" block pretrim_mv step_mv step_min step_max step_sd carry_sd]
 set squares 0.0
 foreach name $blocks {
-    set numbers {}
+    set figures {pretrim_mv step_mv carry_dnl}
+    foreach figure $figures {
+        set values($figure) {}
+    }
     foreach path [glob -nocomplain build/shares/$name/spec/trim/tt_sample_*/command.log] {
         set channel [open $path]
-        set found [regexp -line {^pretrim_mv = (\S+)$} [read $channel] -> value]
+        set text [read $channel]
         close $channel
-        if {!$found || ![string is double -strict $value]} {
-            puts stderr "shares: no 'pretrim_mv = number' in $path"
-            exit 1
+        foreach figure $figures {
+            if {![regexp -line "^$figure = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+                puts stderr "shares: no '$figure = number' in $path"
+                exit 1
+            }
+            lappend values($figure) $value
         }
-        lappend numbers $value
     }
-    if {[llength $numbers] != 20} {
-        puts stderr "shares: build/shares/$name holds [llength $numbers] samples, not 20"
+    if {[llength $values(pretrim_mv)] != 20} {
+        puts stderr "shares: build/shares/$name holds [llength $values(pretrim_mv)] samples, not 20"
         exit 1
     }
-    set value [sigma $numbers]
-    puts [format "%-10s %8.3f %8d" $name $value [llength $numbers]]
+    set value [sigma $values(pretrim_mv)]
+    puts [format "%-10s %9.3f %8.4f %8.4f %8.4f %8.4f %9.4f" $name $value \
+        [mean $values(step_mv)] [tcl::mathfunc::min {*}$values(step_mv)] \
+        [tcl::mathfunc::max {*}$values(step_mv)] [sigma $values(step_mv)] [sigma $values(carry_dnl)]]
     if {$name ne "all"} {
         set squares [expr {$squares + $value**2}]
     }
 }
-puts [format "%-10s %8.3f" "root sum" [expr {sqrt($squares)}]]
+puts [format "%-10s %9.3f" "root sum" [expr {sqrt($squares)}]]
