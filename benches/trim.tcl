@@ -142,7 +142,8 @@ AOUT [trim4_d trim3_d trim2_d trim1_d trim0_d search_d thren_d ready_d dout_d wa
 * window in which VX ramps up and down again. The mean of the two
 * crossings cancels the comparator's delay and hysteresis. Codes 15 and
 * 16 share their ramp, so the carry between them is read without the
-* ramp's own error.
+* ramp's own error, and their slower ramp still spans six sigma of the
+* offset before trim.
 .param t_found  = 16u
 .param t_window = 40u
 .param t_a = {t_found}
@@ -152,6 +153,7 @@ AOUT [trim4_d trim3_d trim2_d trim1_d trim0_d search_d thren_d ready_d dout_d wa
 .param t_e = {t_found + 4*t_window}
 .param t_f = {t_found + 5*t_window}
 .param span_found = 3m
+.param span_carry = 6m
 .param span_wide  = 15m
 .param high = {vdd}
 
@@ -172,10 +174,10 @@ BT thren  0 V = v(low) > 0.5 ? 0 : v(ctlt)
 
 * ramps at the detector output, in series with ENVP
 VX envp envp_det PWL(0 0 {t_a} 0 {t_a + 1n} {-span_found} {t_a + t_window/2} {span_found}
-+ {t_b} {-span_found} {t_b + 1n} {-span_wide} {t_b + t_window/2} {span_wide}
-+ {t_c} {-span_wide} {t_c + t_window/2} {span_wide} {t_d} {-span_wide}
-+ {t_d + t_window/2} {span_wide} {t_e} {-span_wide} {t_e + t_window/2} {span_wide}
-+ {t_f} {-span_wide})
++ {t_b} {-span_found} {t_b + 1n} {-span_carry} {t_b + t_window/2} {span_carry}
++ {t_c} {-span_carry} {t_c + 1n} {-span_wide} {t_c + t_window/2} {span_wide} {t_d} {-span_wide}
++ {t_d + t_window/2} {span_wide} {t_e} {-span_wide} {t_e + 1n} {-span_carry}
++ {t_e + t_window/2} {span_carry} {t_f} {-span_carry})
 .csparam t_a = {t_a}
 .csparam t_b = {t_b}
 .csparam t_c = {t_c}
