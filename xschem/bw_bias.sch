@@ -502,7 +502,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 780 -70 0 0 {name=l44 lab=nbias}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l45 lab=VSS}
-T {replica of M2A to M2D} 850 -40 0 0 0.2 0.2 {}
+T {replica of the M2 group} 850 -40 0 0 0.2 0.2 {}
 N 820 -40 820 -10 {lab=replica}
 N 820 -10 820 20 {lab=replica}
 C {devices/lab_wire.sym} 820 -10 0 1 {name=l46 lab=replica}

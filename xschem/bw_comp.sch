@@ -127,7 +127,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 -800 0 1 {name=l9 lab=VSS}
 T {lvt pair near weak inversion, its gm drops out} 100 -960 0 0 0.2 0.2 {}
-T {of the step, sinks stay saturated at 1.07 V} 100 -945 0 0 0.2 0.2 {}
+T {of the step, sinks saturated from a 1.07 V input} 100 -945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 -800 0 0 {name=M2
 L=2
 W=40
@@ -165,7 +165,7 @@ mult=1}
 C {devices/lab_pin.sym} 650 -670 0 0 {name=l301 lab=VSS}
 T {the trim units steer into the} 540 -1025 0 0 0.2 0.2 {}
 T {sources, so a step is one unit} 540 -1010 0 0 0.2 0.2 {}
-T {through RDA and RDB: 4.3 mV} 540 -995 0 0 0.2 0.2 {}
+T {through RDA and RDB, 4.3 mV} 540 -995 0 0 0.2 0.2 {}
 N 680 -740 730 -740 {lab=sb}
 N 730 -740 780 -740 {lab=sb}
 C {devices/lab_wire.sym} 730 -740 0 0 {name=l13 lab=sb}
