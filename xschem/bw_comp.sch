@@ -1094,9 +1094,10 @@ C {devices/lab_pin.sym} 600 1480 0 0 {name=l223 lab=ITRIM}
 C {devices/lab_pin.sym} 640 1480 0 1 {name=l224 lab=VSS}
 T {SEARCH unit, half a step,} 720 1400 0 0 0.2 0.2 {}
 T {dumped to VDDA when low} 720 1415 0 0 0.2 0.2 {}
-C {bw_trim_unit.sym} 620 1660 0 0 {name=XTHREN[2:0]}
+C {bw_trim_unit.sym} 620 1660 0 0 {name=XTHREN[3:0]}
 C {devices/lab_pin.sym} 600 1580 0 0 {name=l225 lab=sb}
 C {devices/lab_pin.sym} 640 1580 0 1 {name=l226 lab=VDDA}
 C {devices/lab_pin.sym} 600 1740 0 0 {name=l227 lab=ITRIM}
 C {devices/lab_pin.sym} 640 1740 0 1 {name=l228 lab=VSS}
-T {THREN units, 1.5 steps} 720 1660 0 0 0.2 0.2 {}
+T {THREN units, 2 steps, 5 sigma of noise} 720 1660 0 0 0.2 0.2 {}
+T {over the residual aim} 720 1675 0 0 0.2 0.2 {}
