@@ -91,18 +91,65 @@ C {devices/lab_pin.sym} 780 -650 0 1 {name=l6 lab=VSS}
 
 T {Trim current} 40 -300 0 0 0.4 0.4 {}
 N 60 -210 240 -210 {lab=ITRIM}
-N 240 -210 380 -210 {lab=ITRIM}
 N 240 -390 240 -210 {lab=ITRIM}
-N 240 -390 380 -390 {lab=ITRIM}
-N 380 -390 420 -390 {lab=ITRIM}
-N 380 -390 380 -370 {lab=ITRIM}
-N 420 -390 420 -370 {lab=ITRIM}
-C {bw_trim_unit.sym} 400 -290 0 0 {name=XTD[36:0]}
-C {devices/lab_pin.sym} 320 -310 0 0 {name=l7 lab=VDDA}
-C {devices/lab_pin.sym} 320 -270 0 0 {name=l8 lab=VSS}
-C {devices/lab_pin.sym} 420 -210 0 1 {name=l300 lab=VSS}
-T {ITRIM diode of 37 unit cells, switch on,} 480 -300 0 0 0.2 0.2 {}
-T {so each unit carries ITRIM/37 at every corner} 480 -285 0 0 0.2 0.2 {}
+N 240 -390 340 -390 {lab=ITRIM}
+N 340 -390 420 -390 {lab=ITRIM}
+N 340 -390 340 -360 {lab=ITRIM}
+N 340 -360 340 -290 {lab=ITRIM}
+N 340 -290 340 -220 {lab=ITRIM}
+N 340 -360 380 -360 {lab=ITRIM}
+N 340 -290 380 -290 {lab=ITRIM}
+N 340 -220 380 -220 {lab=ITRIM}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -360 0 0 {name=MD1
+L=20
+W=22.2
+nf=37
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -360 0 1 {name=l304 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -290 0 0 {name=MD2
+L=20
+W=22.2
+nf=37
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -290 0 1 {name=l311 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -220 0 0 {name=MD3
+L=20
+W=22.2
+nf=37
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -220 0 1 {name=l318 lab=VSS}
+N 420 -330 420 -320 {}
+N 420 -260 420 -250 {}
+C {devices/lab_pin.sym} 420 -190 0 1 {name=l300 lab=VSS}
+T {ITRIM diode, the unit's stack with 37 fingers of} 480 -300 0 0 0.2 0.2 {}
+T {its width, so each unit carries ITRIM/37} 480 -285 0 0 0.2 0.2 {}
 
 T {Input stage} 440 -1260 0 0 0.4 0.4 {}
 N 60 -800 380 -800 {lab=BBP}

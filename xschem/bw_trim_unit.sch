@@ -16,7 +16,7 @@ C {devices/ipin.sym} 100 100 0 0 {name=p5 lab=ITRIM}
 C {devices/iopin.sym} 200 410 0 0 {name=p6 lab=VSS}
 
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MU1
-L=15
+L=20
 W=0.6
 nf=1
 mult=1
@@ -31,7 +31,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 100 0 1 {name=l11 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 180 0 0 {name=MU2
-L=15
+L=20
 W=0.6
 nf=1
 mult=1
@@ -46,7 +46,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 180 0 1 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MU3
-L=15
+L=20
 W=0.6
 nf=1
 mult=1
@@ -60,36 +60,20 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 260 0 1 {name=l13 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 340 0 0 {name=MU4
-L=15
-W=0.6
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 340 0 1 {name=l14 lab=VSS}
-T {four devices in series act as W 0.6 L 60,} 480 80 0 0 0.2 0.2 {}
+T {three devices in series act as W 0.6 L 60,} 480 80 0 0 0.2 0.2 {}
 T {in strong inversion at 120 nA: a current} 480 95 0 0 0.2 0.2 {}
 T {sigma near 0.45 %, the major carry near} 480 110 0 0 0.2 0.2 {}
 T {0.03 step. W 0.6 keeps out of the bin} 480 125 0 0 0.2 0.2 {}
-T {that stops at ss below W 0.55} 480 140 0 0 0.2 0.2 {}
+T {that stops at ss below W 0.55, and L 20 is} 480 140 0 0 0.2 0.2 {}
+T {the longest the kit's model takes} 480 155 0 0 0.2 0.2 {}
 N 100 100 360 100 {lab=ITRIM}
 N 360 100 380 100 {lab=ITRIM}
 N 360 180 380 180 {lab=ITRIM}
 N 360 260 380 260 {lab=ITRIM}
-N 360 340 380 340 {lab=ITRIM}
-N 360 100 360 340 {lab=ITRIM}
+N 360 100 360 260 {lab=ITRIM}
 N 420 130 420 150 {}
 N 420 210 420 230 {}
-N 420 290 420 310 {}
-N 420 370 420 410 {lab=VSS}
+N 420 290 420 410 {lab=VSS}
 N 200 410 420 410 {lab=VSS}
 
 C {sky130_fd_pr/nfet_01v8.sym} 300 -40 0 0 {name=MSA
