@@ -8,9 +8,10 @@ Bleepwake plan review
 The plan was reviewed before design work by readings that had only the
 specification and the plan, and each finding below was fixed in the plan
 before the first circuit. A second reading of the plan added the cases C1 to
-C4, and a reading of the plan against the first transistor cut added R9 to
-R14. The table gives each failing case, its severity, the fix or the reason
-for none, and the test or run that covers it.
+C4, a reading of the plan against the first transistor cut added R9 to
+R14, and a reading of the plan's margin budget against the built receiver
+added R15 to R22. The table gives each failing case, its severity, the fix
+or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -185,3 +186,74 @@ for none, and the test or run that covers it.
      - README table and CI wall time. Not met: the last clean-clone run
        took 43 min 19 s (27 min 30 s in the run before), against the aim
        of 30 minutes, with the five wake runs setting it.
+   * - R15
+     - A die whose residual lands low chatters in idle. With the noise at
+       the comparator input the three-unit threshold was 2.2 to 3.2 sigma
+       above a trip point left 0.19 mV low, and the comparator rose twice
+       in 2 ms at slow_hot.
+     - high
+     - Noise cut at its sources and the baseband narrowed (R18), and the
+       threshold raised to four units (R20). Each die is judged with the
+       residual aim of 0.18 mV at ENVP at either sign.
+     - sens at five corners, rows noise_margin (at least 5 sigma),
+       sensitivity_worst (trip point raised, at most -50 dBm) and
+       idle_wakes (20 idle records of 204.8 us with the trip point
+       lowered, no WAKE), estimates on the model.
+   * - R16
+     - The trim's major carry and the per-die step put the residual over
+       half a step: 0.306 mV on schematic netlists, with the units in weak
+       inversion and the step spread from 0.325 to 0.412 mV over draws.
+     - high
+     - Units in strong inversion with more area, and the step of every
+       draw held between 0.33 and 0.40 mV at the trim bench's node.
+       Residual aim 0.22 mV for any draw.
+     - trim over 20 samples at tt, rows trim_residual_aim and
+       trim_step_draws. `make residual_corners` and `make shares`,
+       recorded in the design notes.
+   * - R17
+     - Current cannot buy the front gain the margin needs, because the
+       stage's gain at 915 MHz is limited by the capacitance at RFOUT.
+     - high
+     - Less capacitance at RFOUT (smaller followers and input device), a
+       lower load resistor for the headroom of 124 uA more, and a
+       detector gate bias that is quiet at baseband.
+     - match (av_db) at five corners, sens (sensitivity and
+       sensitivity_worst), wake at -50 dBm at tt and slow_hot (rows
+       decode_weak and wake_decode_weak).
+   * - R18
+     - The noise floor is white and the bandwidth allowed by the decoder
+       cannot reach the margin alone.
+     - high
+     - The floor was cut device by device (the RF stage's gate bias,
+       the detector's gate resistors, the baseband amplifier's loads), and
+       the baseband then narrowed within bbamp_settling.
+     - sens prints the devices above 10 % of the noise power. The design
+       notes give the contributors before and after.
+   * - R19
+     - The noise was taken at the detector output, where the baseband's
+       input resistors and the comparator barely show.
+     - medium
+     - .noise is taken at the comparator input, referred to ENVP by the
+       fitted gain, and the records enter the model behind its baseband
+       pole.
+     - sens at five corners.
+   * - R20
+     - The margin table assumed a threshold the hardware cannot set.
+     - medium
+     - THREN is four units (two steps), so T is about 0.58 mV at ENVP.
+     - noise_margin and the sensitivity rows at five corners.
+   * - R21
+     - Step and threshold disagree by node: the trim bench's series source
+       sees the baseband's input resistors and ENVP does not.
+     - low
+     - Every offset, step and threshold names its node.
+     - README and datasheet tables.
+   * - R22
+     - The fixed match was chosen without the pad and its ESD diodes, so
+       0.4 pF at RFIN moves S11 to -8.8 dB.
+     - high
+     - The pad (0.2 pF of metal) and a diode pair of the kit sit at RFIN
+       in every bench with the carrier, their values in the datasheet, and
+       the match was chosen again with them.
+     - match, match_2nh, sparam and sparam_2nh at five corners, and the
+       wake, model and sens runs.
