@@ -153,16 +153,17 @@ block runs made while designing (scratch decks), not from CI.
      - L = 0.18 and W = 120 um, 31 mV at 700 uA and about 12 nA of leakage.
    * - The trim step of the 20 mismatch samples spread from 0.332 to
        0.430 mV (trim bench, tt, sigma 0.029 mV), and the residual of
-       sample 4 reached 0.217 mV. Open.
+       sample 4 reached 0.217 mV.
      - With mismatch in bw_bias only, the unit current stays within 2 %
        but the gain from the detector output to the comparator input moves
        from 9.26 to 10.53 (scratch operating points, 10 seeds). The beta
        multiplier's current follows the mismatch of its PMOS mirror, and
        the detector followers' output resistance, which is in series with
        the baseband input resistors, follows that current.
-     - None yet. A larger opamp pair and longer branch devices in the trim
-       reference brought the step sigma from bw_bias only from 0.026 to
-       0.023 mV (same scratch run) and were not kept.
+     - None at the time. A larger opamp pair and longer branch devices in
+       the trim reference brought the step sigma from bw_bias only from
+       0.026 to 0.023 mV (same scratch run) and were not kept. The later
+       fix is in section 1.11.
    * - The sensitivity estimate found no level up to -40 dBm at which all
        20 noise records decode at slow_hot and fast_hot, because noise
        raised decisions in idle bits (sens, extracted core). The noise at
@@ -456,6 +457,210 @@ below.
      - The startup bench at tt gives ITRIM 1.181 uA into a diode like the
        comparator's (schematic), which is 32 nA for each of the 37 units.
      - The drawn trim unit states about 30 nA, as section 3.2 does.
+
+1.9 Pad and front gain
+~~~~~~~~~~~~~~~~~~~~~~
+
+The failures of sections 1.9 to 1.12 were met in the work on the margin
+over the chain's own noise. Each figure names its source: the message of
+a commit, a comment in a committed file, the design review, or the
+clean-clone CI run at commit 22af8ad (bw_lna and bw_envdet extracted, the
+other blocks schematic). Figures that depend on noise are estimates on the
+model from .noise. Where a figure or a cause was not recorded, the entry
+says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With a capacitance at RFIN, S11 of the fixed match (22 nH,
+       1.6 pF) rose to -8.8 dB at 0.4 pF and tt, over the -9 dB of the
+       specification (match, extracted core, design review, R22).
+     - The match had been chosen without the chip's RF pad and its ESD
+       diodes, which load RFIN.
+     - benches/rf_pad.spice holds the pad (0.2 pF, a 70 um bond pad and
+       its route) and a diode pair of the kit (60 um2 and 248 um of edge
+       each, for 2 kV HBM) at RFIN in every bench that carries the
+       carrier, 0.31 to 0.36 pF over the corners (commits 4eb26f8 and
+       9a9a269). The match became 27.3 nH and 2.85 pF. S11 was then
+       -22.5 dB at tt and -16.9 dB at slow_cold (clean-clone CI run at
+       commit 22af8ad). Its tolerance to a board's parts has not been run.
+   * - The envelope at -55 dBm, 0.10 to 0.19 mV at the detector output
+       (section 3.4), lay below the 1.5-step threshold, so there was no
+       margin over noise at that level.
+     - The stage's gain at 915 MHz is limited by the capacitance at RFOUT,
+       and the follower gate is most of it (section 1.1 and the message of
+       commit 279e972).
+     - Input device W 350 at 550 uA, which raises the input Q and the
+       front gain, a W 30 cascode, which lowers Rmin at 2 nH, a 1.6 kohm
+       load, and the cascode gate at 0.59 of VDDA for the input device's
+       drain at slow_cold (commit d488464). Followers halved to W 40
+       (commit 279e972), later W 60 (below). The front gain was then
+       26.0 dB (slow_hot) to 28.8 dB (clean-clone CI run at commit
+       22af8ad).
+   * - A fifth more current in the RF stage, the third recorded attempt
+       at the stretch row's -55 dBm (the IBLNA mirror in bw_bias from
+       W 20 to W 24, 11.1 uA at tt, the stage near 610 uA), lowered the
+       front gain at slow_hot from 26.04 to 25.51 dB and the sensitivity
+       there from -52 to -51 dBm, -51 to -50 dBm for the worst die (sens
+       at slow_hot on a working copy of commit 22af8ad with the change,
+       estimate). Power down at tt stayed at 0.00006 uA (pd, same copy).
+     - Not run apart. The 1.6 kohm load drops a fifth more voltage at the
+       higher current, which leaves the input device and its cascode less
+       headroom at slow_hot; no operating-point run was made to show it.
+     - Not adopted: the stage stays at 550 uA. The first attempt was the
+       filter on the RF stage's bias mirror (section 1.3, commit 58ace1a),
+       the second the front-end and noise work of this section and
+       section 1.10 (commits up to 22af8ad). The stretch row stays in the
+       pending list with its best figure at each corner (section 3.4).
+   * - With the followers halved to W 40, the trim range covered only
+       3.2 sigma of the offset before trim (message of commit 8506e22,
+       run not named).
+     - The follower area sets most of the detector's share of the offset
+       before trim.
+     - Followers at W 60, four 7.5 um fingers in each pocket of the
+       cross-quad, which keeps a source column at both ends of each row,
+       so the end dummies stay shorted to the source (commit 8506e22).
+       W 60 costs 1.2 dB of front gain against W 40 (comment in the
+       detector's schematic). The pre-trim sigma was then 1.32 mV over the
+       20 draws, so the ±5.6 mV range covers 4.2 sigma (clean-clone CI run
+       at commit 22af8ad), short of five sigma.
+
+1.10 Noise and threshold
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The noise was taken by .noise at the detector output, where the
+       baseband input resistors barely show and the comparator's own noise
+       is absent (design review, R19).
+     - ENVP sees each input resistor only through the follower's share,
+       and the decision is made at the comparator input, behind the
+       baseband amplifier's pole.
+     - The sens bench takes .noise at the comparator input, v(bbp, bbn),
+       refers it to ENVP by the fitted gain and feeds the records to the
+       model's comparator input (commits 1a7d56e and 1c22f3c). The
+       contributors are ranked over the records' band, because the floor
+       above 10 MHz, which the records leave out, would rank them
+       otherwise (commit a8f9a4f).
+   * - With the three-unit threshold, a trip point left 0.19 mV low by
+       the residual lay only 2.2 to 3.2 sigma of noise under the
+       threshold, and the comparator rose twice in 2 ms of idle records
+       at slow_hot (design review, R15, model estimate).
+     - The noise floor is white over the baseband (design review, R18).
+       The detector's 44 kohm gate resistors put the gate corner at
+       2.7 MHz, inside the baseband (message of commit 279e972), and the
+       baseband amplifier's loads added their own noise (message of
+       commit 1609817). The share of each was not recorded.
+     - Gate resistors of 11 kohm with the bias node decoupled by 0.4 pF,
+       which moves the gate corner to 11 MHz (commit 279e972). The
+       baseband's nfet mirrors degenerated by res_high_po and its Miller
+       capacitors doubled, which narrows its band to 1.3 to 2.2 MHz
+       (commit 1609817). The noise at the comparator input, referred to
+       ENVP, was then 50 uV (slow_cold) to 73 uV (fast_hot), two fifths of
+       it from the baseband input resistors and a fifth from the detector
+       followers (sens, clean-clone CI run at commit 22af8ad, estimate).
+   * - Three THREN units, 1.5 steps (0.42 to 0.45 mV at ENVP, section
+       3.4), left too little of the threshold above the residual aim of
+       0.18 mV at ENVP for five sigma of noise. The margin with three
+       units after the noise cuts above was not recorded.
+     - The threshold had been sized at 1.5 steps to stay above the
+       residual offset (section 3.4), before the noise at the comparator
+       input was known.
+     - Four THREN units, two steps (commit dfd1672). The threshold was then
+       0.53 to 0.61 mV at ENVP, the margin (T - 0.18 mV) / sigma 5.8
+       (fast_hot) to 7.5, no WAKE came in 20 idle records of 204.8 us
+       with the trip point lowered by 0.18 mV, and the sensitivity was
+       -52 dBm (slow_hot) to -55 dBm at the trimmed point and -51 to
+       -54 dBm for the worst die (sens, clean-clone CI run at commit
+       22af8ad, estimates).
+
+1.11 Trim units and step
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - On schematic netlists one of the 20 samples ended at a residual of
+       0.306 mV at the major carry (section 3.2), over the 0.25 mV of the
+       specification.
+     - The units (W 0.7 L 6 at about 30 nA) ran in weak inversion, where
+       a unit's current error is its threshold error over n U_T.
+     - Units in strong inversion at 120 nA, first as eight nfet_01v8
+       W 0.42 L 7.5 in series, each in a model bin that holds at ss, which
+       act as W 0.42 L 60 (commit fe925f7). Then four W 0.6 L 15 (commit
+       33a604f), at W 0.6 because the bin that stops at ss lies below
+       W 0.55 (comment in the unit's schematic). That commit records no
+       reason for the fewer devices. With the three-device unit below,
+       the residual was 0.195 mV at worst of the 20 draws and the major
+       carry's DNL had a sigma of 0.03 step (clean-clone CI run at commit
+       22af8ad).
+   * - Each unit of the comparator and each of the 37 cells of its ITRIM
+       diode carried a whole series stack, which multiplied the
+       comparator's devices.
+     - The unit's length was made of several short devices, and the
+       diode was built of unit cells (commit aa13da7). Why the count
+       mattered was not recorded.
+     - Three W 0.6 L 20 in series, L 20 being the longest the kit's model
+       takes, and the ITRIM diode as one such stack of 37 fingers, which
+       halves the comparator's device count (commit 22af8ad).
+   * - The step of the 20 mismatch draws spread from 0.325 to 0.412 mV at
+       tt (section 3.2), which section 1.3 had left without a fix.
+     - The bias core's current followed the mismatch of its PMOS mirror,
+       and with it the followers' output resistance and the gain from the
+       trim bench's node (section 1.3). The trim reference's loop pair and
+       resistors were not matched to the comparator's degeneration.
+     - A long core mirror and a composite core for IBDET, a copy of the
+       core for the other outputs, and a trim reference of unit copies
+       with a start pull on branch A (commit 41c9a6e). The trim units
+       steer into the pair's sources across two degeneration strips, so a
+       step is one unit through them (commit aa13da7). The step of every
+       draw then lay within 0.353 to 0.373 mV (clean-clone CI run at
+       commit 22af8ad).
+
+1.12 Model fits
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The detector's time constants were taken at ENVP, where the
+       output overshoots by about a tenth and carries a ripple at the
+       carrier as large as the envelope (comment in benches/chain_fit.tcl).
+       The values that this gave were not recorded.
+     - The amplifier's inputs follow a fast step late, so ENVP settles in
+       the amplifier's own time, and the area method holds only for a
+       first-order response.
+     - Each time constant is the area between the amplifier's output and
+       its final value over 500 ns after the edge, less the same area for
+       the baseband fit's series step, because areas of step responses in
+       cascade add (commit d848d73).
+   * - The fit stopped when the model's comparator toggled more than a
+       tenth of a step from the transistor comparator's, a tighter bound
+       than the fit allows the transistor's own major carry. Whether a run
+       stopped on it, and by how much, was not recorded.
+     - The model's step is even, while the fit allows the transistor's
+       major carry an error of up to 0.25 step at code 16 (comment in
+       benches/chain_fit.tcl).
+     - Toggles held to 0.3 of a step, which still stops the fit when the
+       model takes a sign of the trim, SEARCH or THREN the other way, a
+       miss of one step or more (commit 2232847).
 
 2. Series stabilising resistor
 ------------------------------
