@@ -758,10 +758,13 @@ at fast_cold, made once outside CI, also gave Rmin = 0 ohm (k_min 2.32).
 3.1 Trim step
 ~~~~~~~~~~~~~
 
-The comparator's input pair (nfet_01v8_lvt, W 40 L 2) runs from two 5 uA
-sinks joined by a res_high_po degeneration resistor of 100 um, which
-carries no current at balance. Each trim unit is ITRIM/37, copied from an
-ITRIM diode made of 37 devices of the unit's own size. bw_bias makes ITRIM
+The comparator's input pair (nfet_01v8_lvt, W 40 L 2) runs from two 3 uA
+sinks joined by two res_high_po degeneration strips of 58 um in series
+(RDA and RDB), which carry no current at balance. The trim units steer
+into the pair's sources, so a step is one unit through the two strips.
+Each trim unit is three nfet_01v8 W 0.6 L 20 in series and carries
+ITRIM/37, copied from an ITRIM diode that is one such stack drawn with 37
+fingers (section 1.11). bw_bias makes ITRIM
 from a band-gap type loop: two branches, one pnp against eight, with
 VBE/R and VT ln 8/R shares in res_high_po, so the step is a ratio of
 res_high_po lengths times a voltage near the silicon band gap, divided by
@@ -774,8 +777,10 @@ The gain from the detector output includes the followers' output
 resistance in series with the baseband input resistors, so the followers
 run on 6 uA (IBDET 4 uA) to keep that resistance near a fifth of the
 29 kohm input resistors at every corner (section 1.4). The figures below
-are from the trim bench of the clean-clone CI run (`signoff run`, extracted
-core, no mismatch), one run at each corner.
+are from the trim bench of the clean-clone CI run at commit 123a8ed
+(`signoff run`, bw_lna and bw_envdet extracted, the other blocks on their
+schematics, no mismatch), one run at each corner, at the trim bench's
+node. slow_cold runs at 1.7 V.
 
 .. list-table::
    :header-rows: 1
@@ -785,20 +790,20 @@ core, no mismatch), one run at each corner.
      - step_mv
      - range_mv
    * - tt
-     - 0.3635
-     - 5.634
+     - 0.3632
+     - 5.629
    * - slow_cold
-     - 0.3692
-     - 5.723
+     - 0.3606
+     - 5.589
    * - slow_hot
-     - 0.3611
-     - 5.597
+     - 0.3603
+     - 5.585
    * - fast_cold
-     - 0.3727
-     - 5.777
+     - 0.3729
+     - 5.780
    * - fast_hot
-     - 0.3647
-     - 5.653
+     - 0.3714
+     - 5.756
 
 The planted fault trim_msb_eight_units (TRIM4 group of 8 units) is caught
 by trim_range in the faults check of the same run.
@@ -806,37 +811,56 @@ by trim_range in the faults check of the same run.
 3.2 Residual and offset before trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The 20 samples at tt of the same run gave a worst residual of 0.219 mV
-(sample 1, where the step is 0.383 mV), a pre-trim sigma of 0.95 mV and a
-step of 0.325 to 0.412 mV across the samples. The residual is a little
-over half a step in the worst samples, so the offset with the RF stage
-muted during the search differs from the offset in use by a few tens of
-microvolts. One trim run takes about 1.5 CPU minutes at tt.
+Each trim unit is three nfet_01v8 W 0.6 L 20 in series at about 120 nA,
+in strong inversion (section 1.11). The runs below are `signoff sim
+signoff/bleepwake.toml trim` at commit a09271e, with bw_lna and bw_envdet
+extracted and the other blocks on their schematics, unless a netlist is
+named. The residual and the step are at the trim bench's node, and the
+carry DNL is the major carry's (16 units against the other 15), in steps.
 
-The filter on the RF stage's bias mirror (section 1.3) adds two devices to
-bw_bias, so each seed's draws fall on other devices from there on. In the
-clean-clone run after it (commit 58ace1a, extracted core) the worst
-residual was 0.234 mV (sample 19) and the pre-trim sigma 0.87 mV.
+.. list-table::
+   :header-rows: 1
 
-The same 20 seeds on schematic netlists (`signoff sim` trim with
---schematic) draw other values, because the extracted cells hold other
-devices, and there sample 18 ended at a residual of 0.306 mV: its offset
-before trim is +0.22 mV, and code 15 leaves 0.31 mV on the other side
-where an even step would leave 0.15 mV. The major carry (16 units against
-the other 15) has a DNL near 0.15 mV in that sample. Each unit carries
-ITRIM/37, about 30 nA on W 0.7 L 6, so the units run in weak inversion,
-where their current mismatch is largest. This stays open in the pending
-list. Units in strong inversion (shorter and wider, or at a higher
-current with a larger degeneration resistor) are the fix.
+   * - Run
+     - Worst residual
+     - Step over the draws
+     - Sigma before trim
+     - Carry DNL
+   * - tt, 20 draws (clean-clone CI run at commit 123a8ed)
+     - 0.195 mV (draw 18)
+     - 0.359 to 0.371 mV
+     - 1.32 mV
+     - -0.057 to 0.047, sigma 0.022
+   * - tt, 60 draws (`--samples 60`)
+     - 0.210 mV (draw 24)
+     - 0.355 to 0.373 mV
+     - 1.26 mV
+     - -0.065 to 0.064, sigma 0.026
+   * - tt, 20 draws, schematic netlists (`--schematic`)
+     - 0.153 mV (draw 16)
+     - 0.357 to 0.374 mV
+     - 1.32 mV
+     - -0.043 to 0.062, sigma 0.029
+   * - slow_cold, 20 draws (`make residual_corners`)
+     - 0.157 mV
+     - 0.356 to 0.371 mV
+     - 1.21 mV
+     - -0.064 to 0.070, sigma 0.028
+   * - fast_cold, 20 draws (`make residual_corners`)
+     - 0.187 mV (draw 9)
+     - 0.369 to 0.382 mV
+     - 1.25 mV
+     - -0.063 to 0.055, sigma 0.026
 
-The residual over 20 samples at the corners of the smallest and the
-largest step (slow_hot and fast_cold in the run above) is the make target
-`residual_corners` (42 trim runs, about 60 CPU minutes), outside CI. One
-run of it on the extracted core gave a worst residual of 0.185 mV at
-slow_hot (step 0.328 to 0.400 mV across the samples) and 0.222 mV at
-fast_cold (step 0.328 to 0.439 mV), both within the 0.25 mV of the
-specification. An earlier run of the same target at fast_hot, then taken
-for the smallest step, gave 0.230 mV.
+Draws 21 to 60 are draws that CI does not run, and the worst of all 60
+(0.210 mV) is one of them, within the 0.22 mV of the residual aim. The
+schematic netlists, which drew the 0.306 mV of the weak-inversion units,
+now give the least residual of the runs. fast_cold has the largest step in the CI run
+(section 3.1), and slow_cold, at 1.7 V, nearly the smallest (0.3606 mV
+against 0.3603 mV at slow_hot).
+With a carry DNL of a few hundredths of a step, the residual is about
+half the step plus the shift of the offset between the muted search and
+use, so it stays under 0.22 mV while the step stays under 0.40 mV.
 
 3.3 Shares of the offset before trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -845,53 +869,58 @@ for the smallest step, gave 0.230 mV.
 pretrim_sigma row once for each block, with the kit's mismatch kept in
 that block only (BW_MISMATCH, see benches/trim.tcl), and prints the sigma
 of pretrim_mv for each. Each block keeps exactly the draw that it has in
-the full run of the same seed. The first column is from one run of the
-target after the changes of section 1.4 (followers nfet_01v8, baseband pair
-pfet_01v8_lvt W 300 L 2, degenerated comparator pair), with bw_lna and
-bw_envdet extracted and the other blocks on schematic netlists; the row
-with every block is that run's own 20-seed trim run and gives the figure
-of the clean-clone run of section 3.2. The second column is the same target
-on the schematic netlists of the design before those changes.
+the full run of the same seed. The first columns are from one run of the
+target at commit a09271e (bw_lna and bw_envdet extracted, the other blocks
+on schematic netlists; the bw_bias and every-block runs were made by
+`tclsh benches/shares.tcl` with the block named, and the table printed
+with -table). The last column is the same target after the changes of
+section 1.4, before the work of sections 1.9 to 1.11.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 20
 
    * - Mismatch in
      - Sigma before trim
-     - Before section 1.4
+     - Worst residual
+     - Carry DNL sigma
+     - Sigma before trim, section 1.4
    * - bw_envdet
+     - 0.84 mV
+     - 0.177 mV
+     - 0.006 step
      - 0.77 mV
-     - 1.24 mV
    * - bw_bbamp
+     - 1.02 mV
+     - 0.199 mV
+     - 0.004 step
      - 0.69 mV
-     - 1.50 mV
    * - bw_comp
+     - 0.15 mV
+     - 0.177 mV
+     - 0.022 step
      - 0.38 mV
-     - 0.46 mV
    * - bw_bias (bias and trim reference)
-     - 0.04 mV
+     - 0.004 mV
+     - 0.131 mV
+     - 0.006 step
      - 0.04 mV
    * - every block
+     - 1.32 mV
+     - 0.195 mV
+     - 0.022 step
      - 0.95 mV
-     - 1.53 mV
 
-The shares add up to 1.10 mV in quadrature against 0.95 mV for the whole,
-because in these 20 seeds the detector's and the baseband amplifier's
-draws partly cancel. The detector followers and the baseband pair still
-hold most of it, and the figure is under the plan's 1.25 mV aim.
-
-In the comparator-only run, sample 15 ended at a residual of 0.255 mV,
-over the 0.25 mV of trim_residual, with the step between 0.356 and
-0.370 mV in that run; the run with every block met the row at 0.219 mV.
-Its cause is taken to be the same carry DNL of the weak-inversion units as
-in section 3.2, but that was not run apart, and it stays with that item in
-the pending list.
-
-The scratch operating-point run of section 1.2 took the trip point where
-the two load nodes are equal, so it left out the second stage's mirrors,
-which the trim bench includes. That is why it gave the comparator 0.24 mV
-against the 0.46 mV of the earlier column.
+The shares add up to 1.33 mV in quadrature against 1.32 mV for the whole.
+The comparator's share fell from 0.38 to 0.15 mV with the strong-inversion
+units, and its run, which ended at 0.255 mV with the weak-inversion units,
+now ends at 0.177 mV. The carry DNL comes almost all from the comparator,
+as it should, since only its units make the steps. The baseband
+amplifier's share rose from 0.69 to 1.02 mV. Its nfet loads were
+degenerated and its band narrowed for noise (section 1.10) between the two
+runs; which of its devices gives the rise was not run apart. The ±5.6 mV
+range covers 4.3 sigma of the 1.32 mV (section 1.9). The step spread is
+largest with mismatch in bw_bias (0.355 to 0.371 mV), the trim reference's
+own draw.
 
 3.4 Model agreement and sensitivity
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -899,7 +928,8 @@ against the 0.46 mV of the earlier column.
 The envelope model (model/bleepwake.va, compiled by OpenVAF) holds the
 front gain, the detector's n U_T ln I0 law with a rising and a falling time
 constant, the baseband amplifier's gain, output swing, knee, pole and
-stretch, and the comparator's threshold and trim step. The model bench fits
+stretch, and a comparator whose trip point follows TRIM[4:0], SEARCH and
+THREN from the die's offset. The model bench fits
 them at its corner from four block runs: an AC run of the match, bw_lna
 with 1 nH in its ground return and bw_envdet for the front gain, a carrier
 at two levels into bw_envdet loaded as the amplifier loads it for n U_T and
@@ -912,9 +942,10 @@ the comparator input, each taken from plateaus 0.8 to 1.0 us after the
 carrier starts. The chain settles there to within 0.001 dB (a 2 us run of
 the chain deck at tt, -45 dBm).
 
-The fitted parameters below are from the sens bench runs of the table at
-the end of this section, which make the same fits as the model bench. The
-threshold and trim step are at the comparator input.
+The fitted parameters below are from the sens bench runs of the clean-clone
+CI run at commit 123a8ed, which make the same fits as the model bench
+(bw_lna and bw_envdet extracted, the other blocks on their schematics).
+The threshold and trim step are at the comparator input.
 
 .. list-table::
    :header-rows: 1
@@ -928,45 +959,45 @@ threshold and trim step are at the comparator input.
      - Threshold
      - Trim step
    * - tt
-     - 21.66 dB
-     - 52.2 mV
-     - 0.615
-     - 14.95
-     - 82 ns
-     - 6.49 mV
-     - 4.36 mV
-   * - slow_cold
-     - 19.52 dB
-     - 43.1 mV
-     - 0.634
-     - 14.94
-     - 90 ns
-     - 6.27 mV
-     - 4.19 mV
-   * - slow_hot
-     - 20.27 dB
-     - 55.2 mV
-     - 0.594
-     - 14.97
-     - 93 ns
-     - 6.51 mV
-     - 4.36 mV
-   * - fast_cold
-     - 22.32 dB
-     - 49.0 mV
-     - 0.641
-     - 14.94
-     - 69 ns
-     - 6.57 mV
-     - 4.35 mV
-   * - fast_hot
-     - 23.25 dB
-     - 65.7 mV
-     - 0.633
+     - 27.74 dB
+     - 52.4 mV
+     - 0.647
      - 14.96
-     - 71 ns
-     - 6.68 mV
-     - 4.49 mV
+     - 124 ns
+     - 8.51 mV
+     - 4.33 mV
+   * - slow_cold
+     - 26.34 dB
+     - 42.2 mV
+     - 0.628
+     - 14.93
+     - 141 ns
+     - 7.95 mV
+     - 4.03 mV
+   * - slow_hot
+     - 26.04 dB
+     - 61.5 mV
+     - 0.685
+     - 14.97
+     - 141 ns
+     - 8.59 mV
+     - 4.29 mV
+   * - fast_cold
+     - 28.20 dB
+     - 44.9 mV
+     - 0.619
+     - 14.94
+     - 105 ns
+     - 8.73 mV
+     - 4.34 mV
+   * - fast_hot
+     - 28.47 dB
+     - 62.2 mV
+     - 0.647
+     - 14.96
+     - 105 ns
+     - 9.05 mV
+     - 4.56 mV
 
 The n U_T of the fit is the effective slope of the loaded follower, which
 includes the loading's own compression at -35 dBm, so it lies above the
@@ -974,11 +1005,9 @@ kit's subthreshold slope. The baseband amplifier shows no stretch of its own
 at a 2 mV step (under 0.02 ns at every corner), so the stretch of the
 chain's decisions comes from the threshold crossing on its pole.
 
-The gains of the model_agreement row are given below, from `signoff sim
-signoff/bleepwake.toml model` at each corner and level on the extracted core
-(bw_lna and bw_envdet extracted with their fingers joined, the other blocks
-schematic). Each run took 1.9 to 2.3 CPU minutes, of which the chain's
-carrier transient took 1.7 to 2.1.
+The gains of the model_agreement row are given below, from the model bench
+of the same CI run at each corner and level. Each run took 2.6 CPU minutes
+on average, most of it the chain's carrier transient.
 
 .. list-table::
    :header-rows: 1
@@ -991,111 +1020,189 @@ carrier transient took 1.7 to 2.1.
      - Error, -35 dBm
    * - tt
      - 23.494 dB
-     - 23.494 dB
-     - 0.002 dB
-     - 0.000 dB
-     - 0.001 dB
+     - 23.478 dB
+     - 0.022 dB
+     - 0.016 dB
+     - 0.023 dB
    * - slow_cold
-     - 23.472 dB
-     - 23.484 dB
-     - 0.039 dB
-     - 0.012 dB
-     - 0.004 dB
+     - 23.464 dB
+     - 23.440 dB
+     - 0.027 dB
+     - 0.024 dB
+     - 0.037 dB
    * - slow_hot
-     - 23.493 dB
-     - 23.500 dB
-     - 0.130 dB
+     - 23.496 dB
+     - 23.463 dB
+     - 0.033 dB
+     - 0.033 dB
+     - 0.041 dB
+   * - fast_cold
+     - 23.487 dB
+     - 23.481 dB
      - 0.007 dB
      - 0.006 dB
-   * - fast_cold
-     - 23.485 dB
-     - 23.485 dB
-     - 0.004 dB
-     - 0.000 dB
-     - 0.000 dB
+     - 0.009 dB
    * - fast_hot
-     - 23.499 dB
-     - 23.500 dB
-     - 0.006 dB
-     - 0.001 dB
-     - 0.001 dB
+     - 23.498 dB
+     - 23.493 dB
+     - 0.005 dB
+     - 0.005 dB
+     - 0.007 dB
 
-In the clean-clone run at commit 58ace1a, after the filter on the RF
-stage's bias mirror, the worst error was 0.078 dB (slow_hot, -55 dBm) and
-the transistor gain 23.42 to 23.50 dB.
-
-The model's envelope at the detector output lies within 0.75 dB of the
-chain's at every corner and level of the same runs (1.353 against
-1.340 mV at tt, -45 dBm, and 0.161 against 0.175 mV at fast_hot,
--55 dBm, the largest miss). At -35 dBm the comparator input is near 0.2 V against a fitted
-swing of 1.3 to 1.6 V, so the rows do not reach the compression.
+The model's envelope at the detector output lies within 0.62 dB of the
+chain's at every corner and level of the same runs (5.568 against
+5.623 mV at tt, -45 dBm; the largest miss is 49.09 against 52.73 mV at
+fast_cold, -35 dBm, where the follower compresses). At -35 dBm the
+comparator input is near 0.7 V against a fitted swing of 1.4 V, so the
+rows do not reach the amplifier's compression.
 
 The planted fault baseband_inputs_doubled repeats the amplifier's input
 resistors in bw_afe, between the detector and the amplifier, which the
-block fits do not see. One run of the model bench on a patched copy gave a
-transistor gain of 17.48 dB against the model's 23.49 dB at tt, -45 dBm
-(error 6.01 dB), and 6.05 dB at slow_hot, -55 dBm.
+block fits do not see. Its run in the faults check of the same CI run gave
+a transistor gain of 17.48 dB against the model's 23.48 dB at tt, -45 dBm
+(error 6.00 dB).
 
-The sensitivity is an estimate on the model, with noise taken from a .noise
-run of the transistor chain at the detector output (carrier off, Sparse
-solver). The sens bench draws 20 seeded noise records of 14 us from that
-spectrum up to 10 MHz, runs the model with idle, 1001 and idle at 500 kb/s
-from -40 to -62 dBm in 1 dB steps, samples the comparator on a 4 MHz clock
-and decodes each record by the decoder's rule. The sensitivity is the lowest
-level of the falling sweep down to which every record decodes. The table
-below is from the sens runs of the clean-clone run at commit 58ace1a, after
-the filter on the RF stage's bias mirror (section 1.3), on the extracted
-core, together with the records' noise of the run before the filter (one
-`signoff sim signoff/bleepwake.toml sens` run at each corner). Each run
-takes about 0.4 to 0.6 CPU minutes.
+The sensitivity and the margin are estimates on the model. ngspice's
+devices are silent in transient, so the sens bench takes .noise of the
+transistor chain at the comparator input, v(bbp, bbn), with the carrier
+off, refers it to ENVP by the fitted baseband gain, and draws 20 seeded
+records of 204.8 us shaped to that spectrum from 4.9 kHz to 10 MHz. It
+runs the model with each record at the comparator input, with idle, 1001
+and idle at 500 kb/s from -30 to -60 dBm in 1 dB steps, samples the
+comparator on a 4 MHz clock and decodes each record by the decoder's rule.
+The sensitivity is the lowest level of the falling sweep down to which
+every record decodes, with the trip point where the trim leaves it
+(trimmed) or raised by the residual aim of 0.18 mV at ENVP (worst die).
+The noise margin is the threshold less 0.18 mV over the noise sigma, both
+at ENVP. The idle records run with the trip point lowered by 0.18 mV. The
+.noise run has no carrier, so RF noise that the carrier folds down is left
+out, and flicker noise below 4.9 kHz is not in the records. The table is
+from the sens bench of the clean-clone CI run at commit 123a8ed (about 0.8
+CPU minutes a corner).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Record noise to 10 MHz, before the filter
-     - Record noise to 10 MHz
-     - Threshold at the detector output
-     - Sensitivity, estimate
+     - Noise at the comparator input, records' band
+     - Sigma at ENVP
+     - Threshold at ENVP
+     - Noise margin (sigma)
+     - Sensitivity, trimmed
+     - Sensitivity, worst die
+     - Idle WAKEs, 20 records
    * - tt
-     - 219 uV
-     - 151 uV
-     - 0.434 mV
-     - -48 dBm
+     - 0.921 mV
+     - 61.6 uV
+     - 0.569 mV
+     - 6.32
+     - -54 dBm
+     - -53 dBm
+     - 0
    * - slow_cold
-     - 174 uV
-     - 117 uV
-     - 0.420 mV
-     - -47 dBm
+     - 0.744 mV
+     - 49.9 uV
+     - 0.533 mV
+     - 7.07
+     - -54 dBm
+     - -53 dBm
+     - 0
    * - slow_hot
-     - 262 uV
-     - 171 uV
-     - 0.435 mV
-     - -46 dBm
+     - 1.009 mV
+     - 67.4 uV
+     - 0.574 mV
+     - 5.84
+     - -52 dBm
+     - -51 dBm
+     - 0
    * - fast_cold
-     - 168 uV
-     - 121 uV
-     - 0.440 mV
-     - -50 dBm
+     - 0.808 mV
+     - 54.1 uV
+     - 0.585 mV
+     - 7.48
+     - -55 dBm
+     - -54 dBm
+     - 0
    * - fast_hot
-     - 252 uV
-     - 177 uV
-     - 0.446 mV
-     - -49 dBm
+     - 1.094 mV
+     - 73.1 uV
+     - 0.605 mV
+     - 5.82
+     - -54 dBm
+     - -53 dBm
+     - 0
 
-Before the filter, slow_hot and fast_hot gave no figure: 17 and 19 of the
-20 records decoded at -40 dBm, because the noise raised decisions in idle
-or 0 bits at every level. The estimate still misses the specification's
--55 dBm, and the threshold now limits it first. The threshold of 1.5 trim
-steps (0.42 to 0.45 mV at the detector output) must stay above the
-residual offset, while the envelope at -55 dBm is 0.10 to 0.19 mV
-(model bench, extracted core), and the envelope grows with the square of
-the front gain, so 4 to 7 dB more front gain would be needed before any
-noise margin. Of the remaining noise, the largest share at tt comes from
-the RF stage's gate bias resistor and its input and cascode devices
-(scratch .noise of the sens deck), which only a new bw_lna would change.
-The .noise run has no carrier, so RF noise that the carrier
-folds down is left out.
+The margin is least at slow_hot and fast_hot, 5.8 sigma, and the worst die
+decodes at -51 dBm at slow_hot, 6 dB under the specification's -45 dBm.
+No comparator rise came in any idle record at any corner. The stretch
+row's -55 dBm is met at fast_cold only; it stays in the pending list after
+three recorded attempts (section 1.9).
+
+The contributors to the noise at the comparator input over the records'
+band are given below, before the work of sections 1.9 and 1.10 (sens bench
+at tt on the circuits of commit 4eb26f8, which already held the pad and
+its diodes, run with the benches, match and model of commit a09271e) and
+after it (the CI run above). The bench lists the devices above 10 % of the noise power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Share at tt, before
+     - Share at tt, after
+     - Shares at the other corners, after
+   * - xafe.xlna.x42, the RF stage's gate bias resistor
+     - 27.1 %
+     - under 10 %
+     - under 10 %
+   * - xafe.xbb.xrinp and xrinn, the baseband input resistors
+     - under 10 % each
+     - 17.0 % each
+     - 16.2 to 17.5 % each
+   * - xafe.xdet.x2 and x3, the detector's signal followers
+     - under 10 % each
+     - 10.9 % each
+     - 10.2 to 11.8 % each
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Before
+     - After
+   * - Front gain (fit)
+     - 19.62 dB
+     - 27.74 dB
+   * - Noise at the comparator input, records' band
+     - 1.886 mV
+     - 0.921 mV
+   * - Noise at the comparator input, 1 kHz to 100 MHz
+     - 2.086 mV
+     - 1.340 mV
+   * - Sigma at ENVP
+     - 126.1 uV
+     - 61.6 uV
+   * - Threshold at ENVP
+     - 0.434 mV (three units)
+     - 0.569 mV (four units)
+   * - Noise margin
+     - 2.01 sigma
+     - 6.32 sigma
+   * - Sensitivity, trimmed and worst die
+     - -47 and -45 dBm
+     - -54 and -53 dBm
+   * - Idle WAKEs and comparator rises in 20 records
+     - 0 and 1394
+     - 0 and 0
+
+Before, the RF stage's gate bias resistor reached the signal follower
+through the stage's gain, and the comparator rose 1394 times in 20 idle
+records with the three-unit threshold lowered by the residual aim, though
+the decoder's rule raised no WAKE. After, the floor is set by the baseband
+input resistors and the detector's followers, whose noise at ENVP does not
+depend on the front gain. More envelope at a given input then comes only
+from more front gain or a lower slope n U_T, and a fifth more current in
+the RF stage lowered the front gain at slow_hot (section 1.9).
 
 3.5 Decoder and flow
 ~~~~~~~~~~~~~~~~~~~~
@@ -1198,3 +1305,11 @@ four runs took 64 CPU minutes.
      - 1.10 us
      - 10.60
      - 0.04 us
+
+The wake runs in the first table and the clock cases above were made
+before the work of sections 1.9 to 1.12 and have not been repeated on the
+present circuits. The present circuits' wake runs are those of the
+clean-clone CI run at commit 123a8ed: five corners at -45 dBm and tt and
+slow_hot at -50 dBm, each with 0 errors and wake_ok 1, WAKE 1.00 to
+1.26 us after the second rising edge and a DOUT stretch of one clock
+(0.25 us) at -45 dBm.
