@@ -184,8 +184,9 @@ or the reason for none, and the test or run that covers it.
      - A table of CPU minutes by bench in the README, and sweeps too long
        for CI as make targets with recorded results.
      - README table and CI wall time. Not met: the last clean-clone run
-       took 43 min 19 s (27 min 30 s in the run before), against the aim
-       of 30 minutes, with the five wake runs setting it.
+       (commit 123a8ed) took 41 min 52 s against the aim of 30 minutes,
+       for 209 CPU minutes; the two wake runs at -50 dBm began 20 minutes
+       into it and ended it.
    * - R15
      - A die whose residual lands low chatters in idle. With the noise at
        the comparator input the three-unit threshold was 2.2 to 3.2 sigma
