@@ -1142,7 +1142,8 @@ The contributors to the noise at the comparator input over the records'
 band are given below, before the work of sections 1.9 and 1.10 (sens bench
 at tt on the circuits of commit 4eb26f8, which already held the pad and
 its diodes, run with the benches, match and model of commit a09271e) and
-after it (the CI run above). The bench lists the devices above 10 % of the noise power.
+after it (the CI run above). The bench lists the devices above 10 % of
+the noise power.
 
 .. list-table::
    :header-rows: 1
@@ -1151,7 +1152,8 @@ after it (the CI run above). The bench lists the devices above 10 % of the noise
      - Share at tt, before
      - Share at tt, after
      - Shares at the other corners, after
-   * - xafe.xlna.x42, the RF stage's gate bias resistor
+   * - the RF stage's gate bias resistor (xafe.xlna.x42 before, xafe.xlna.x22
+       after, Magic's names in the two layouts)
      - 27.1 %
      - under 10 %
      - under 10 %
@@ -1159,7 +1161,7 @@ after it (the CI run above). The bench lists the devices above 10 % of the noise
      - under 10 % each
      - 17.0 % each
      - 16.2 to 17.5 % each
-   * - xafe.xdet.x2 and x3, the detector's signal followers
+   * - xafe.xdet.x2 and x3, the detector's signal and replica followers
      - under 10 % each
      - 10.9 % each
      - 10.2 to 11.8 % each

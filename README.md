@@ -33,9 +33,10 @@ biased through 11 kohm of res_high_po from one node decoupled by a MIM
 capacitor. That puts the gate corner near 11 MHz, so the noise at RFOUT
 and the resistors' own stay out of the baseband. The fully differential
 baseband amplifier has a pfet_01v8_lvt input pair, nfet loads degenerated
-by res_high_po and 2 pF Miller capacitors, and its band is 1.3 to
-2.2 MHz. Its gain from ENVP to the comparator input is 15.0 (23.5 dB) in
-the model's fits.
+by res_high_po and 2 pF Miller capacitors. Its gain from ENVP to the
+comparator input is 15.0 (23.5 dB) and its pole 1.1 to 1.5 MHz (time
+constants of 105 to 141 ns) in the model's fits (sens bench, five corners,
+clean-clone CI run at commit 123a8ed, extracted core).
 
 The comparator is continuous-time, with an nfet_01v8_lvt input pair whose
 sources are joined by two res_high_po degeneration strips, and a 5-bit
@@ -51,8 +52,9 @@ trim reference's tail, so their gates stay out of the core loop.
 
 Offsets, steps and thresholds are each given at one of two nodes. The trim
 bench's node is a source in series with the detector output, which the
-baseband input resistors see (gain 12.0 to the comparator input). ENVP is
-the loaded detector output (gain 14.95). The step is designed for 0.36 mV
+baseband input resistors see (gain 11.9 to the comparator input). ENVP is
+the loaded detector output (gain 14.96). Both gains are the model's fits at
+tt in the same run. The step is designed for 0.36 mV
 at the trim bench's node, which is 0.29 mV at ENVP. The step of every
 mismatch draw must lie within 0.33 to 0.40 mV and the residual after trim
 within 0.22 mV, both at the trim bench's node (rows trim_step_draws and
