@@ -12,6 +12,8 @@ module bw_ctrl_tb;
     localparam int  UNMUTE_CLOCKS = 8;      // SEARCH falling to THREN rising
     localparam real BIT_NS        = 2000.0;
     localparam real RISE_NS       = 300.0;  // comparator delay to a carrier edge
+    localparam real NEAR_MV       = 0.05;   // noise band of the comparator
+    localparam int  FLIP_PERCENT  = 40;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -20,6 +22,8 @@ module bw_ctrl_tb;
     logic       cmp_pattern = 1'b0;
     logic       carrier = 1'b0;
     logic       noise = 1'b0;
+    logic       noisy = 1'b0;
+    logic       flip = 1'b0;
     logic       pattern_on = 1'b0;
     logic [4:0] trim;
     logic       search, thr_en, ready, dout, wake;
@@ -30,12 +34,15 @@ module bw_ctrl_tb;
     int  failures = 0;
     int  runs = 0;
     int  cases = 0;
+    int  seed = 11;
+    int  flips = 0;
+    int  far_codes = 0;
 
     bw_ctrl dut (.*);
 
     always #(period_ns/2) clk = ~clk;
 
-    assign cmp = pattern_on ? cmp_pattern ^ noise : cmp_search;
+    assign cmp = pattern_on ? cmp_pattern ^ noise : cmp_search ^ flip;
 
     // -------------------------------------------------------------------------
     // Behavioural comparator
@@ -54,6 +61,20 @@ module bw_ctrl_tb;
         cmp_search <= #(period_ns - 5.0) (trip_mv(trim, search, thr_en) < 0.0);
     end
 
+    // Within NEAR_MV of the trip point the answer is inverted from one
+    // falling clock edge to the next by a seeded draw, as the chain's noise
+    // would, so a search decides such a boundary either way.
+    function automatic real magnitude(input real x);
+        return x < 0.0 ? -x : x;
+    endfunction
+
+    always @(negedge clk) begin
+        flip <= noisy && magnitude(trip_mv(trim, search, thr_en)) < NEAR_MV
+                && $unsigned($random(seed)) % 100 < FLIP_PERCENT;
+    end
+
+    always @(posedge flip) flips++;
+
     // The chain delays a falling edge by the stretch more than a rising one.
     always @(carrier) begin
         if (carrier) cmp_pattern <= #(RISE_NS) 1'b1;
@@ -71,7 +92,7 @@ module bw_ctrl_tb;
         #1 rst_n = 1'b1;
     endtask
 
-    task automatic wake_up(input real offset);
+    task automatic wake_up(input real offset, input real slack = 0.0);
         real  residual;
         int   clocks;
         int   search_fall;
@@ -104,7 +125,7 @@ module bw_ctrl_tb;
         end else if (!thr_en || search) begin
             $display("FAIL offset %0.3f mV: READY with THREN %b SEARCH %b", offset, thr_en, search);
             failures++;
-        end else if (residual > 0.5 * STEP_MV + 1e-9 || residual < -0.5 * STEP_MV - 1e-9) begin
+        end else if (residual > 0.5 * STEP_MV + slack + 1e-9 || residual < -0.5 * STEP_MV - slack - 1e-9) begin
             $display("FAIL offset %0.3f mV: code %0d leaves %0.3f mV", offset, trim, residual);
             failures++;
         end else if (search_fall < 0 || thren_rise - search_fall != UNMUTE_CLOCKS) begin
@@ -250,6 +271,27 @@ module bw_ctrl_tb;
             $display("FAIL dout %b with the input below the threshold", dout);
             failures++;
         end
+
+        // Offsets NEAR_MV / 2 either side of each rounding boundary, with a
+        // noisy comparator: the search may end on either code next to the
+        // boundary, but on no other, so the residual stays within half a
+        // step and the distance to the boundary. Both codes must be met.
+        noisy = 1'b1;
+        for (int m = -15; m <= 15; m++) begin
+            for (int side = -1; side <= 1; side += 2) begin
+                for (int repeat_count = 0; repeat_count < 4; repeat_count++) begin
+                    wake_up(m * STEP_MV + side * 0.5 * NEAR_MV, 0.5 * NEAR_MV);
+                    if (magnitude(trip_mv(trim, 1'b0, 1'b0)) > 0.5 * STEP_MV) far_codes++;
+                end
+            end
+        end
+        noisy = 1'b0;
+        if (flips == 0 || far_codes == 0) begin
+            $display("FAIL noisy comparator: %0d flips, %0d searches ended on the far code", flips, far_codes);
+            failures++;
+        end
+        $display("noisy_flips = %0d", flips);
+        $display("noisy_far_codes = %0d", far_codes);
 
         // Patterns at each clock, stretch and phase. Glitches lie at least
         // two samples from any edge, in the idle bit, in the first 1, in the
