@@ -80,7 +80,7 @@ proc fit::stop {bench message} {
 # of the carrier run.
 proc fit::load {} {
     return {
-XBB    vdda 0 envp envn bbp bbn ibbb bw_bbamp
+XBB    vdda 0 envp envn bbp bbn ibbb 0 bw_bbamp
 }
 }
 
@@ -231,7 +231,7 @@ VRF    source 0 @HALF@
 RSRC   source rfout 1.6k
 XDET   vdda 0 rfout envp_det envn ibdet bw_envdet
 VX     envp envp_det PWL(0 0 200n 0 210n 2m 1200n 2m 1210n 0 2200n 0 2400n -4m 22.4u 200m)
-XBB    vdda 0 envp envn bbp bbn ibbb bw_bbamp
+XBB    vdda 0 envp envn bbp bbn ibbb 0 bw_bbamp
 XCMP   vdda vdda 0 bbp bbn vdda 0 0 0 0 0 0 cmp ibcmp itrim bw_comp
 .control
 save v(envp) v(envn) v(bbp) v(bbn)

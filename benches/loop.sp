@@ -36,7 +36,7 @@ VINN  envn_det envn dc 0 ac 0 PWL(0 0 {t_up} 0 {t_up + 10n} {v_step} {t_down} {v
 * Amplifier and its comparator load, logic inputs low
 * ------------------------------------------------------------------------------
 
-XBB   vdda 0 envp envn bbp bbn ibbb bw_bbamp
+XBB   vdda 0 envp envn bbp bbn ibbb 0 bw_bbamp
 XCMP  vdda vdda 0 bbp bbn 0 0 0 0 0 0 0 cmp ibcmp itrim bw_comp
 
 * ------------------------------------------------------------------------------

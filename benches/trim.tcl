@@ -122,7 +122,7 @@ XBIAS vdda 0 iblna ibdet ibbb ibcmp itrim biasok @BIAS@
 XLNA  vdda 0 rfin rfout iblna search @LNA@
 RSRC  rfin 0 50
 XDET  vdda 0 rfout envp_det envn ibdet @DET@
-XBB   vdda 0 envp envn bbp bbn ibbb @BB@
+XBB   vdda 0 envp envn bbp bbn ibbb search @BB@
 XCMP  vdda vddd 0 bbp bbn trim4 trim3 trim2 trim1 trim0 search thren cmp ibcmp itrim @CMP@
 CRDY  ready 0 1p
 

@@ -25,7 +25,7 @@ XBIAS VDDA VSS IBLNA IBDET IBBB IBCMP ITRIM BIASOK bw_bias
 * sits in its source and not in the detector's reference.
 XLNA  VDDA VSSRF RFIN RFOUT IBLNA SEARCH bw_lna
 XDET  VDDA VSS RFOUT ENVP ENVN IBDET bw_envdet
-XBB   VDDA VSS ENVP ENVN BBP BBN IBBB bw_bbamp
+XBB   VDDA VSS ENVP ENVN BBP BBN IBBB SEARCH bw_bbamp
 XCMP  VDDA VDDD VSS BBP BBN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH THREN CMP IBCMP ITRIM
 + bw_comp
 

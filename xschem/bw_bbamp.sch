@@ -568,3 +568,256 @@ N 1400 -760 1400 -700 {lab=cmref}
 N 1400 -700 1430 -700 {lab=cmref}
 N 1430 -700 1460 -700 {lab=cmref}
 C {devices/lab_wire.sym} 1430 -700 0 0 {name=l59 lab=cmref}
+
+T {Search filter} 1900 -1460 0 0 0.4 0.4 {}
+T {While SEARCH is high, CFP and CFN sit across RFP and RFN and narrow the band for the trim search.} 1900 -1420 0 0 0.2 0.2 {}
+C {devices/ipin.sym} 1940 -1280 0 0 {name=p8 lab=SEARCH}
+N 1940 -1280 2000 -1280 {lab=SEARCH}
+N 2000 -1330 2000 -1280 {lab=SEARCH}
+N 2000 -1280 2000 -1230 {lab=SEARCH}
+N 2000 -1330 2040 -1330 {lab=SEARCH}
+N 2000 -1230 2040 -1230 {lab=SEARCH}
+C {sky130_fd_pr/pfet_01v8.sym} 2060 -1330 0 0 {name=MPISEARCH
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2080 -1360 0 1 {name=l111 lab=VDDA}
+C {devices/lab_pin.sym} 2080 -1330 0 1 {name=l112 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 2060 -1230 0 0 {name=MNISEARCH
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2080 -1230 0 1 {name=l113 lab=VSS}
+C {devices/lab_pin.sym} 2080 -1200 0 1 {name=l114 lab=VSS}
+N 2080 -1300 2080 -1280 {lab=search_n}
+N 2080 -1280 2080 -1260 {lab=search_n}
+N 2080 -1280 2130 -1280 {lab=search_n}
+N 2130 -1280 2180 -1280 {lab=search_n}
+C {devices/lab_wire.sym} 2130 -1280 0 0 {name=l115 lab=search_n}
+N 2180 -1330 2180 -1280 {lab=search_n}
+N 2180 -1280 2180 -1230 {lab=search_n}
+N 2180 -1330 2220 -1330 {lab=search_n}
+N 2180 -1230 2220 -1230 {lab=search_n}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 -1330 0 0 {name=MPBSEARCH
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2260 -1360 0 1 {name=l116 lab=VDDA}
+C {devices/lab_pin.sym} 2260 -1330 0 1 {name=l117 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 -1230 0 0 {name=MNBSEARCH
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2260 -1230 0 1 {name=l118 lab=VSS}
+C {devices/lab_pin.sym} 2260 -1200 0 1 {name=l119 lab=VSS}
+N 2260 -1300 2260 -1280 {lab=search_p}
+N 2260 -1280 2260 -1260 {lab=search_p}
+N 2260 -1280 2340 -1280 {lab=search_p}
+C {devices/lab_pin.sym} 2340 -1280 0 1 {name=l120 lab=search_p}
+T {SEARCH enters on VDDA through two inverters} 2000 -1180 0 0 0.2 0.2 {}
+
+N 2060 -1120 2120 -1120 {lab=sump}
+C {devices/lab_pin.sym} 2060 -1120 0 0 {name=l121 lab=sump}
+N 2120 -1120 2220 -1120 {lab=sump}
+N 2120 -1120 2120 -1090 {lab=sump}
+N 2220 -1120 2220 -1090 {lab=sump}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -1060 0 0 {name=MNSP
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2080 -1060 0 0 {name=l122 lab=search_p}
+C {devices/lab_pin.sym} 2120 -1060 0 1 {name=l123 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -1060 0 0 {name=MPSP
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2180 -1060 0 0 {name=l124 lab=search_n}
+C {devices/lab_pin.sym} 2220 -1060 0 1 {name=l125 lab=VDDA}
+T {transmission gate, 0.9 to 6.7 k} 2060 -1150 0 0 0.2 0.2 {}
+T {over the summing node's 0.55 to 1.18 V} 2060 -1135 0 0 0.2 0.2 {}
+N 2120 -1030 2120 -1000 {lab=linkp}
+N 2220 -1030 2220 -1000 {lab=linkp}
+N 2120 -1000 2220 -1000 {lab=linkp}
+N 2220 -1000 2290 -1000 {lab=linkp}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2320 -1000 1 0 {name=RDP
+L=8
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2320 -1020 0 0 {name=l126 lab=VSS}
+T {8 k holds the loop gain under 0 dB past the output pole} 2260 -1070 0 0 0.2 0.2 {}
+T {with the capacitor in, phase margin over 75 deg} 2260 -1055 0 0 0.2 0.2 {}
+N 2350 -1000 2420 -1000 {lab=platep}
+N 2420 -1000 2600 -1000 {lab=platep}
+C {devices/lab_wire.sym} 2560 -1000 0 0 {name=l127 lab=platep}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2630 -1000 3 0 {name=CFP model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+N 2660 -1000 2720 -1000 {lab=BBN}
+C {devices/lab_pin.sym} 2720 -1000 0 1 {name=l128 lab=BBN}
+T {2 pF with RFP, a band near 160 kHz in search;} 2560 -1060 0 0 0.2 0.2 {}
+T {more settles too slowly after the RF mute's kick} 2560 -1045 0 0 0.2 0.2 {}
+
+N 2420 -1000 2420 -980 {lab=platep}
+N 2420 -980 2540 -980 {lab=platep}
+N 2420 -980 2420 -960 {lab=platep}
+N 2540 -980 2540 -960 {lab=platep}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -930 0 0 {name=MNSS
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2380 -930 0 0 {name=l129 lab=search_n}
+C {devices/lab_pin.sym} 2420 -930 0 1 {name=l130 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 -930 0 0 {name=MPSS
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2500 -930 0 0 {name=l131 lab=search_p}
+C {devices/lab_pin.sym} 2540 -930 0 1 {name=l132 lab=VDDA}
+N 2420 -900 2420 -880 {lab=shortmid}
+N 2540 -900 2540 -880 {lab=shortmid}
+N 2420 -880 2540 -880 {lab=shortmid}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2420 -850 0 0 {name=RSS
+L=20
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2400 -850 0 0 {name=l133 lab=VSS}
+N 2420 -820 2420 -740 {lab=platen}
+T {In listen the free plates are shorted, so they sit at the output} 2600 -930 0 0 0.2 0.2 {}
+T {common mode and only the summing nodes' small difference} 2600 -915 0 0 0.2 0.2 {}
+T {lands on them at SEARCH. 20 k keeps the short off the listen loop.} 2600 -900 0 0 0.2 0.2 {}
+
+N 2060 -860 2120 -860 {lab=sumn}
+C {devices/lab_pin.sym} 2060 -860 0 0 {name=l134 lab=sumn}
+N 2120 -860 2220 -860 {lab=sumn}
+N 2120 -860 2120 -830 {lab=sumn}
+N 2220 -860 2220 -830 {lab=sumn}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -800 0 0 {name=MNSN
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2080 -800 0 0 {name=l135 lab=search_p}
+C {devices/lab_pin.sym} 2120 -800 0 1 {name=l136 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -800 0 0 {name=MPSN
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2180 -800 0 0 {name=l137 lab=search_n}
+C {devices/lab_pin.sym} 2220 -800 0 1 {name=l138 lab=VDDA}
+T {matched to MNSP and MPSP} 2060 -700 0 0 0.2 0.2 {}
+N 2120 -770 2120 -740 {lab=linkn}
+N 2220 -770 2220 -740 {lab=linkn}
+N 2120 -740 2220 -740 {lab=linkn}
+N 2220 -740 2290 -740 {lab=linkn}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2320 -740 1 0 {name=RDN
+L=8
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2320 -760 0 0 {name=l139 lab=VSS}
+N 2350 -740 2420 -740 {lab=platen}
+N 2420 -740 2600 -740 {lab=platen}
+C {devices/lab_wire.sym} 2560 -740 0 0 {name=l140 lab=platen}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2630 -740 3 0 {name=CFN model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+N 2660 -740 2720 -740 {lab=BBP}
+C {devices/lab_pin.sym} 2720 -740 0 1 {name=l141 lab=BBP}
+T {matched to RDP and CFP} 2560 -700 0 0 0.2 0.2 {}

@@ -12,7 +12,7 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-B 4 -100 -20 100 140 {}
+B 4 -100 -20 100 160 {}
 T {@symname} 0 -45 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -70 0 0 0.25 0.25 {hcenter=true}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDDA dir=inout}
@@ -36,3 +36,6 @@ T {BBN} -95 94 0 0 0.2 0.2 {}
 B 5 -122.5 117.5 -117.5 122.5 {name=IBBB dir=inout}
 L 4 -120 120 -100 120 {}
 T {IBBB} -95 114 0 0 0.2 0.2 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=SEARCH dir=in}
+L 4 -120 140 -100 140 {}
+T {SEARCH} -95 134 0 0 0.2 0.2 {}
