@@ -137,11 +137,12 @@ if {$pin >= -45} {
                 @CARD@ [fit::card chain $parameters $offset] @PEAK@ [envelope::available_peak $pin]] {
 .param f_clk  = @F_CLK@
 .param t_rst  = 1u
-.param t0     = 15u
+.param t0     = 20u
 .param t_bit  = 2u
 .param t_edge = 20n
 .param t_stop = {t0 + 6*t_bit + 0.5u}
 .csparam t0     = {t0}
+.csparam t_rst  = {t_rst}
 .csparam t_bit  = {t_bit}
 .csparam t_stop = {t_stop}
 @CARD@
@@ -189,7 +190,10 @@ meas tran bit2 find v(trim2) at=$&t_late
 meas tran bit1 find v(trim1) at=$&t_late
 meas tran bit0 find v(trim0) at=$&t_late
 let t_ready_us = t_ready*1e6
-let ready_in_time = t_ready lt t_first
+* READY within the wake-up time, less the 0.8 us that bw_bias takes to
+* raise BIASOK in the wake bench, and before the pattern's first 1
+let ready_limit = t_rst + 19.2u
+let ready_in_time = (t_ready lt ready_limit) and (t_ready lt t_first)
 let wake_early_v = wake_early
 let wake_end_v = wake_end
 let search_end_v = search_end

@@ -15,7 +15,7 @@ set f_top        1e9
 set seed         7
 set f_clk        4e6
 set t_reset      0.5e-6
-set cycle        14e-6
+set cycle        15e-6
 set span         [expr {$count*$dt}]
 set f_low        [expr {1.0/$span}]
 set per_record   [expr {int(($span - $t_reset)/$cycle)}]

@@ -16,7 +16,7 @@ module bw_ctrl (
     output logic       wake
 );
 
-    localparam int SETTLE_CLOCKS    = 16;
+    localparam int SETTLE_CLOCKS    = 36;
     localparam int BIT_CLOCKS       = 3;
     localparam int RELEASE_CLOCKS   = 8;
     localparam int THRESHOLD_CLOCKS = 2;
@@ -60,7 +60,7 @@ module bw_ctrl (
     // -------------------------------------------------------------------------
 
     state_t     state;
-    logic [4:0] count;
+    logic [5:0] count;
     logic [4:0] trial_bit;
 
     // A bit set at edge k is judged at edge k+3: the comparator settles
@@ -76,12 +76,14 @@ module bw_ctrl (
             ready     <= 1'b0;
         end else begin
             case (state)
-                // SEARCH also mutes the RF stage, so it rises with the
-                // settling count and the chain settles from the mute's kick.
+                // SEARCH also mutes the RF stage and narrows the baseband's
+                // band, so it rises with the settling count. The mute's kick
+                // then decays at the narrow band's pace: 36 clocks cover it
+                // at 4.4 MHz before the first bit is judged.
                 RESET: begin
                     state  <= SETTLE;
                     search <= 1'b1;
-                    count  <= 5'(SETTLE_CLOCKS - 1);
+                    count  <= 6'(SETTLE_CLOCKS - 1);
                 end
 
                 SETTLE: begin
@@ -89,7 +91,7 @@ module bw_ctrl (
                         state     <= SEARCH;
                         trim      <= 5'b10000;
                         trial_bit <= 5'b10000;
-                        count     <= 5'(BIT_CLOCKS - 1);
+                        count     <= 6'(BIT_CLOCKS - 1);
                     end else begin
                         count <= count - 1'b1;
                     end
@@ -100,11 +102,11 @@ module bw_ctrl (
                     if (count == 0) begin
                         trim <= (cmp_sync[1] ? trim : trim & ~trial_bit) | (trial_bit >> 1);
                         trial_bit <= trial_bit >> 1;
-                        count     <= 5'(BIT_CLOCKS - 1);
+                        count     <= 6'(BIT_CLOCKS - 1);
                         if (trial_bit == 5'b00001) begin
                             state  <= RELEASE;
                             search <= 1'b0;
-                            count  <= 5'(RELEASE_CLOCKS - 1);
+                            count  <= 6'(RELEASE_CLOCKS - 1);
                         end
                     end else begin
                         count <= count - 1'b1;
@@ -117,7 +119,7 @@ module bw_ctrl (
                     if (count == 0) begin
                         state  <= THRESHOLD;
                         thr_en <= 1'b1;
-                        count  <= 5'(THRESHOLD_CLOCKS - 1);
+                        count  <= 6'(THRESHOLD_CLOCKS - 1);
                     end else begin
                         count <= count - 1'b1;
                     end

@@ -8,7 +8,7 @@ module bw_ctrl_tb;
 
     localparam real STEP_MV       = 0.36;
     localparam int  POINTS        = 4;      // offsets tried within each step
-    localparam int  READY_CLOCKS  = 44;
+    localparam int  READY_CLOCKS  = 64;
     localparam int  UNMUTE_CLOCKS = 8;      // SEARCH falling to THREN rising
     localparam real BIT_NS        = 2000.0;
     localparam real RISE_NS       = 300.0;  // comparator delay to a carrier edge
