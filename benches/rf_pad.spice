@@ -12,7 +12,8 @@
 * A 70 um square bond pad on the full metal stack is 0.14 pF to the
 * substrate (metal1 at 25.8 aF/um2 and 40.6 aF/um of edge, the kit's
 * extraction values). The route from the pad to the diodes and the macro's
-* pin adds about 0.06 pF.
+* pin adds about 0.06 pF. pad_error moves it within its tolerance and is
+* zero in every bench but the tolerance box.
 
 * ------------------------------------------------------------------------------
 * ESD diodes
@@ -22,8 +23,8 @@
 * needs at 10 mA/um. The pad sits at 0 V, so the diode to VSS is at zero bias
 * and carries most of the capacitance (0.09 pF at tt).
 
-.subckt rf_pad PAD VDD VSS
-CPAD    PAD     VSS     0.2p
+.subckt rf_pad PAD VDD VSS pad_error=0
+CPAD    PAD     VSS     {0.2p + pad_error}
 XDN     VSS     PAD     sky130_fd_pr__diode_pw2nd_05v5 area=60 perim=248
 XDP     PAD     VDD     sky130_fd_pr__diode_pd2nw_05v5 area=60 perim=248
 .ends rf_pad
