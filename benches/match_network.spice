@@ -1,5 +1,5 @@
 * ==============================================================================
-* match_network.spice  off-chip L match, fixed at the typical corner
+* match_network.spice  off-chip L match, centred between the corners
 * ==============================================================================
 
 * The pad's series real part is below 50 ohm, so the shunt capacitor sits on
@@ -7,8 +7,8 @@
 * coil_error (a fraction) and shunt_error (farads) move the parts within
 * their tolerances and are zero in every bench but the tolerance box.
 .subckt match_network port rfin coil_error=0 shunt_error=0
-.param lmatch = 27.3n
-.param cmatch = 2.85p
+.param lmatch = 26.6n
+.param cmatch = 2.0p
 .param qcoil  = 30
 .param fcoil  = 915meg
 .param lcoil  = {lmatch*(1 + coil_error)}
