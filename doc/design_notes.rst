@@ -662,6 +662,38 @@ says so.
        model takes a sign of the trim, SEARCH or THREN the other way, a
        miss of one step or more (commit 2232847).
 
+1.13 Tolerance of the fixed match
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures of this section come from the design review and from signoff
+sim runs of the match_box bench at the commits named (bw_lna and bw_envdet
+extracted, the other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the match centred on tt (27.3 nH, 2.85 pF), S11 reached
+       -8.0 dB at slow_cold with the coil 5 % high and the pad metal at
+       0.3 pF, over the -9 dB of the specification (match bench at commit
+       22af8ad, design review, R24). The box later gave -8.09 dB there
+       with the coil, the shunt capacitor and the pad metal all high
+       (commit 2ca8b97).
+     - The match was chosen for the least S11 at tt, so slow_cold already
+       took half of the room. The chip's input Q of 5 to 6 with 1 nH of
+       ground return leaves a band that the coil's ±5 % and the pad's
+       ±0.1 pF together can move the match out of.
+     - The match_box benches hold the box's eight corners and its centre
+       at 1 and 2 nH, and the match became 26.6 nH and 2.0 pF, which
+       balance slow_cold against fast_hot (commit 5e32d74). The worst
+       case is then -8.65 dB with 1 nH and -9.45 dB with 2 nH. No coil
+       and capacitor do better with 1 nH, so input_match_box stays in the
+       pending list. With this match a ±2 % coil gives -9.94 dB and a pad
+       metal held to ±0.05 pF gives -9.97 dB (scratch runs of the box).
+
 2. Series stabilising resistor
 ------------------------------
 
