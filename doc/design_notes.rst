@@ -665,9 +665,12 @@ says so.
 1.13 Tolerance of the fixed match
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures of this section come from the design review and from signoff
-sim runs of the match_box bench at the commits named (bw_lna and bw_envdet
-extracted, the other blocks schematic).
+The figures of this section come from the design review, from signoff sim
+runs of the match and match_box benches at the commits named (bw_lna and
+bw_envdet extracted, the other blocks schematic) and from scratch runs of
+the chip's input admittance, taken from the match bench's netlists at
+every corner. A ladder of ideal parts on that admittance gave the box
+within 0.01 dB of the match_box bench.
 
 .. list-table::
    :header-rows: 1
@@ -686,13 +689,30 @@ extracted, the other blocks schematic).
        took half of the room. The chip's input Q of 5 to 6 with 1 nH of
        ground return leaves a band that the coil's ±5 % and the pad's
        ±0.1 pF together can move the match out of.
-     - The match_box benches hold the box's eight corners and its centre
-       at 1 and 2 nH, and the match became 26.6 nH and 2.0 pF, which
-       balance slow_cold against fast_hot (commit 5e32d74). The worst
-       case is then -8.65 dB with 1 nH and -9.45 dB with 2 nH. No coil
-       and capacitor do better with 1 nH, so input_match_box stays in the
-       pending list. With this match a ±2 % coil gives -9.94 dB and a pad
-       metal held to ±0.05 pF gives -9.97 dB (scratch runs of the box).
+     - The match_box benches hold the box's corners and its centre at 1
+       and 2 nH, and the match became 26.6 nH and 2.0 pF, which balance
+       slow_cold against fast_hot (commit 5e32d74). The worst case was
+       then -8.65 dB with 1 nH and -9.45 dB with 2 nH, and no other coil
+       with a shunt capacitor did better with 1 nH.
+   * - The two-part match still missed -9 dB over the box with 1 nH,
+       -8.65 dB at slow_cold and fast_hot (match_box at commit 5e32d74).
+     - The series coil of 26.6 nH both cancelled the chip's input
+       reactance and lifted its series resistance of about 25 ohm to
+       50 ohm. Its 5 % error then moved the input nearly as far as the
+       pad's 0.1 pF did.
+     - A series capacitor and a shunt coil on the antenna side do the
+       lifting, so the series coil is 18 nH (commit 4aa1abd). A scratch
+       search of every ladder of three series or shunt capacitors and
+       coils, each part in the box at its tolerance and the front gain
+       held within 0.2 dB of the two-part match, found this order the
+       best with standard values. With 11 pF, 9.1 nH and 18 nH the box
+       gives -9.53 dB at slow_cold with 1 nH and -10.42 dB with 2 nH,
+       and the front gain rises by 0.03 to 0.08 dB (match and match_2nh
+       at every corner, commits 5e32d74 and 4aa1abd). A shunt capacitor
+       and coil in parallel at the antenna reached -9.78 dB with exact
+       values, at the gain's bound, but -9.20 dB with standard ones. A
+       shunt coil alone at the antenna reached -9.35 dB with exact values
+       and -8.46 dB with standard ones. A four-part match was not tried.
 
 2. Series stabilising resistor
 ------------------------------
