@@ -714,6 +714,88 @@ within 0.01 dB of the match_box bench.
        shunt coil alone at the antenna reached -9.35 dB with exact values
        and -8.46 dB with standard ones. A four-part match was not tried.
 
+1.14 Search under noise
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The search bench (benches/search.tcl) runs the controller through d_cosim
+around the envelope model, one noise record a run and a search every 15 us,
+260 searches a corner, each with its own die offset spread over 15 steps
+either side of code 16. The records are shaped to the .noise spectrum at
+the comparator's first-stage load nodes with SEARCH high, referred to its
+input by the stage's low-frequency gain, from 4.9 kHz to 10 MHz. Its
+figures are estimates. The figures below come from signoff sim runs of the
+search bench at the commits named (bw_lna and bw_envdet extracted, the
+other blocks schematic), from scratch copies of the loop and trim benches
+and from scratch chain transients.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - 21 of 280 searches (7.5 %) ended more than 0.18 mV from the trip
+       point at ENVP at tt, worst 0.248 mV (search bench at commit
+       8a8f5c2).
+     - Each bit is kept from one comparator sample, and 54.9 uV of noise
+       at ENVP sits at the decision on the baseband's full band, against
+       0.035 mV between half a step and the residual aim.
+     - While SEARCH is high, bw_bbamp puts 1.95 pF (MIM 31 by 31 um) in
+       series with 8 kohm across each feedback resistor, which narrows the
+       band to 161 kHz (loop bench copy with SEARCH high, tt). The noise
+       at the decision falls to 21.8 to 29.4 uV at ENVP over the corners
+       (search bench at commit 925f7a0).
+   * - With the capacitors alone the loop in the search state had a phase
+       margin of 38 degrees at slow_cold, crossing at 72 MHz (scratch
+       Middlebrook injection at the outputs).
+     - With the capacitors in, the feedback factor nears one at high
+       frequency, and the shelf of the Miller zero keeps the loop gain
+       above 0 dB past the output pole.
+     - 8 kohm in series with each capacitor: 78.6 to 90.9 degrees and at
+       least 7.6 dB of gain margin over the corners in the search state,
+       74.0 to 84.0 degrees while listening.
+   * - An nfet switch alone gave 32.5 uV at fast_hot.
+     - The summing nodes sit at 1.18 V there, so the switch was 115 kohm.
+     - Transmission gates, 0.9 to 6.7 kohm over the corners.
+   * - A plain short between the capacitors' free plates while listening
+       raised the listening noise from 61.3 to 62.7 uV at tt.
+     - The short puts the two capacitors in series across the outputs.
+     - The short goes through 20 kohm. The plates still sit at the output
+       common mode, so on connection only the summing nodes' small
+       difference lands on them.
+   * - The baseband took up to 31.5 clocks of 3.6 MHz (8.74 us at
+       slow_cold, a die of -6 mV at the trim bench's node) after SEARCH
+       rose to settle within 0.01 mV at ENVP, against 16 clocks of SETTLE
+       (scratch chain transients).
+     - SEARCH mutes the RF stage, whose kick at the detector the narrow
+       band integrates and then releases with Rf Cf near 0.9 us.
+       Connecting the capacitors later, or with their plates pulled
+       towards ENVN, made it longer at slow_cold.
+     - SETTLE is 36 clocks, which covers 8.74 us at 4.4 MHz before the
+       first bit is judged. READY comes 64 clocks after reset, 17.8 us at
+       3.6 MHz. A capacitor of 2.9 pF (24.5 uV at fast_hot) or 3.9 pF
+       (22.2 uV) would need 41 to 46 clocks or more of settling, past the
+       20 us wake-up at 3.6 MHz, so 2 pF stands.
+   * - search_noise_share still misses 1 % at fast_hot, 5 of 260 (1.9 %),
+       worst 0.224 mV, while the other corners give 0 to 0.77 % (search
+       bench at commit 925f7a0).
+     - The noise at the decision is 29.4 uV at ENVP at fast_hot, and the
+       step there is 0.305 mV at ENVP, so only 0.028 mV lies between half
+       a step and the residual aim. By Q(d / sigma) over the distance d
+       of an even spread of offsets, 1.8 % is expected.
+     - Third recorded attempt: the last bit kept by a majority of five
+       samples, one a clock, four clocks more (scratch copy of the
+       controller, search bench at fast_hot with 240 searches): 3 of 240
+       (1.25 %), worst 0.187 mV. The narrowed band's noise is correlated
+       over about 1 us and its part below 50 kHz is static over a search,
+       so samples a clock apart add little. A scratch model of the rule
+       on records of the same spectrum gave 1.13 % for five samples two
+       clocks apart on the last bit and 1.2 % for three on every bit. Not adopted: it
+       misses the aim and leaves about 0.35 us of the wake-up at 3.6 MHz. The
+       row stays in the pending list with 1.9 %.
+
+
 2. Series stabilising resistor
 ------------------------------
 
