@@ -8,7 +8,7 @@ detector, baseband amplifier and comparator, and raises READY within 20 us.
 
 ## 1. Design
 
-    RFIN ─[off-chip L match]─ PAD ─ bw_lna ─ bw_envdet ═ bw_bbamp ═ bw_comp ─ CMP
+    RFIN ─[off-chip match]─── PAD ─ bw_lna ─ bw_envdet ═ bw_bbamp ═ bw_comp ─ CMP
                                      │ ▲ SEARCH  │          │          │         ▲ TRIM[4:0] SEARCH THREN
                              VSSRF ──┘ │         │          │          │         │
     VDD ─ bw_pwr ─ VDDA ─ bw_bias ─────┴─────────┴──────────┴──────────┴─────────┘
@@ -61,13 +61,16 @@ within 0.22 mV, both at the trim bench's node (rows trim_step_draws and
 trim_residual_aim), because the noise margin counts that residual.
 
 The controller bw_ctrl synchronises reset from BIASOK and raises SEARCH,
-which mutes the RF stage and adds the half-step unit. It lets the chain
-settle for 16 clocks, runs a 5-bit search of 3 clocks a bit, lowers
-SEARCH, waits 8 clocks for the unmuted stage to settle, switches in the
-threshold of four THREN units (two steps) and raises READY 2 clocks later,
-44 clocks after reset. Each bit of the search is kept on one synchronised
-decision. Neither the trim bench nor the model's search carries noise, so
-no run here shows the residual under the chain's own noise. DOUT is the
+which mutes the RF stage, adds the half-step unit and narrows the baseband
+amplifier's band from about 1.3 MHz to 161 kHz with switched feedback
+capacitors. It lets the chain settle for 36 clocks, runs a 5-bit search of
+3 clocks a bit, lowers SEARCH, waits 8 clocks for the unmuted stage to
+settle, switches in the threshold of four THREN units (two steps) and
+raises READY 2 clocks later, 64 clocks after reset (17.8 us at 3.6 MHz).
+Each bit of the search is kept on one synchronised decision, and the
+narrowed band lowers the noise at that decision, referred to ENVP, from
+54.9 uV at tt on the full band to 21.8 to 29.4 uV over the corners (search
+bench, estimates). DOUT is the
 comparator taken through a two-flop synchroniser. The pattern decoder
 samples DOUT once a clock through a majority of three samples and raises
 WAKE at a rising edge that comes 20 to 27 samples after the one before,
@@ -106,7 +109,7 @@ The cells are listed in the following table.
 |---|---|---|
 | bw_lna | xschem, drawn in Magic | cascode common source, W 350 input device at 550 uA, series stabilising resistor, 1.6 kohm load, muted by SEARCH |
 | bw_envdet | xschem, drawn in Magic | differential subthreshold source follower, W 60 signal and replica followers, 11 kohm gate bias, cross-quad pockets |
-| bw_bbamp | xschem | fully differential two-stage amplifier, degenerated nfet loads, gain 15.0 (23.5 dB) from ENVP |
+| bw_bbamp | xschem | fully differential two-stage amplifier, degenerated nfet loads, gain 15.0 (23.5 dB) from ENVP, band narrowed while SEARCH is high |
 | bw_comp | xschem | continuous-time comparator, 31 trim units, one SEARCH and four THREN units, ITRIM diode |
 | bw_trim_unit | xschem | one steered unit current of the comparator, three nfet_01v8 W 0.6 L 20 in series, placed 36 times |
 | bw_bias | xschem | beta multiplier with start-up and a long core mirror, copy of the core for the outputs, band-gap type trim reference, BIASOK |
@@ -145,11 +148,14 @@ diode_pw2nd_05v5 from VSS to RFIN and diode_pd2nw_05v5 from RFIN to VDD,
 each 60 um2 with 248 um of edge, sized for a 2 kV HBM discharge.
 Together they load RFIN with 0.31 to 0.36 pF over the corners.
 
-The off-chip match is a series coil of 27.3 nH with a Q of 30 and a shunt
-capacitor of 2.85 pF on the antenna side, fixed at typical with the pad
-and diodes in place. A pad of another capacitance needs its own match. No
-bench yet holds the match with its parts or the pad off their nominal
-values. VSSRF must return to the chip's ground through at most 1 nH of
+The off-chip match has three parts: from the antenna, an 11 pF series
+capacitor, a 9.1 nH shunt coil and an 18 nH series coil to RFIN, both
+coils with a Q of 30. It is centred between the corners with the pad and
+diodes in place, and it holds S11 at -9 dB or better over 902 to 928 MHz
+at every corner with the capacitor at ±2 %, both coils at ±5 % and the
+pad's metal at 0.2 ±0.1 pF (match_box and match_box_2nh benches, the
+box's corners and its centre). The datasheet's integration section gives
+the worst case of each corner. VSSRF must return to the chip's ground through at most 1 nH of
 package and ground-network inductance. Every bench that carries the
 carrier holds 1 nH there, and stability and S11 are also held with 2 nH.
 CLK must run while PD is low.
