@@ -10,7 +10,8 @@ specification and the plan, and each finding below was fixed in the plan
 before the first circuit. A second reading of the plan added the cases C1 to
 C4, a reading of the plan against the first transistor cut added R9 to
 R14, and a reading of the plan's margin budget against the built receiver
-added R15 to R22. The table gives each failing case, its severity, the fix
+added R15 to R22. Review runs on the receiver after the margin work and a
+reading of its search added R23 to R25. The table gives each failing case, its severity, the fix
 or the reason for none, and the test or run that covers it.
 
 .. list-table::
@@ -258,3 +259,46 @@ or the reason for none, and the test or run that covers it.
        the match was chosen again with them.
      - match, match_2nh, sparam and sparam_2nh at five corners, and the
        wake, model and sens runs.
+   * - R23
+     - The noise records stop at 10 MHz while the spectrum at the
+       comparator input rises above it, 1.2 mV from 10 to 100 MHz against
+       1.0 mV inside the band at slow_hot.
+     - low
+     - The cut stands on the comparator's own pole. The search bench
+       takes .noise at the comparator's first-stage load nodes and refers
+       it to the input by the stage's low-frequency gain (1.39 to 1.67,
+       0.69 to 0.87 at 10 MHz, 0.11 to 0.13 at 100 MHz). Above 10 MHz it
+       adds 11.0 to 14.9 uV at ENVP to the 47.7 to 68.8 uV in the band
+       while listening, 1.9 to 3.5 % in quadrature.
+     - search bench at five corners, figures noise_listen_envp_uv and
+       noise_listen_above_band_envp_uv. Design notes, section 1.14.
+   * - R24
+     - The fixed match holds only with nominal parts. With the coil 5 %
+       high and the pad at 0.3 pF, S11 reached -8.9 dB at tt and -8.0 dB
+       at slow_cold.
+     - medium
+     - A three-part match (11 pF series, 9.1 nH shunt, 18 nH series)
+       centred between the corners holds the box of the capacitor at
+       ±2 %, both coils at ±5 % and the pad's metal at ±0.1 pF: -9.53 dB
+       at worst with 1 nH and -10.42 dB with 2 nH (slow_cold). The
+       datasheet states the tolerances.
+     - match_box and match_box_2nh at five corners (project rows
+       input_match_box and input_match_box_2nh). Design notes, section
+       1.13.
+   * - R25
+     - The trim search keeps each bit from one noisy sample. With 50 to
+       73 uV at ENVP against a step of 0.29 mV, 5 to 10 % of wake-ups end
+       more than 0.18 mV from the trip point, which CI's noise-free search
+       cannot show.
+     - high
+     - While SEARCH is high the baseband's band is narrowed to 161 kHz,
+       which brings the noise at the decision to 21.8 to 29.4 uV at ENVP,
+       and the chain settles 36 clocks before the first bit. READY comes
+       64 clocks after reset, 17.8 us at 3.6 MHz. Of 260 searches under
+       noise a corner, none end more than 0.25 mV away, and 0 to 0.77 %
+       more than 0.18 mV at four corners. fast_hot gives 1.9 % and stays
+       in the pending list after three recorded attempts.
+     - search bench at five corners (project rows search_noise_share and
+       search_noise_worst). logic bench, a comparator flipped by a seeded
+       sequence near each rounding boundary. model_wake at 3.6 and
+       4.4 MHz. wake_time. Design notes, section 1.14.
