@@ -795,6 +795,16 @@ and from scratch chain transients.
        misses the aim and leaves about 0.35 us of the wake-up at 3.6 MHz. The
        row stays in the pending list with 1.9 %.
 
+The records stop at 10 MHz. The search bench also takes .noise at the
+comparator's first-stage load nodes while listening (SEARCH low, THREN
+high) and refers it to the comparator input by the stage's gain at 10 kHz,
+1.39 to 1.67 over the corners. The stage's own pole brings that gain to
+0.69 to 0.87 at 10 MHz and 0.11 to 0.13 at 100 MHz, so the noise from 10
+MHz to 1 GHz adds 11.0 to 14.9 uV at ENVP to the 47.7 to 68.8 uV inside
+the records' band, 1.9 to 3.5 % in quadrature (search bench at commit
+925f7a0, five corners). The cut at 10 MHz therefore stands for the sens
+bench's records as well as for the search's.
+
 
 2. Series stabilising resistor
 ------------------------------
