@@ -144,7 +144,7 @@ AOUT [trim4_d trim3_d trim2_d trim1_d trim0_d search_d thren_d ready_d dout_d wa
 * 16 share their ramp, so the carry between them is read without the
 * ramp's own error, and their slower ramp still spans six sigma of the
 * offset before trim.
-.param t_found  = 16u
+.param t_found  = 18u
 .param t_window = 40u
 .param t_a = {t_found}
 .param t_b = {t_found + t_window}

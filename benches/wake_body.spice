@@ -29,7 +29,7 @@ LGND vssrf 0 {lgnd}
 * PD falls at t_pd. The pattern has one idle bit on each side of 1001, and
 * its first idle bit starts t_lead after PD release.
 .param t_pd   = 1u
-.param t_lead = 14u
+.param t_lead = 18u
 .param t_bit  = 2u
 .param t_edge = 20n
 .param t0     = {t_pd + t_lead}

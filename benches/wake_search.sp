@@ -9,10 +9,10 @@
 * Pattern
 * ------------------------------------------------------------------------------
 
-* A call already on the air holds the carrier on from 4.5 to 9.25 us after
+* A call already on the air holds the carrier on from 4.5 to 14.5 us after
 * PD release, which covers the whole search at tt. Then idle 1 0 0 1 idle.
 .param t_on  = {t_pd + 4.5u}
-.param t_off = {t_pd + 9.25u}
+.param t_off = {t_pd + 14.5u}
 VENV env 0 PWL(0 0 {t_on} 0 {t_on + t_edge} 1 {t_off} 1 {t_off + t_edge} 0
 + {t0 + t_bit} 0 {t0 + t_bit + t_edge} 1 {t0 + 2*t_bit} 1
 + {t0 + 2*t_bit + t_edge} 0 {t0 + 4*t_bit} 0 {t0 + 4*t_bit + t_edge} 1 {t0 + 5*t_bit} 1
