@@ -44,14 +44,14 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 260 -260 0 1 {name=l1 lab=VSS}
 N 260 -230 270 -230 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 -230 1 0 {name=RSB
-L=21.6
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 -230 1 0 {name=RSB
+L=96.3
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 -250 0 1 {name=l101 lab=VSS}
 C {devices/lab_pin.sym} 330 -230 0 1 {name=l102 lab=VSS}
-T {0.23 V of degeneration, the loads' ratio in resistor} 340 -245 0 0 0.2 0.2 {}
+T {0.23 V of degeneration, the loads' ratio in length at one width} 340 -245 0 0 0.2 0.2 {}
 T {IBBB diode, 10 uA, the loads' L} 320 -275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -100 0 0 {name=MNC
 L=8
@@ -69,9 +69,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 260 -100 0 1 {name=l3 lab=VSS}
 N 260 -70 270 -70 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 -70 1 0 {name=RSC
-L=21.6
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 -70 1 0 {name=RSC
+L=96.3
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 -90 0 1 {name=l103 lab=VSS}
@@ -95,9 +95,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 260 60 0 1 {name=l6 lab=VSS}
 N 260 90 270 90 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 90 1 0 {name=RSP
-L=21.6
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 90 1 0 {name=RSP
+L=96.3
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 70 0 1 {name=l105 lab=VSS}
@@ -234,8 +234,8 @@ N 720 -660 760 -660 {lab=tail}
 C {devices/lab_wire.sym} 670 -660 0 0 {name=l27 lab=tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -600 0 0 {name=M1
 L=2
-W=300
-nf=30
+W=600
+nf=60
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -249,12 +249,12 @@ spiceprefix=X
 N 520 -660 520 -630 {lab=tail}
 N 520 -600 560 -600 {lab=tail}
 N 560 -660 560 -600 {lab=tail}
-T {lvt pmos pair runs on the 0.58 V detector common mode} 480 -840 0 0 0.2 0.2 {}
-T {of slow_cold, well on the tail, 600 um2 for offset} 480 -825 0 0 0.2 0.2 {}
+T {lvt pmos pair runs on the 0.52 V detector common mode} 480 -840 0 0 0.2 0.2 {}
+T {of slow_cold, well on the tail, 1200 um2 for offset} 480 -825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -600 0 0 {name=M2
 L=2
-W=300
-nf=30
+W=600
+nf=60
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -285,15 +285,16 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 -400 0 1 {name=l28 lab=VSS}
 N 520 -370 530 -370 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 560 -370 1 0 {name=RS1
-L=14.4
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_1p41.sym} 560 -370 1 0 {name=RS1
+L=65.2
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 560 -390 0 1 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 590 -370 0 1 {name=l108 lab=VSS}
 T {15 uA load, L of 8 keeps its gm and offset share low,} 830 -300 0 0 0.2 0.2 {}
 T {RS1 cuts its noise current and offset by three} 830 -285 0 0 0.2 0.2 {}
+T {and is 1.41 wide, as at 0.35 its own mismatch led the offset} 830 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -400 0 0 {name=MN2
 L=8
 W=24
@@ -310,9 +311,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 -400 0 1 {name=l30 lab=VSS}
 N 720 -370 730 -370 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 760 -370 1 0 {name=RS2
-L=14.4
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_1p41.sym} 760 -370 1 0 {name=RS2
+L=65.2
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 760 -390 0 1 {name=l109 lab=VSS}
@@ -407,13 +408,13 @@ N 940 -400 980 -400 {lab=d1}
 N 760 -520 760 -470 {lab=d1}
 C {devices/lab_wire.sym} 600 -470 0 0 {name=l42 lab=d1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 790 -520 3 0 {name=RZP
-L=20
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 790 -500 0 0 {name=l43 lab=VSS}
-T {20 k nulling resistor puts the Miller zero} 740 -440 0 0 0.2 0.2 {}
-T {in the left half plane, near the output pole} 740 -425 0 0 0.2 0.2 {}
+T {30 k nulling resistor puts the Miller zero low enough} 740 -440 0 0 0.2 0.2 {}
+T {to give back the phase of the pair's gate capacitance} 740 -425 0 0 0.2 0.2 {}
 N 720 -450 1120 -450 {lab=d2}
 N 1120 -450 1160 -450 {lab=d2}
 N 1160 -450 1200 -450 {lab=d2}
@@ -422,7 +423,7 @@ N 1200 -400 1240 -400 {lab=d2}
 N 1120 -520 1120 -450 {lab=d2}
 C {devices/lab_wire.sym} 1160 -450 0 0 {name=l44 lab=d2}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1150 -520 3 0 {name=RZN
-L=20
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -430,15 +431,15 @@ C {devices/lab_pin.sym} 1150 -500 0 0 {name=l45 lab=VSS}
 N 820 -520 850 -520 {lab=zp}
 N 850 -520 870 -520 {lab=zp}
 C {devices/lab_wire.sym} 850 -520 0 0 {name=l60 lab=zp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -520 3 0 {name=CCP model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
-T {Miller capacitor, 2 pF, sets the 1.6 MHz bandwidth} 760 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -520 3 0 {name=CCP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+T {Miller capacitor, 2.05 pF, sets the 1.6 MHz bandwidth} 760 -580 0 0 0.2 0.2 {}
 N 930 -520 960 -520 {lab=BBP}
 N 960 -520 960 -480 {lab=BBP}
 N 960 -480 1020 -480 {lab=BBP}
 N 1180 -520 1200 -520 {lab=zn}
 N 1200 -520 1220 -520 {lab=zn}
 C {devices/lab_wire.sym} 1200 -520 0 0 {name=l61 lab=zn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -520 3 0 {name=CCN model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -520 3 0 {name=CCN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 N 1020 -530 1020 -480 {lab=BBP}
 N 1020 -480 1020 -430 {lab=BBP}
 N 1020 -480 1100 -480 {lab=BBP}
