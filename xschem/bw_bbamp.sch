@@ -408,13 +408,13 @@ N 940 -400 980 -400 {lab=d1}
 N 760 -520 760 -470 {lab=d1}
 C {devices/lab_wire.sym} 600 -470 0 0 {name=l42 lab=d1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 790 -520 3 0 {name=RZP
-L=30
+L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 790 -500 0 0 {name=l43 lab=VSS}
-T {30 k nulling resistor puts the Miller zero low enough} 740 -440 0 0 0.2 0.2 {}
-T {to give back the phase of the pair's gate capacitance} 740 -425 0 0 0.2 0.2 {}
+T {20 k nulling resistor puts the Miller zero} 740 -440 0 0 0.2 0.2 {}
+T {in the left half plane, near the output pole} 740 -425 0 0 0.2 0.2 {}
 N 720 -450 1120 -450 {lab=d2}
 N 1120 -450 1160 -450 {lab=d2}
 N 1160 -450 1200 -450 {lab=d2}
@@ -423,7 +423,7 @@ N 1200 -400 1240 -400 {lab=d2}
 N 1120 -520 1120 -450 {lab=d2}
 C {devices/lab_wire.sym} 1160 -450 0 0 {name=l44 lab=d2}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1150 -520 3 0 {name=RZN
-L=30
+L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -431,15 +431,15 @@ C {devices/lab_pin.sym} 1150 -500 0 0 {name=l45 lab=VSS}
 N 820 -520 850 -520 {lab=zp}
 N 850 -520 870 -520 {lab=zp}
 C {devices/lab_wire.sym} 850 -520 0 0 {name=l60 lab=zp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -520 3 0 {name=CCP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-T {Miller capacitor, 2.05 pF, sets the 1.6 MHz bandwidth} 760 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -520 3 0 {name=CCP model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+T {Miller capacitor, 2.18 pF, sets the 1.6 MHz bandwidth and the margin} 760 -580 0 0 0.2 0.2 {}
 N 930 -520 960 -520 {lab=BBP}
 N 960 -520 960 -480 {lab=BBP}
 N 960 -480 1020 -480 {lab=BBP}
 N 1180 -520 1200 -520 {lab=zn}
 N 1200 -520 1220 -520 {lab=zn}
 C {devices/lab_wire.sym} 1200 -520 0 0 {name=l61 lab=zn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -520 3 0 {name=CCN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -520 3 0 {name=CCN model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
 N 1020 -530 1020 -480 {lab=BBP}
 N 1020 -480 1020 -430 {lab=BBP}
 N 1020 -480 1100 -480 {lab=BBP}
