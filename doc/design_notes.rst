@@ -662,6 +662,51 @@ says so.
        model takes a sign of the trim, SEARCH or THREN the other way, a
        miss of one step or more (commit 2232847).
 
+1.13 Offset before trim
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The offset before trim had a sigma of 1.32 mV over the 20 draws at
+       tt (section 3.2), so the 5.6 mV half span of the trim covered 4.2
+       sigma, short of the five that row pretrim_sigma_aim asks for.
+     - The baseband amplifier gave 1.02 mV of it (section 3.3). Its load
+       degeneration strips RS1 and RS2 were res_high_po 0.35 um wide and
+       14.4 um long. Their mismatch, near 1% a strip with the head
+       resistance, moves the current of each load, and the pair's gm
+       turns that into an input offset. Section 3.3 gives the share of
+       each device group.
+     - RS1 and RS2 at 1.41 um wide and 65.2 um long, at the same
+       resistance, and the bias strips RSB, RSC and RSP at the same width,
+       so that the mirror ratio stays a length ratio over the corners. The
+       input pair at W 600 L 2 (1200 um2). The offset before trim is then
+       0.91 mV over the 20 draws (commit f6dfa76, section 3.2).
+   * - A pfet_01v8 input pair, whose threshold slope in the kit's model is
+       5.86 mV um against 10.89 mV um for pfet_01v8_lvt, left the
+       amplifier without gain at tt (scratch operating point: tail at
+       1.77 V, first-stage outputs at 15 mV).
+     - The normal-threshold pfet needs more source-gate voltage than the
+       0.9 V that lies between the summing nodes and VDDA at tt. The
+       summing nodes sit at 1.18 V at fast_hot.
+     - The lvt pair is kept and its area doubled.
+   * - With the pair doubled, the differential loop's phase margin fell
+       from 75.9 to 61.1 deg at fast_hot and its settling rose from 0.177
+       to 0.319 us (loop bench at fast_hot, scratch deck).
+     - The pair's gate capacitance, 1.7 pF a side before and 3.1 pF after
+       at fast_hot, adds a pole at the summing nodes.
+     - Nulling resistors of 30 kohm gave the margin back (70.2 deg) but
+       raised the noise at the comparator input from 1.49 to 2.01 mV rms
+       from 1 kHz to 100 MHz, nearly all of the rise above 10 MHz (sens at
+       fast_hot, commit 05a98ff). The nulling resistors stay at 20 kohm and
+       the Miller capacitors grow to 33 by 33 um (2.18 pF), which holds
+       64.2 deg and 0.189 us at fast_hot and narrows the band by about 6%
+       (commit f6dfa76, section 3.3).
+
 2. Series stabilising resistor
 ------------------------------
 
@@ -851,6 +896,11 @@ carry DNL is the major carry's (16 units against the other 15), in steps.
      - 0.369 to 0.382 mV
      - 1.25 mV
      - -0.063 to 0.055, sigma 0.026
+   * - tt, 20 draws, baseband amplifier of section 1.13 (commit f6dfa76)
+     - 0.162 mV (draw 12)
+     - 0.359 to 0.371 mV
+     - 0.91 mV
+     - -0.061 to 0.056, sigma 0.024
 
 Draws 21 to 60 are draws that CI does not run, and the worst of all 60
 (0.210 mV) is one of them, within the 0.22 mV of the residual aim. The
@@ -869,58 +919,177 @@ use, so it stays under 0.22 mV while the step stays under 0.40 mV.
 pretrim_sigma row once for each block, with the kit's mismatch kept in
 that block only (BW_MISMATCH, see benches/trim.tcl), and prints the sigma
 of pretrim_mv for each. Each block keeps exactly the draw that it has in
-the full run of the same seed. The first columns are from one run of the
-target at commit a09271e (bw_lna and bw_envdet extracted, the other blocks
-on schematic netlists; the bw_bias and every-block runs were made by
-`tclsh benches/shares.tcl` with the block named, and the table printed
-with -table). The last column is the same target after the changes of
-section 1.4, before the work of sections 1.9 to 1.11.
+the full run of the same seed. The runs at commits a09271e and f6dfa76
+have bw_lna and bw_envdet extracted and the other blocks on schematic
+netlists.
+
+The table below gives the sigma before trim from three runs of the
+target. The first is from after the changes of section 1.4, before the
+work of sections 1.9 to 1.11. The second is at commit a09271e (the
+bw_bias and every-block runs were made by `tclsh benches/shares.tcl` with
+the block named, and the table printed with -table). The third is at
+commit f6dfa76, after the baseband amplifier's changes of section 1.13
+(`make shares` with CORES=2), and the worst residual and the carry DNL
+sigma are from that run.
 
 .. list-table::
    :header-rows: 1
 
    * - Mismatch in
-     - Sigma before trim
+     - Section 1.4
+     - Commit a09271e
+     - Commit f6dfa76
      - Worst residual
      - Carry DNL sigma
-     - Sigma before trim, section 1.4
    * - bw_envdet
-     - 0.84 mV
-     - 0.177 mV
-     - 0.006 step
      - 0.77 mV
-   * - bw_bbamp
-     - 1.02 mV
-     - 0.199 mV
-     - 0.004 step
-     - 0.69 mV
-   * - bw_comp
-     - 0.15 mV
+     - 0.84 mV
+     - 0.839 mV
      - 0.177 mV
-     - 0.022 step
-     - 0.38 mV
-   * - bw_bias (bias and trim reference)
-     - 0.004 mV
-     - 0.131 mV
+     - 0.005 step
+   * - bw_bbamp
+     - 0.69 mV
+     - 1.02 mV
+     - 0.557 mV
+     - 0.190 mV
      - 0.006 step
+   * - bw_comp
+     - 0.38 mV
+     - 0.15 mV
+     - 0.151 mV
+     - 0.176 mV
+     - 0.024 step
+   * - bw_bias (bias and trim reference)
      - 0.04 mV
+     - 0.004 mV
+     - 0.004 mV
+     - 0.132 mV
+     - 0.006 step
    * - every block
-     - 1.32 mV
-     - 0.195 mV
-     - 0.022 step
      - 0.95 mV
+     - 1.32 mV
+     - 0.913 mV
+     - 0.162 mV
+     - 0.024 step
 
-The shares add up to 1.33 mV in quadrature against 1.32 mV for the whole.
-The comparator's share fell from 0.38 to 0.15 mV with the strong-inversion
-units, and its run, which ended at 0.255 mV with the weak-inversion units,
-now ends at 0.177 mV. The carry DNL comes almost all from the comparator,
-as it should, since only its units make the steps. The baseband
-amplifier's share rose from 0.69 to 1.02 mV. Its nfet loads were
-degenerated and its band narrowed for noise (section 1.10) between the two
-runs; which of its devices gives the rise was not run apart. The ±5.6 mV
-range covers 4.3 sigma of the 1.32 mV (section 1.9). The step spread is
-largest with mismatch in bw_bias (0.355 to 0.371 mV), the trim reference's
-own draw.
+The shares at commit f6dfa76 add up to 1.02 mV in quadrature against
+0.91 mV for the whole, and the ±5.6 mV range covers 6.2 sigma of it.
+The draws still add: the sum of the three block offsets of each sample,
+less the unmismatched offset twice, lies within 0.043 mV of that
+sample's offset with every block mismatched. The quadrature sum is high
+because over these 20 draws the detector's offset runs against the
+comparator's (correlation -0.37) and the amplifier's (-0.14).
+The baseband amplifier's share fell from 1.02 to 0.56 mV, so the
+detector followers now hold the largest share. The comparator's share
+fell from 0.38 to 0.15 mV with the strong-inversion units, and its run,
+which ended at 0.255 mV with the weak-inversion units, ended at 0.177 mV
+at commit a09271e. The carry DNL comes almost all from the comparator, as
+it should, since only its units make the steps. The step spread is
+largest with mismatch in bw_bias, the trim reference's own draw.
+
+The amplifier's share is split by device group in the next table. The
+figures come from scratch operating points of the trim bench's chain at
+tt, with code 16 held, on the amplifier's schematic netlist. The devices
+outside the group sit in wrappers that set mismatch_factor to 0. A
+wrapper moves its devices' draws within a seed's sequence, so these
+figures are estimates over 100 seeds and not the draws of the 20-sample
+runs. At commit 9b30ef5 the amplifier's schematic was that of commit
+a09271e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch in
+     - Commit 9b30ef5
+     - Commit f6dfa76
+   * - Load degeneration strips RS1 and RS2
+     - 0.64 mV
+     - 0.13 mV
+   * - Input pair M1 and M2
+     - 0.60 mV
+     - 0.43 mV
+   * - Input resistors RINP and RINN
+     - 0.16 mV
+     - 0.16 mV
+   * - Loads, feedback resistors, second stage, each
+     - under 0.07 mV
+     - under 0.07 mV
+   * - Bias and common-mode feedback
+     - under 0.001 mV
+     - under 0.001 mV
+   * - Every device, no wrapper
+     - 1.06 mV
+     - 0.59 mV
+
+The group figures add up to less than the whole in quadrature, 0.90
+against 1.06 mV at commit 9b30ef5 and 0.48 against 0.59 mV at commit
+f6dfa76, which the moved draws allow.
+
+The amplifier's changes cost neither front gain nor noise margin. The
+next table compares the loop bench at three corners and the sens bench at
+fast_hot, both on the amplifier's schematic netlist, at commits 9b30ef5
+and f6dfa76. The sens figures are estimates from .noise and 20 seeded
+records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Commit 9b30ef5
+     - Commit f6dfa76
+   * - Phase margin, pm_deg
+     - tt
+     - 80.9 deg
+     - 69.8 deg
+   * -
+     - slow_cold
+     - 84.1 deg
+     - 73.8 deg
+   * -
+     - fast_hot
+     - 75.9 deg
+     - 64.2 deg
+   * - Settling, settle_us
+     - tt
+     - 0.233 us
+     - 0.243 us
+   * -
+     - slow_cold
+     - 0.291 us
+     - 0.303 us
+   * -
+     - fast_hot
+     - 0.177 us
+     - 0.189 us
+   * - Band, bw_mhz
+     - tt
+     - 1.61 MHz
+     - 1.58 MHz
+   * - Gain from ENVP and ENVN, pin_gain_db
+     - tt
+     - 23.496 dB
+     - 23.494 dB
+   * - Room over the tail, tail_room_v
+     - slow_cold
+     - 0.472 V
+     - 0.505 V
+   * -
+     - fast_hot
+     - 0.407 V
+     - 0.455 V
+   * - Front gain, fit_front_gain_db
+     - fast_hot
+     - 28.465 dB
+     - 28.464 dB
+   * - Noise at ENVP, sigma_envp_uv
+     - fast_hot
+     - 73.1 uV
+     - 71.4 uV
+   * - Noise margin, margin_sigma
+     - fast_hot
+     - 5.815
+     - 5.970
 
 3.4 Model agreement and sensitivity
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
