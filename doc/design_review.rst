@@ -166,7 +166,8 @@ or the reason for none, and the test or run that covers it.
      - Budget by device toward 1.25 mV. The detector followers are
        nfet_01v8 of the same area, with a wider gate-bias diode that keeps
        their output common mode. The baseband pair is a 600 um2 pfet pair
-       and the comparator has long loads (8/8) and mirrors (2/8). A run with
+       (1200 um2 since the work on the offset before trim, design notes,
+       section 1.15) and the comparator has long loads (8/8) and mirrors (2/8). A run with
        mismatch in one block at a time gives the shares.
      - trim over 20 seeds (pretrim_sigma, reported), and the per-block
        share run recorded in the design notes.
