@@ -293,7 +293,7 @@ or the reason for none, and the test or run that covers it.
        cannot show.
      - high
      - While SEARCH is high the baseband's band is narrowed to 161 kHz,
-       which brings the noise at the decision to 21.8 to 29.4 uV at ENVP,
+       which brings the noise at the decision to 21.6 to 29.4 uV at ENVP,
        and the chain settles 36 clocks before the first bit. READY comes
        64 clocks after reset, 17.8 us at 3.6 MHz. Of 260 searches under
        noise a corner, none end more than 0.25 mV away, and 0 to 0.77 %

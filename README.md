@@ -70,8 +70,9 @@ settle, switches in the threshold of four THREN units (two steps) and
 raises READY 2 clocks later, 64 clocks after reset (17.8 us at 3.6 MHz).
 Each bit of the search is kept on one synchronised decision, and the
 narrowed band lowers the noise at that decision, referred to ENVP, from
-54.9 uV at tt on the full band to 21.8 to 29.4 uV over the corners (search
-bench, estimates). DOUT is the
+54.9 uV at tt on the full band (search bench at commit 8a8f5c2) to 21.6 to
+29.4 uV over the corners (search bench, clean-clone CI run at commit
+7b350eb, estimates). DOUT is the
 comparator taken through a two-flop synchroniser. The pattern decoder
 samples DOUT once a clock through a majority of three samples and raises
 WAKE at a rising edge that comes 20 to 27 samples after the one before,
