@@ -70,6 +70,27 @@ proc fit::stop {bench message} {
     exit 1
 }
 
+# Frequencies and densities of a noise spectrum written by wrdata
+proc fit::spectrum {bench path} {
+    set channel [open $path]
+    set rows [split [string trim [read $channel]] \n]
+    close $channel
+    set frequencies {}
+    set densities {}
+    foreach row $rows {
+        if {[llength $row] != 2 || ![string is double -strict [lindex $row 0]]
+                || ![string is double -strict [lindex $row 1]]} {
+            stop $bench "[file tail $path]: unreadable row '$row'"
+        }
+        lappend frequencies [lindex $row 0]
+        lappend densities [lindex $row 1]
+    }
+    if {[llength $frequencies] < 20} {
+        stop $bench "[file tail $path] holds [llength $frequencies] points"
+    }
+    list $frequencies $densities
+}
+
 # ------------------------------------------------------------------------------
 # Detector load
 # ------------------------------------------------------------------------------

@@ -85,26 +85,6 @@ puts [format "stage_gain_100mhz = %.4g" [dict get $stage stage_100m]]
 # first-stage load nodes and referred to its input by the stage's
 # low-frequency gain, so it holds the comparator's own devices and the
 # stage's pole. The band above the records' top is printed apart.
-proc spectrum {path} {
-    set channel [open $path]
-    set rows [split [string trim [read $channel]] \n]
-    close $channel
-    set frequencies {}
-    set densities {}
-    foreach row $rows {
-        if {[llength $row] != 2 || ![string is double -strict [lindex $row 0]]
-                || ![string is double -strict [lindex $row 1]]} {
-            fit::stop search "[file tail $path]: unreadable row '$row'"
-        }
-        lappend frequencies [lindex $row 0]
-        lappend densities [lindex $row 1]
-    }
-    if {[llength $frequencies] < 20} {
-        fit::stop search "[file tail $path] holds [llength $frequencies] points"
-    }
-    list $frequencies $densities
-}
-
 set held [string map [list "VS     search 0 0" "VS     search 0 {vdd}" "VTH    thren 0 {vdd}" "VTH    thren 0 0"] \
     [fit::held]]
 if {![string match "*search 0 {vdd}*" $held] || ![string match "*thren 0 0*" $held]} {
@@ -135,8 +115,8 @@ echo "noise_runs = 3"
 }]"
 fit::run search noise "chain noise during the search and while listening" $deck noise_runs
 
-lassign [spectrum $input_file] input_f input_d
-lassign [spectrum $stage_file] stage_f stage_d
+lassign [fit::spectrum search $input_file] input_f input_d
+lassign [fit::spectrum search $stage_file] stage_f stage_d
 set referred_d [lmap d $stage_d {expr {$d/$stage_low}}]
 set sigma_input [expr {[envelope::band_rms $input_f $input_d $span $f_low $f_high]/$gain}]
 set sigma [expr {[envelope::band_rms $stage_f $referred_d $span $f_low $f_high]/$gain}]
@@ -148,7 +128,7 @@ puts [format "noise_above_band_envp_uv = %.4g" [expr {$sigma_above*1e6}]]
 
 # The same while listening, for the sens bench's records, which stop at
 # the same top
-lassign [spectrum $listen_file] listen_f listen_d
+lassign [fit::spectrum search $listen_file] listen_f listen_d
 set listen_d [lmap d $listen_d {expr {$d/$stage_low}}]
 puts [format "noise_listen_envp_uv = %.4g" \
     [expr {[envelope::band_rms $listen_f $listen_d $span $f_low $f_high]/$gain*1e6}]]

@@ -65,22 +65,7 @@ if {[catch {envelope::noise_contributors $log} found]} {
 }
 lassign $found total shares
 
-set channel [open $spectrum]
-set rows [split [string trim [read $channel]] \n]
-close $channel
-set frequencies {}
-set densities {}
-foreach row $rows {
-    if {[llength $row] != 2 || ![string is double -strict [lindex $row 0]]
-            || ![string is double -strict [lindex $row 1]]} {
-        fit::stop sens "noise_spectrum.txt: unreadable row '$row'"
-    }
-    lappend frequencies [lindex $row 0]
-    lappend densities [lindex $row 1]
-}
-if {[llength $frequencies] < 20} {
-    fit::stop sens "noise_spectrum.txt holds [llength $frequencies] points"
-}
+lassign [fit::spectrum sens $spectrum] frequencies densities
 
 # ------------------------------------------------------------------------------
 # Margin
