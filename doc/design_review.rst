@@ -186,9 +186,9 @@ or the reason for none, and the test or run that covers it.
      - A table of CPU minutes by bench in the README, and sweeps too long
        for CI as make targets with recorded results.
      - README table and CI wall time. Not met: the last clean-clone run
-       (commit 123a8ed) took 41 min 52 s against the aim of 30 minutes,
-       for 209 CPU minutes; the two wake runs at -50 dBm began 20 minutes
-       into it and ended it.
+       (commit 7b350eb) took 53 min 54 s against the aim of 30 minutes,
+       for 281 CPU minutes; the two wake runs at -50 dBm began about 27
+       minutes into it and ended it.
    * - R15
      - A die whose residual lands low chatters in idle. With the noise at
        the comparator input the three-unit threshold was 2.2 to 3.2 sigma

@@ -54,8 +54,8 @@ trim reference's tail, so their gates stay out of the core loop.
 Offsets, steps and thresholds are each given at one of two nodes. The trim
 bench's node is a source in series with the detector output, which the
 baseband input resistors see (gain 11.9 to the comparator input). ENVP is
-the loaded detector output (gain 14.96). Both gains are the model's fits at
-tt in the same run. The step is designed for 0.36 mV
+the loaded detector output (gain 14.93). Both gains are the model's fits at
+tt in the clean-clone CI run at commit 7b350eb. The step is designed for 0.36 mV
 at the trim bench's node, which is 0.29 mV at ENVP. The step of every
 mismatch draw must lie within 0.33 to 0.40 mV and the residual after trim
 within 0.22 mV, both at the trim bench's node (rows trim_step_draws and
