@@ -118,7 +118,7 @@ proc fit::front {bench} {
 .include @ROOT@/benches/match_network.spice
 .include @ROOT@/benches/rf_pad.spice
 VDD    vdda 0 {vdd}
-XBIAS  vdda 0 iblna ibdet ibbb 0 0 biasok bw_bias
+XBIAS  vdda 0 iblna ibdet ibbb 0 0 biasok 0 bw_bias
 VANT   antenna 0 dc 0 ac 2
 RANT   antenna port 50
 XMATCH port rfin match_network
@@ -160,7 +160,7 @@ proc fit::detector {bench front_gain_db settle} {
     set body [string map [list @LOAD@ [load] @AIMA@ $aim_a @AIMB@ $aim_b @HALF@ [expr {$vdd/2.0}]] {
 @LOAD@
 VDD    vdda 0 {vdd}
-XBIAS  vdda 0 0 ibdet ibbb 0 0 biasok bw_bias
+XBIAS  vdda 0 0 ibdet ibbb 0 0 biasok 0 bw_bias
 VLEVA  level_a 0 1
 VLEVB  level_b 0 1
 VONA   on_a 0 PWL(0 0 0.1u 0 0.11u 1 0.9u 1 0.91u 0)
@@ -247,7 +247,7 @@ proc fit::baseband {bench} {
     set curve [file join $folder baseband_curve.txt]
     set body [string map [list @CURVE@ $curve @HALF@ [expr {$vdd/2.0}]] {
 VDD    vdda 0 {vdd}
-XBIAS  vdda 0 0 ibdet ibbb ibcmp itrim biasok bw_bias
+XBIAS  vdda 0 0 ibdet ibbb ibcmp itrim biasok 0 bw_bias
 VRF    source 0 @HALF@
 RSRC   source rfout 1.6k
 XDET   vdda 0 rfout envp_det envn ibdet bw_envdet
@@ -429,7 +429,7 @@ let difference = v(difference)
 proc fit::comparator {bench cm_out} {
     set circuit [string map [list @CM@ $cm_out] {
 VDD    vdda 0 {vdd}
-XBIAS  vdda 0 0 0 ibbb ibcmp itrim biasok bw_bias
+XBIAS  vdda 0 0 0 ibbb ibcmp itrim biasok 0 bw_bias
 VCM    cm 0 @CM@
 BP     bbp_source 0 V = v(cm) + v(difference)/2
 BN     bbn_source 0 V = v(cm) - v(difference)/2

@@ -10,7 +10,7 @@
 * The amplifier runs at the chain's own operating point: its input common mode
 * and source impedance come from bw_envdet, its bias from bw_bias.
 VDD   vdda 0 {vdd}
-XBIAS vdda 0 iblna ibdet ibbb ibcmp itrim biasok bw_bias
+XBIAS vdda 0 iblna ibdet ibbb ibcmp itrim biasok 0 bw_bias
 RSRC  rfin 0 50
 XLNA  vdda 0 rfin rfout iblna 0 bw_lna
 XDET  vdda 0 rfout envp_det envn_det ibdet bw_envdet

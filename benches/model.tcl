@@ -190,8 +190,9 @@ meas tran bit2 find v(trim2) at=$&t_late
 meas tran bit1 find v(trim1) at=$&t_late
 meas tran bit0 find v(trim0) at=$&t_late
 let t_ready_us = t_ready*1e6
-* READY within the wake-up time, less the 0.8 us that bw_bias takes to
-* raise BIASOK in the wake bench, and before the pattern's first 1
+* READY within the wake-up time less 0.8 us, more than bw_bias takes to
+* raise BIASOK after a release (startup bench), and before the pattern's
+* first 1
 let ready_limit = t_rst + 19.2u
 let ready_in_time = (t_ready lt ready_limit) and (t_ready lt t_first)
 let wake_early_v = wake_early

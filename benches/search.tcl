@@ -43,7 +43,7 @@ set step [dict get $parameters trim_step]
 # 16 with SEARCH high, near the trip point
 set deck [string map [list @CM@ [dict get $parameters cm_out] @DIFF@ [dict get $parameters centre]] {
 VDD    vdda 0 {vdd}
-XBIAS  vdda 0 0 0 ibbb ibcmp itrim biasok bw_bias
+XBIAS  vdda 0 0 0 ibbb ibcmp itrim biasok 0 bw_bias
 VCM    cm 0 @CM@
 VDIFF  difference 0 dc @DIFF@ ac 1
 BP     bbp_source 0 V = v(cm) + v(difference)/2

@@ -9,13 +9,13 @@
 * Headers and clamps
 * ------------------------------------------------------------------------------
 
-XPWR VDD VSS PD VDDA VDDD READYI DOUTI WAKEI READY DOUT WAKE bw_pwr
+XPWR VDD VSS PD VDDA VDDD READYI DOUTI WAKEI READY DOUT WAKE PDBIAS bw_pwr
 
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
 
-XBIAS VDDA VSS IBLNA IBDET IBBB IBCMP ITRIM BIASOK bw_bias
+XBIAS VDDA VSS IBLNA IBDET IBBB IBCMP ITRIM BIASOK PDBIAS bw_bias
 
 * ------------------------------------------------------------------------------
 * Signal path

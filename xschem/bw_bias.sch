@@ -17,6 +17,7 @@ C {devices/opin.sym} 1700 -730 0 0 {name=p5 lab=IBBB}
 C {devices/opin.sym} 1700 -610 0 0 {name=p6 lab=IBCMP}
 C {devices/opin.sym} 1700 440 0 0 {name=p7 lab=ITRIM}
 C {devices/opin.sym} 1700 -200 0 0 {name=p8 lab=BIASOK}
+C {devices/ipin.sym} 60 -1140 0 0 {name=p9 lab=PD}
 
 T {Beta multiplier} 560 -1140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -770 0 1 {name=M1T[1:2]
@@ -389,6 +390,28 @@ N 420 -1000 460 -1000 {lab=nbias}
 N 460 -1000 460 -880 {lab=nbias}
 N 460 -880 460 -800 {lab=nbias}
 N 420 -800 460 -800 {lab=nbias}
+N 460 -800 460 -760 {lab=nbias}
+N 460 -760 500 -760 {lab=nbias}
+N 500 -760 500 -740 {lab=nbias}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -710 0 0 {name=MPD1
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 460 -710 0 0 {name=l115 lab=PD}
+C {devices/lab_pin.sym} 500 -710 0 1 {name=l116 lab=VSS}
+C {devices/lab_pin.sym} 500 -680 0 1 {name=l117 lab=VSS}
+T {empties nbias in power-down, so} 430 -650 0 0 0.2 0.2 {}
+T {M10 lets the kick fire on release} 430 -635 0 0 0.2 0.2 {}
 N 460 -880 520 -880 {lab=nbias}
 N 380 -970 380 -900 {lab=kick}
 N 380 -900 380 -830 {lab=kick}
@@ -417,6 +440,27 @@ C {devices/lab_pin.sym} 200 -670 0 0 {name=l34 lab=VSS}
 T {injector, long L limits overshoot} 120 -640 0 0 0.2 0.2 {}
 N 700 -1080 700 -1000 {lab=pbias}
 N 200 -1080 700 -1080 {lab=pbias}
+N 100 -1080 200 -1080 {lab=pbias}
+N 100 -1080 100 -610 {lab=pbias}
+C {sky130_fd_pr/nfet_01v8.sym} 120 -580 0 1 {name=M11B
+L=12
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 140 -580 0 1 {name=l118 lab=sense_b}
+C {devices/lab_pin.sym} 100 -580 0 0 {name=l119 lab=VSS}
+C {devices/lab_pin.sym} 100 -550 0 0 {name=l120 lab=VSS}
+T {injects until the detector sees the core} 0 -520 0 0 0.2 0.2 {}
+T {running, whatever the kick's charge} 0 -505 0 0 0.2 0.2 {}
 N 200 -1080 200 -730 {lab=pbias}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -950 2 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -980 0 0 {name=l35 lab=VDDA}
@@ -545,7 +589,27 @@ C {devices/lab_pin.sym} 1060 -140 0 1 {name=l53 lab=VSS}
 
 T {BIASOK driver} 1160 -400 0 0 0.4 0.4 {}
 N 1060 -200 1110 -200 {lab=sense}
-N 1110 -200 1160 -200 {lab=sense}
+N 1110 -200 1120 -200 {lab=sense}
+N 1120 -200 1160 -200 {lab=sense}
+N 1120 -200 1120 -100 {lab=sense}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -70 0 0 {name=MPD2
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 -70 0 0 {name=l121 lab=PD}
+C {devices/lab_pin.sym} 1120 -70 0 1 {name=l122 lab=VSS}
+C {devices/lab_pin.sym} 1120 -40 0 1 {name=l123 lab=VSS}
+T {clears sense in power-down} 1060 10 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 1110 -200 0 0 {name=l54 lab=sense}
 N 1160 -260 1160 -200 {lab=sense}
 N 1160 -200 1160 -140 {lab=sense}
@@ -626,7 +690,27 @@ C {devices/lab_pin.sym} 1400 -140 0 1 {name=l62 lab=VSS}
 C {devices/lab_pin.sym} 1400 -110 0 1 {name=l63 lab=VSS}
 N 1400 -230 1400 -200 {lab=BIASOK}
 N 1400 -200 1400 -170 {lab=BIASOK}
-N 1400 -200 1560 -200 {lab=BIASOK}
+N 1400 -200 1500 -200 {lab=BIASOK}
+N 1500 -200 1560 -200 {lab=BIASOK}
+N 1500 -200 1500 -100 {lab=BIASOK}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 -70 0 0 {name=MPD3
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1460 -70 0 0 {name=l124 lab=PD}
+C {devices/lab_pin.sym} 1500 -70 0 1 {name=l125 lab=VSS}
+C {devices/lab_pin.sym} 1500 -40 0 1 {name=l126 lab=VSS}
+T {holds the controller in reset while VDDA falls} 1440 10 0 0 0.2 0.2 {}
 N 1560 -200 1700 -200 {lab=BIASOK}
 C {devices/capa.sym} 1560 -170 0 0 {name=CwBIASOK
 m=1

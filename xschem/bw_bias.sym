@@ -39,5 +39,8 @@ T {ITRIM} 95 74 0 1 0.2 0.2 {}
 L 4 120 100 100 100 {}
 B 5 117.5 97.5 122.5 102.5 {name=BIASOK dir=out}
 T {BIASOK} 95 94 0 1 0.2 0.2 {}
+L 4 -120 40 -100 40 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=PD dir=in}
+T {PD} -95 34 0 0 0.2 0.2 {}
 T {@symname} -60 165 0 0 0.3 0.3 {}
 T {@name} -60 -45 0 0 0.2 0.2 {}

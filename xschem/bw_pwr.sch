@@ -20,6 +20,7 @@ C {devices/ipin.sym} 60 700 0 0 {name=p8 lab=WAKEI}
 C {devices/opin.sym} 760 -20 0 0 {name=p9 lab=READY}
 C {devices/opin.sym} 760 330 0 0 {name=p10 lab=DOUT}
 C {devices/opin.sym} 760 680 0 0 {name=p11 lab=WAKE}
+C {devices/opin.sym} 1200 -400 0 0 {name=p12 lab=PDBIAS}
 
 T {Headers} 660 -600 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 740 -460 0 0 {name=M1
@@ -154,6 +155,56 @@ C {devices/lab_pin.sym} 420 -340 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 420 -310 0 1 {name=l15 lab=VSS}
 N 420 -430 420 -400 {lab=gate}
 N 420 -400 420 -370 {lab=gate}
+
+T {Bias reset} 980 -600 0 0 0.4 0.4 {}
+C {devices/lab_pin.sym} 960 -400 0 0 {name=l73 lab=PD_b}
+N 960 -400 1000 -400 {lab=PD_b}
+N 1000 -460 1000 -400 {lab=PD_b}
+N 1000 -400 1000 -340 {lab=PD_b}
+N 1000 -460 1040 -460 {lab=PD_b}
+N 1000 -340 1040 -340 {lab=PD_b}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 -460 0 0 {name=M31
+L=0.18
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 -490 0 1 {name=l74 lab=VDD}
+C {devices/lab_pin.sym} 1080 -460 0 1 {name=l75 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 -340 0 0 {name=M32
+L=0.18
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 -340 0 1 {name=l76 lab=VSS}
+C {devices/lab_pin.sym} 1080 -310 0 1 {name=l77 lab=VSS}
+N 1080 -430 1080 -400 {lab=PDBIAS}
+N 1080 -400 1080 -370 {lab=PDBIAS}
+N 1080 -400 1140 -400 {lab=PDBIAS}
+N 1140 -400 1200 -400 {lab=PDBIAS}
+C {devices/capa.sym} 1140 -370 0 0 {name=Cwpdbias
+m=1
+value=20f}
+C {devices/lab_pin.sym} 1140 -340 0 1 {name=l78 lab=VSS}
+T {PD for bw_bias, apart from the header gate} 980 -540 0 0 0.2 0.2 {}
+T {so its load does not slow the headers} 980 -525 0 0 0.2 0.2 {}
 
 T {Output clamps} 40 -200 0 0 0.4 0.4 {}
 T {Each output is a NAND of its logic input and PD_b, so a floating input draws nothing in power-down.} 40 -170 0 0 0.2 0.2 {}

@@ -48,5 +48,8 @@ T {DOUT} 95 14 0 1 0.2 0.2 {}
 L 4 120 40 100 40 {}
 B 5 117.5 37.5 122.5 42.5 {name=WAKE dir=out}
 T {WAKE} 95 34 0 1 0.2 0.2 {}
+L 4 120 60 100 60 {}
+B 5 117.5 57.5 122.5 62.5 {name=PDBIAS dir=out}
+T {PDBIAS} 95 54 0 1 0.2 0.2 {}
 T {@symname} -60 225 0 0 0.3 0.3 {}
 T {@name} -60 -45 0 0 0.2 0.2 {}
