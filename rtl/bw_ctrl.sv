@@ -113,8 +113,9 @@ module bw_ctrl (
                     end
                 end
 
-                // Unmuting the RF stage kicks the detector, so THREN waits
-                // 8 clocks after SEARCH falls for the chain to settle.
+                // Unmuting the RF stage kicks the detector. THREN waits 8
+                // clocks after SEARCH falls so that the kick does not reach
+                // DOUT at READY. Its tail outlasts READY by some microseconds.
                 RELEASE: begin
                     if (count == 0) begin
                         state  <= THRESHOLD;

@@ -65,8 +65,8 @@ The controller bw_ctrl synchronises reset from BIASOK and raises SEARCH,
 which mutes the RF stage, adds the half-step unit and narrows the baseband
 amplifier's band from about 1.3 MHz to 161 kHz with switched feedback
 capacitors. It lets the chain settle for 36 clocks, runs a 5-bit search of
-3 clocks a bit, lowers SEARCH, waits 8 clocks for the unmuted stage to
-settle, switches in the threshold of four THREN units (two steps) and
+3 clocks a bit, lowers SEARCH, waits 8 clocks after unmuting the stage,
+switches in the threshold of four THREN units (two steps) and
 raises READY 2 clocks later, 64 clocks after reset (17.8 us at 3.6 MHz).
 Each bit of the search is kept on one synchronised decision, and the
 narrowed band lowers the noise at that decision, referred to ENVP, from
