@@ -189,6 +189,39 @@ block runs made while designing (scratch decks), not from CI.
      - The capacitor goes to VSS, so the ramp pulls pbias down and helps
        the start. BIASOK then came 0.22 to 0.48 us after PD fell at the
        five corners against 0.47 to 1.01 us before (startup).
+   * - After a power-down that followed READY, READY came 28.7 us after
+       the release at slow_cold when the power-down lasted 1 us, 27.0 us
+       after 4 us, 26.7 us after 16 us and 24.2 us after 150 us (rewake,
+       slow_cold, extracted core). The benches had only released PD once,
+       from an operating point taken with PD high.
+     - Nothing discharged nbias in power-down. With VDDA at about 0.12 V
+       it still held 0.57 V after 4 us at slow_cold, and VDDA's return
+       lifted it to about 0.70 V. That held M10 on, so the kick node stayed
+       low, M11 never pulled pbias down and the core sat at zero current
+       until nbias had leaked down far enough to let M10 go. In scratch
+       runs of bw_afe with the controller's outputs
+       held, BIASOK came 11.1 us after a release that followed 4 us of
+       power-down at slow_cold.
+     - bw_pwr drives PDBIAS, a buffer of PD of its own. While it is high,
+       MPD1 empties nbias, MPD2 clears the sense node and MPD3 holds
+       BIASOK low, so the controller is reset by any power-down. M11B, an
+       injector sized like M11, pulls pbias while sense_b is high. In the
+       same scratch runs, with PD pulses of 5 ns to 150 us at tt, the four
+       corners, ff 1.7 V -40 C and ss with low R and C at -40 C, BIASOK
+       came 0.12 to 0.49 us after every release. rewake at slow_cold then
+       gave READY 16.21 us after each of the five releases.
+
+Before M11B, the same scratch runs tried five other cells. Emptying nbias
+alone brought BIASOK within 0.37 to 0.93 us of a release after 0.3 us of
+power-down or more, but 50 ns left VDDA partly up and the kick node
+coupled below VSS, and BIASOK took 2.9 us at slow_cold. Pulling pbias low
+in power-down as well gave 0.95 us after 50 ns but 4.3 us after 5 ns at
+slow_cold. A pfet from VDDA to the kick node in power-down, and a MIM
+capacitor from the kick node to PD's complement, each gave 2.4 to 3.0 us
+after 50 ns at slow_cold, and a clamp that pulled VDDA to VSS in
+power-down gave 4.3 us. Each of these leaves the start to the kick node's
+charge at the release. M11B makes it depend on the start detector's
+state instead.
 
 1.4 Macro and controller
 ~~~~~~~~~~~~~~~~~~~~~~~~

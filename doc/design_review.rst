@@ -11,7 +11,8 @@ before the first circuit. A second reading of the plan added the cases C1 to
 C4, a reading of the plan against the first transistor cut added R9 to
 R14, and a reading of the plan's margin budget against the built receiver
 added R15 to R22. Review runs on the receiver after the margin work and a
-reading of its search added R23 to R25. The table gives each failing case, its severity, the fix
+reading of its search added R23 to R25, and a run of repeated power-downs
+added R30. The table gives each failing case, its severity, the fix
 or the reason for none, and the test or run that covers it.
 
 .. list-table::
@@ -303,3 +304,10 @@ or the reason for none, and the test or run that covers it.
        search_noise_worst). logic bench, a comparator flipped by a seeded
        sequence near each rounding boundary. model_wake at 3.6 and
        4.4 MHz. wake_time. Design notes, section 1.14.
+   * - R30
+     - A power-down after READY left nbias charged, so the kick never
+       fired. READY came 28.7 us after release at slow_cold.
+     - high
+     - PD empties nbias and holds BIASOK low. A second injector runs until
+       BIASOK.
+     - rewake and startup at five corners.
