@@ -117,8 +117,8 @@ RCLK clk_s clk 100
 * Receiver with the carrier off
 * ------------------------------------------------------------------------------
 
-XPWR  vdd 0 pd vdda vddd readyi douti wakei ready dout wake @PWR@
-XBIAS vdda 0 iblna ibdet ibbb ibcmp itrim biasok @BIAS@
+XPWR  vdd 0 pd vdda vddd readyi douti wakei ready dout wake pdbias @PWR@
+XBIAS vdda 0 iblna ibdet ibbb ibcmp itrim biasok pdbias @BIAS@
 XLNA  vdda 0 rfin rfout iblna search @LNA@
 RSRC  rfin 0 50
 XDET  vdda 0 rfout envp_det envn ibdet @DET@
