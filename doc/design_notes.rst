@@ -883,6 +883,15 @@ bench's records as well as for the search's.
        64.2 deg and 0.189 us at fast_hot and narrows the band by about 6%
        (commit f6dfa76, section 3.3).
 
+The same 20 seeds drew 0.943 mV in the clean-clone CI run at commit
+7b350eb and 1.091 mV after the bias change of section 1.3 (`signoff sim`
+of the trim bench at tt, commit d8e3433). No device of the chain moved.
+bw_pwr and bw_bias come first in the netlist, and their six new devices
+take mismatch draws of their own, so every later device of each seed
+draws a different value. The spread between the two sets of 20 draws is
+what a sigma taken from 20 samples carries, and row pretrim_sigma_aim
+(1.1 mV) is met by 0.009 mV in the second.
+
 2. Series stabilising resistor
 ------------------------------
 

@@ -49,7 +49,12 @@ other. ITRIM comes from a band-gap type reference in bw_bias built of unit
 copies, so the step is a ratio of res_high_po lengths times a voltage near
 the band gap, divided by the gain to the comparator input. The bias core
 has a long mirror, and a copy of the core feeds IBLNA, IBBB, IBCMP and the
-trim reference's tail, so their gates stay out of the core loop.
+trim reference's tail, so their gates stay out of the core loop. While PD
+is high, bw_pwr's PDBIAS empties the core's nbias and holds BIASOK low, so
+a power-down of any length resets the controller and every release starts
+the core from zero current. Besides the kick, a second injector pulls the
+core's PMOS gate until the start detector sees the core running, so the
+start does not depend on how far VDDA fell in power-down.
 
 Offsets, steps and thresholds are each given at one of two nodes. The trim
 bench's node is a source in series with the detector output, which the
@@ -114,8 +119,8 @@ The cells are listed in the following table.
 | bw_bbamp | xschem | fully differential two-stage amplifier, degenerated nfet loads, gain 15.0 (23.5 dB) from ENVP, band narrowed while SEARCH is high |
 | bw_comp | xschem | continuous-time comparator, 31 trim units, one SEARCH and four THREN units, ITRIM diode |
 | bw_trim_unit | xschem | one steered unit current of the comparator, three nfet_01v8 W 0.6 L 20 in series, placed 36 times |
-| bw_bias | xschem | beta multiplier with start-up and a long core mirror, copy of the core for the outputs, band-gap type trim reference, BIASOK |
-| bw_pwr | xschem | PMOS headers, always-on PD buffer, output clamps |
+| bw_bias | xschem | beta multiplier with start-up and a long core mirror, copy of the core for the outputs, band-gap type trim reference, BIASOK, reset by PD |
+| bw_pwr | xschem | PMOS headers, always-on PD buffer, PD for the bias, output clamps |
 | bw_afe | SPICE | all analog leaves wired |
 | bw_ctrl | SystemVerilog | sequencer, trim search and pattern decoder |
 | bleepwake_chain | Verilog-A | envelope model of the chain |
@@ -135,7 +140,7 @@ The macro's pins are listed below.
 | VDD, VSS | supply | 1.7 to 1.9 V |
 | VSSRF | supply | ground return of the RF stage |
 | RFIN | in | RF input, to the chip's RF pad and the off-chip match |
-| PD | in | power-down, high gates everything |
+| PD | in | power-down, high gates everything, any length |
 | CLK | in | 4 MHz ±10% |
 | READY | out | trim done, decisions valid |
 | DOUT | out | decision, synchronised to CLK, low from READY until a carrier |
@@ -211,6 +216,17 @@ ENVP is the loaded detector output; the trim figures are at the trim
 bench's node, a source in series with the detector output (section 1).
 signoff/pending lists what stays open.
 
+bw_bias and bw_pwr were changed after that run, so that the bias restarts
+at once after any power-down (design notes, section 1.3). The rows that
+the change moves were run again and carry their own source in the table:
+rewake, startup and pd from the clean-clone CI run at commit b85aa56 (same
+circuits), and the trim samples from `signoff sim` of the trim bench at tt
+at commit d8e3433. In that CI run the trim bench had not been given the
+new port and failed, and the five wake runs at -45 dBm ran past their
+time-out, so the wake rows below are from commit 7b350eb. The other rows
+were not rerun except sens, search and model, whose figures came out as
+below.
+
 | Figure | Bench | tt | Worst of five | Limit |
 |---|---|---|---|---|
 | Rollett k, 10 MHz to 6 GHz, LGND 1 nH | sparam | 4.48 | 3.56 (slow_hot) | at least 1 |
@@ -225,21 +241,24 @@ signoff/pending lists what stays open.
 | Decode errors at -45 dBm | wake | 0 | 0 (all five) | 0 |
 | Decode errors at -50 dBm, no device noise | wake | 0 | 0 (slow_hot) | 0 (project row, tt and slow_hot) |
 | PD release to READY, CLK 4 MHz | wake | 16.51 us | 16.76 us (slow_cold) | at most 20 us |
+| PD release to READY, first release, no carrier, at commit b85aa56 | rewake | 16.25 us | 16.51 us (slow_hot) |  |
+| PD release to READY after power-downs of 50 ns to 150 us, at commit b85aa56 | rewake | 16.21 us | 16.46 us (slow_hot) | at most 20 us (project row) |
 | Active power, controller included | wake, flow | 1.33 mW | 1.98 mW (fast_hot) | at most 1.5 mW at tt |
 | WAKE after the pattern and not before, -45 and -50 dBm | wake | 1 | 1 (all runs) | 1 (project rows) |
 | WAKE after the second carrier edge, -45 dBm | wake | 1.00 us | 1.01 us (slow_cold) |  |
 | Envelope at ENVP, -45 dBm | wake | 5.75 mV | 3.45 mV (slow_hot) |  |
 | Envelope at ENVP, -50 dBm | wake | 1.88 mV | 1.16 mV (slow_hot) |  |
 | Comparator fall less rise delay, -45 dBm | wake | 0.215 us | 0.262 us (slow_cold) |  |
-| Power-down current at fast_hot | pd |  | 0.014 uA | at most 1 uA |
-| Residual offset, 20 mismatch samples, trim bench's node | trim | 0.150 mV |  | at most 0.25 mV; 0.22 mV (project row) |
-| Offset before trim, sigma of 20 samples | trim | 0.943 mV |  | at most 1.1 mV (project row) |
-| Trim step, 20 mismatch samples | trim | 0.360 to 0.370 mV |  | 0.33 to 0.40 mV (project row) |
+| Power-down current at fast_hot, at commit b85aa56 | pd |  | 0.014 uA | at most 1 uA |
+| Residual offset, 20 mismatch samples, trim bench's node, at commit d8e3433 | trim | 0.179 mV |  | at most 0.25 mV; 0.22 mV (project row) |
+| Offset before trim, sigma of 20 samples, at commit d8e3433 | trim | 1.091 mV |  | at most 1.1 mV (project row) |
+| Trim step, 20 mismatch samples, at commit d8e3433 | trim | 0.358 to 0.372 mV |  | 0.33 to 0.40 mV (project row) |
 | Trim step | trim | 0.363 mV | 0.360 to 0.373 mV | 0.33 to 0.40 mV (project row) |
 | Trim half span | trim | 5.63 mV | 5.58 mV (slow_hot) | at least 5 mV |
 | Baseband loops' phase margin | loop | 68.2 deg | 62.5 deg (fast_hot) | at least 45 deg |
 | Baseband settling to a tenth of a 2 mV step | loop | 0.24 us | 0.31 us (slow_cold) | at most 0.45 us |
-| Bias start-up from supply and PD ramps | startup | started | started at all five | started |
+| Bias start-up from supply and PD ramps and after 1 us of power-down, at commit b85aa56 | startup | started | started at all five | started |
+| BIASOK after PD release, at commit b85aa56 | startup | 0.40 us | 0.56 us (slow_cold) |  |
 | Controller bench and reset test | logic | 0 failures, 0 unknowns |  | 0 |
 | Model against transistors, ENVP to comparator input | model | 0.135 dB | 0.285 dB (slow_hot, -35 dBm) | at most 1.5 dB |
 | WAKE around the model, -45 and -35 dBm, CLK 3.6 and 4.4 MHz, five offsets | model | 1 | 1 (all five) | 1 (project row) |
@@ -345,6 +364,7 @@ would fill 8 cores for 35 minutes.
 | loop | 5 corners | 0.9 |
 | pd | fast_hot | 0.6 |
 | startup | 5 corners | 0.6 |
+| rewake, at commit b85aa56 | 5 corners | 7.1 a corner alone at slow_cold, 13.6 to 15.3 in that commit's CI run |
 | bw_lna and bw_envdet configurations | DRC, LVS, extraction, one bench each, one fault | 1.0 |
 | sparam, sparam_2nh, match, match_2nh, match_box, match_box_2nh | 5 corners each | 0.2 |
 | logic, fault search_two_clocks | one | under 0.1 |
