@@ -310,6 +310,13 @@ state instead.
        0.36 mV. The step then lay between 0.361 and 0.373 mV at the five
        corners, and the worst residual over the 20 samples at tt was
        0.219 mV (`signoff sim` trim, extracted core).
+   * - Every trim run stopped with too few subcircuit parameters after
+       PDBIAS was added to bw_pwr and bw_bias (clean-clone CI run at
+       commit b85aa56).
+     - The trim bench writes its own instances of bw_pwr and bw_bias from
+       a template, which a search for the cells' instance lines missed.
+     - Both instances carry pdbias (commit d8e3433). All 25 trim runs then
+       completed in the next clean-clone CI run.
 
 1.5 Layout of the RF stage and detector
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
