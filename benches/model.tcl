@@ -54,8 +54,8 @@ VENV   on 0 PWL(0 0 {t_on} 0 {t_on + t_edge} 1)
 BRF    carrier 0 V = {v_open} * v(on) * sin(2*pi*915e6*time)
 
 * The AC-coupled detector gates drift by integration error at the default
-* reltol, so the carrier runs at a tighter one.
-.option reltol=1e-5
+* reltol, so the carrier runs at a tighter one, as in the wake bench.
+.option reltol=1e-4
 
 .control
 save v(xafe.envp) v(xafe.envn) v(xafe.bbp) v(xafe.bbn)

@@ -68,8 +68,10 @@ XPAD   rfin vdd 0 rf_pad
 
 * The AC-coupled detector gates drift by integration error at the default
 * reltol, which inflates and stretches the envelope, so the carrier runs at
-* a tighter one.
-.option reltol=1e-5
+* a tighter one. At 1e-4 the envelope at tt sits 0.03 mV under its value at
+* 1e-5 (5.68 mV) and every CMP and DOUT edge within 1 ns of it, for half
+* the run time (design notes, section 1.1).
+.option reltol=1e-4
 
 * ------------------------------------------------------------------------------
 * Measurements
