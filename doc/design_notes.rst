@@ -45,13 +45,15 @@ block runs made while designing (scratch decks), not from CI.
    * - CI ran past its two hours. Alone at tt, the wake deck cut at
        24.5 us, through the first of its two carrier bits, took 30 CPU
        minutes, and the model bench 8, 7 of them in its chain; with the
-       cores shared each took up to 1.6 times that.
+       cores shared each took up to 2.6 times that.
      - At reltol 1e-5 the carrier took about 100,000 timepoints a
        microsecond (110 a carrier period, a quarter of them rejected).
      - reltol 1e-4 in the wake and model benches. On the cut tt wake deck
        the envelope sits 0.03 mV under the 5.68 mV of 1e-5 (0.01 mV at
        3e-5, 0.07 mV at 3e-4), and every CMP, DOUT and READY edge lies
-       within 1 ns; the whole tt wake run took 28 CPU minutes.
+       within 1 ns; the whole tt wake run took 28 CPU minutes. The
+       clean-clone CI run at commit 62d4d73 took 1 h 33 min (README,
+       section 5).
 
 1.2 Baseband amplifier and comparator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -167,10 +167,10 @@ package and ground-network inductance. Every bench that carries the
 carrier holds 1 nH there, and stability and S11 are also held with 2 nH.
 CLK must run while PD is low.
 
-While it listens at tt, the macro spends 2.65 nJ for each bit at 500 kb/s,
-its active power with the controller's (1.33 mW) divided by the bit rate.
-At fast_hot it draws 1.98 mW, 3.96 nJ a bit (wake bench and flow, clean-clone
-CI run at commit 7b350eb, extracted core).
+While it listens at tt, the macro spends 2.64 nJ for each bit at 500 kb/s,
+its active power with the controller's (1.32 mW) divided by the bit rate.
+At fast_hot it draws 1.97 mW, 3.94 nJ a bit (wake bench and flow, clean-clone
+CI run at commit 62d4d73, extracted core).
 
 ## 3. Layout
 
@@ -205,7 +205,7 @@ signoff/bw_envdet.toml, simulate Magic's netlist as written.
 
 ## 4. Results
 
-The figures below are from the clean-clone CI run at commit 7b350eb
+The figures below are from the clean-clone CI run at commit 62d4d73
 (`signoff run signoff/bleepwake.toml`), in which bw_lna and bw_envdet are
 their extracted layouts (capacitance only, fingers joined) and the other
 four cells their schematics. The worst column is the worst of the five
@@ -215,17 +215,6 @@ noise from .noise (sens bench, 20 seeded records a corner and level).
 ENVP is the loaded detector output; the trim figures are at the trim
 bench's node, a source in series with the detector output (section 1).
 signoff/pending lists what stays open.
-
-bw_bias and bw_pwr were changed after that run, so that the bias restarts
-at once after any power-down (design notes, section 1.3). The rows that
-the change moves were run again and carry their own source in the table:
-rewake, startup and pd from the clean-clone CI run at commit b85aa56 (same
-circuits), and the trim samples from `signoff sim` of the trim bench at tt
-at commit d8e3433. In that CI run the trim bench had not been given the
-new port and failed, and the five wake runs at -45 dBm ran past their
-time-out, so the wake rows below are from commit 7b350eb. The other rows
-were not rerun except sens, search and model, whose figures came out as
-below.
 
 | Figure | Bench | tt | Worst of five | Limit |
 |---|---|---|---|---|
@@ -240,27 +229,27 @@ below.
 | Port voltage to detector input | match | 27.8 dB | 26.1 dB (slow_hot) | at least 18 dB (stretch) |
 | Decode errors at -45 dBm | wake | 0 | 0 (all five) | 0 |
 | Decode errors at -50 dBm, no device noise | wake | 0 | 0 (slow_hot) | 0 (project row, tt and slow_hot) |
-| PD release to READY, CLK 4 MHz | wake | 16.51 us | 16.76 us (slow_cold) | at most 20 us |
-| PD release to READY, first release, no carrier, at commit b85aa56 | rewake | 16.25 us | 16.51 us (slow_hot) |  |
-| PD release to READY after power-downs of 50 ns to 150 us, at commit b85aa56 | rewake | 16.21 us | 16.46 us (slow_hot) | at most 20 us (project row) |
-| Active power, controller included | wake, flow | 1.33 mW | 1.98 mW (fast_hot) | at most 1.5 mW at tt |
+| PD release to READY, CLK 4 MHz | wake | 16.25 us | 16.51 us (slow_hot) | at most 20 us |
+| PD release to READY, first release, no carrier | rewake | 16.25 us | 16.51 us (slow_hot) |  |
+| PD release to READY after power-downs of 50 ns to 150 us | rewake | 16.21 us | 16.46 us (slow_hot) | at most 20 us (project row) |
+| Active power, controller included | wake, flow | 1.32 mW | 1.97 mW (fast_hot) | at most 1.5 mW at tt |
 | WAKE after the pattern and not before, -45 and -50 dBm | wake | 1 | 1 (all runs) | 1 (project rows) |
 | WAKE after the second carrier edge, -45 dBm | wake | 1.00 us | 1.01 us (slow_cold) |  |
-| Envelope at ENVP, -45 dBm | wake | 5.75 mV | 3.45 mV (slow_hot) |  |
-| Envelope at ENVP, -50 dBm | wake | 1.88 mV | 1.16 mV (slow_hot) |  |
-| Comparator fall less rise delay, -45 dBm | wake | 0.215 us | 0.262 us (slow_cold) |  |
-| Power-down current at fast_hot, at commit b85aa56 | pd |  | 0.014 uA | at most 1 uA |
-| Residual offset, 20 mismatch samples, trim bench's node, at commit d8e3433 | trim | 0.179 mV |  | at most 0.25 mV; 0.22 mV (project row) |
-| Offset before trim, sigma of 20 samples, at commit d8e3433 | trim | 1.091 mV |  | at most 1.1 mV (project row) |
-| Trim step, 20 mismatch samples, at commit d8e3433 | trim | 0.358 to 0.372 mV |  | 0.33 to 0.40 mV (project row) |
+| Envelope at ENVP, -45 dBm | wake | 5.72 mV | 3.42 mV (slow_hot) |  |
+| Envelope at ENVP, -50 dBm | wake | 1.87 mV | 1.15 mV (slow_hot) |  |
+| Comparator fall less rise delay, -45 dBm | wake | 0.214 us | 0.262 us (slow_cold) |  |
+| Power-down current at fast_hot | pd |  | 0.014 uA | at most 1 uA |
+| Residual offset, 20 mismatch samples, trim bench's node | trim | 0.179 mV |  | at most 0.25 mV; 0.22 mV (project row) |
+| Offset before trim, sigma of 20 samples | trim | 1.091 mV |  | at most 1.1 mV (project row) |
+| Trim step, 20 mismatch samples | trim | 0.358 to 0.372 mV |  | 0.33 to 0.40 mV (project row) |
 | Trim step | trim | 0.363 mV | 0.360 to 0.373 mV | 0.33 to 0.40 mV (project row) |
 | Trim half span | trim | 5.63 mV | 5.58 mV (slow_hot) | at least 5 mV |
 | Baseband loops' phase margin | loop | 68.2 deg | 62.5 deg (fast_hot) | at least 45 deg |
 | Baseband settling to a tenth of a 2 mV step | loop | 0.24 us | 0.31 us (slow_cold) | at most 0.45 us |
-| Bias start-up from supply and PD ramps and after 1 us of power-down, at commit b85aa56 | startup | started | started at all five | started |
-| BIASOK after PD release, at commit b85aa56 | startup | 0.40 us | 0.56 us (slow_cold) |  |
+| Bias start-up from supply and PD ramps and after 1 us of power-down | startup | started | started at all five | started |
+| BIASOK after PD release | startup | 0.40 us | 0.56 us (slow_cold) |  |
 | Controller bench and reset test | logic | 0 failures, 0 unknowns |  | 0 |
-| Model against transistors, ENVP to comparator input | model | 0.135 dB | 0.285 dB (slow_hot, -35 dBm) | at most 1.5 dB |
+| Model against transistors, ENVP to comparator input | model | 0.133 dB | 0.285 dB (slow_hot, -35 dBm) | at most 1.5 dB |
 | WAKE around the model, -45 and -35 dBm, CLK 3.6 and 4.4 MHz, five offsets | model | 1 | 1 (all five) | 1 (project row) |
 | Noise at the comparator input over the records' band, estimate | sens | 0.88 mV | 1.07 mV (fast_hot) |  |
 | The same referred to ENVP, estimate | sens | 59.2 uV | 71.5 uV (fast_hot) |  |
@@ -286,7 +275,7 @@ also hold DRC (Magic and KLayout) and LVS: bw_lna is 13,442 um2 and
 bw_envdet 7,755 um2. Active power adds the controller's 0.0112 mW from the
 flow's power report at 4 MHz (flow bench, typical Liberty) to the analog
 supply power of the wake bench. The limit holds at tt, and fast_hot draws
-1.98 mW. DOUT's fall less rise delay is one clock (0.25 us) at -45 dBm at
+1.97 mW. DOUT's fall less rise delay is one clock (0.25 us) at -45 dBm at
 every corner, because DOUT moves on clock edges. The logic and flow rows
 have no corner of their own and sit in the tt column.
 
@@ -338,37 +327,36 @@ slow_cold),
 smallest and largest step) and `make shares` (the offset before trim with
 mismatch in one block at a time).
 
-The last clean-clone run of `.ci/run` (commit 7b350eb, empty HOME, 8 cores)
-took 53 min 54 s of wall time, over the 30 minutes that CI aims at. For its
-first 8 minutes two short scratch simulations of another worktree shared
-the cores, so the time is not a clean one. The receiver's configuration
-took 49 min 39 s for its benches and 3 min 22 s for its faults. CPU minutes
-by bench in that run are listed below, taken from the times of each run's
-files (one thread a run). The seven wake runs take about 25 CPU minutes
-each, against 17 to 21 before. Each run is 4 us longer, since the pattern
-now starts 18 us after PD release, and the rest of the rise was not run
-apart. The two at -50 dBm began about 27 minutes into the run, after the
-runs of every row of the specification, and ended it; the 281 CPU minutes
-would fill 8 cores for 35 minutes.
+The last clean-clone run of `.ci/run` (commit 62d4d73, empty HOME, 8 cores,
+nothing else running) took 1 h 33 min of wall time (5,584 s), over the 30
+minutes that CI aims at, for 596 CPU minutes. The receiver's configuration
+took 85 min 38 s for its benches and 6 min 8 s for its faults. The minutes
+below are taken from the times of each run's files (one thread a run) with
+the cores shared: on this machine a run among eight took 1.4 to 2.6
+times as long as alone (a wake run at tt 28 minutes alone, and the five at
+-45 dBm 39 to 46 here; the model run at tt and -45 dBm 3 minutes alone, and
+the fifteen 4.6 to 7.8 here). The two wake runs at -50 dBm began 56 minutes into
+the run, after the runs of every row of the specification, and ended the
+benches 30 minutes later.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| wake | 5 corners at -45 dBm, tt and slow_hot at -50 dBm | 175.2 |
-| model | 5 corners at 3 levels | 49.6 |
-| trim | 5 corners and 20 mismatch samples | 34.9 |
-| trim, fault trim_msb_eight_units | 5 corners | 4.8 |
-| search | 5 corners | 4.6 |
-| sens | 5 corners | 4.1 |
-| model, fault baseband_inputs_doubled | tt at -45 dBm | 3.3 |
-| flow | one | 1.6 |
-| loop | 5 corners | 0.9 |
-| pd | fast_hot | 0.6 |
-| startup | 5 corners | 0.6 |
-| rewake, at commit b85aa56 | 5 corners | 7.1 a corner alone at slow_cold, 13.6 to 15.3 in that commit's CI run |
-| bw_lna and bw_envdet configurations | DRC, LVS, extraction, one bench each, one fault | 1.0 |
-| sparam, sparam_2nh, match, match_2nh, match_box, match_box_2nh | 5 corners each | 0.2 |
+| wake | 5 corners at -45 dBm, tt and slow_hot at -50 dBm | 278.0 |
+| trim | 5 corners and 20 mismatch samples | 115.2 |
+| model | 5 corners at 3 levels | 88.0 |
+| rewake | 5 corners | 61.3 |
+| sens | 5 corners | 14.2 |
+| search | 5 corners | 12.8 |
+| trim, fault trim_msb_eight_units | 5 corners | 10.4 |
+| flow | one | 4.5 |
+| startup | 5 corners | 3.9 |
+| model, fault baseband_inputs_doubled | tt at -45 dBm | 3.6 |
+| loop | 5 corners | 3.6 |
+| pd | fast_hot | 1.4 |
+| bw_lna and bw_envdet configurations | DRC, LVS, extraction, one bench each, one fault | about 1 |
+| sparam, sparam_2nh, match, match_2nh, match_box, match_box_2nh | 5 corners each | 0.9 |
 | logic, fault search_two_clocks | one | under 0.1 |
-| Total | | 281 |
+| Total | | 596 |
 
 ## 6. Documents
 
