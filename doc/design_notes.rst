@@ -222,6 +222,26 @@ block runs made while designing (scratch decks), not from CI.
        corners, ff 1.7 V -40 C and ss with low R and C at -40 C, BIASOK
        came 0.12 to 0.49 us after every release. rewake at slow_cold then
        gave READY 16.21 us after each of the five releases.
+   * - After a power-down of 1, 16 or 4 us that followed READY at ff,
+       1.7 V, 85 C, with a die offset of 1 mV, the trim ended at code 31
+       against 19 at the first release, the ITRIM node sat at 0.51 V
+       against 0.90 V, DOUT stayed high after READY and the pattern read
+       4 bit errors (retrim, fast_hot at 1.7 V and 85 C, extracted core).
+       rewake and startup had run at the five corners only, whose fast
+       corners are at 1.9 V.
+     - The trim reference had a second operating point, qa at 0.146 V and
+       qb at 0.03 V, where M22 and M23 sit in triode with 0.03 and 0.06 V
+       across them and the loop has no gain. M32 lifted qa only until
+       BIASOK rose, which since M11B is 0.3 to 0.5 us after a release. In
+       scratch runs of bw_afe with the controller's outputs held, qb had
+       reached 0.32 V when BIASOK rose 0.4 us after a release that
+       followed 4 us of power-down, and then fell to 0.03 V. A DC
+       operating point with PD low landed on the same point.
+     - M33, one unit of branch A, against M34, one core unit, drives M32's
+       gate in place of BIASOK, so M32 lifts qa while the reference
+       carries less than M34. retrim then kept code 19 and the ITRIM node
+       at 0.904 V after each power-down and decoded the pattern at 85 C,
+       and kept code 18 at 60 C (fast_hot at 1.7 V, extracted core).
 
 Before M11B, the same scratch runs tried five other cells. Emptying nbias
 alone brought BIASOK within 0.37 to 0.93 us of a release after 0.3 us of
@@ -234,6 +254,21 @@ after 50 ns at slow_cold, and a clamp that pulled VDDA to VSS in
 power-down gave 4.3 us. Each of these leaves the start to the kick node's
 charge at the release. M11B makes it depend on the start detector's
 state instead.
+
+M34's trip point has to sit between two currents at every corner. Running,
+the reference's unit carries 1.91 to 3.08 times M34's current, least at ff
+and 85 C (scratch operating points at the five corners, at ff 1.7 V 60 and
+85 C and at ff 85 C with high R and C). At the trip point qb stands near
+0.54 V at ff and 85 C, above the 0.39 to 0.42 V under which M22 and M23
+leave saturation there, so M32 lets go only where the loop has gain again.
+A single device from nbias would trip at about the running current at
+fast_hot. In the scratch runs of bw_afe, the ITRIM node after power-downs
+of 0.3, 1, 2, 4 and 16 us matched the first release's to 0.03 mV at 60
+crossings (ff and ss with low and high R and C, tt, 1.7, 1.8 and 1.9 V,
+-40, 27, 60 and 85 C), and from the old second operating point set as an
+initial condition the reference reached 0.8 V at the ITRIM node in 0.36
+to 1.38 us at six of them. A DC operating point with PD low at ff, 1.7 V,
+85 C now lands on the running point.
 
 1.4 Macro and controller
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -11,8 +11,8 @@ before the first circuit. A second reading of the plan added the cases C1 to
 C4, a reading of the plan against the first transistor cut added R9 to
 R14, and a reading of the plan's margin budget against the built receiver
 added R15 to R22. Review runs on the receiver after the margin work and a
-reading of its search added R23 to R25, and a run of repeated power-downs
-added R30. The table gives each failing case, its severity, the fix
+reading of its search added R23 to R25, a run of repeated power-downs
+added R30, and the same at fast transistors, 1.7 V and 85 C added R31. The table gives each failing case, its severity, the fix
 or the reason for none, and the test or run that covers it.
 
 .. list-table::
@@ -311,3 +311,10 @@ or the reason for none, and the test or run that covers it.
      - PD empties nbias and holds BIASOK low. A second injector runs until
        BIASOK.
      - rewake and startup at five corners.
+   * - R31
+     - After a power-down at ff, 1.7 V, 85 C the trim reference restarted
+       dead. The trim ended at code 31 and DOUT stayed high.
+     - high
+     - A current detector holds the reference's start-up until it carries
+       one core unit.
+     - retrim at fast_hot, 1.7 V, 60 and 85 C.

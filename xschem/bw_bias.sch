@@ -963,13 +963,78 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 380 0 0 {name=l112 lab=BIASOK}
 C {devices/lab_pin.sym} 60 350 0 1 {name=l113 lab=VDDA}
 C {devices/lab_pin.sym} 60 380 0 1 {name=l114 lab=VDDA}
 N 60 410 60 460 {lab=qa}
 N 60 460 140 460 {lab=qa}
-T {pulls A up until BIASOK rises, so the loop} -200 470 0 0 0.2 0.2 {}
-T {has started well before the search} -200 485 0 0 0.2 0.2 {}
+T {M32 pulls A up while the reference carries} -240 200 0 0 0.2 0.2 {}
+T {less than M34, from any state} -240 215 0 0 0.2 0.2 {}
+N 20 380 -40 380 {lab=refok}
+N -40 380 -40 425 {lab=refok}
+N -40 425 -100 425 {lab=refok}
+N -100 410 -100 425 {lab=refok}
+N -100 425 -100 440 {lab=refok}
+C {devices/lab_wire.sym} -70 425 0 0 {name=l115 lab=refok}
+N 200 300 -160 300 {lab=drive}
+N -160 300 -160 380 {lab=drive}
+N -160 380 -140 380 {lab=drive}
+C {sky130_fd_pr/pfet_01v8.sym} -120 380 0 0 {name=M33
+L=16
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -100 350 0 1 {name=l116 lab=VDDA}
+C {devices/lab_pin.sym} -100 380 0 1 {name=l117 lab=VDDA}
+T {M33, one unit of A, senses the reference} -240 255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -120 470 0 0 {name=M34T
+L=6.25
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -100 470 0 1 {name=l118 lab=VSS}
+N -100 500 -100 530 {}
+C {sky130_fd_pr/nfet_01v8.sym} -120 560 0 0 {name=M34B
+L=6.25
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -100 560 0 1 {name=l119 lab=VSS}
+C {devices/lab_pin.sym} -100 590 0 1 {name=l120 lab=VSS}
+N -140 470 -160 470 {lab=nbias}
+N -160 470 -160 560 {lab=nbias}
+N -160 560 -140 560 {lab=nbias}
+C {devices/lab_pin.sym} -160 520 0 0 {name=l121 lab=nbias}
+T {M34, one core unit, trips at about half} -240 640 0 0 0.2 0.2 {}
+T {the reference current at fast and hot,} -240 655 0 0 0.2 0.2 {}
+T {where qb still keeps M22 and M23} -240 670 0 0 0.2 0.2 {}
+T {out of triode} -240 685 0 0 0.2 0.2 {}
 N 240 460 240 530 {lab=qa}
 N 240 460 290 460 {lab=qa}
 N 290 460 340 460 {lab=qa}

@@ -47,9 +47,12 @@ such stack drawn with 37 fingers, so each unit carries ITRIM/37. A high
 trim bit steers its group of units from one source of the pair to the
 other. ITRIM comes from a band-gap type reference in bw_bias built of unit
 copies, so the step is a ratio of res_high_po lengths times a voltage near
-the band gap, divided by the gain to the comparator input. The bias core
-has a long mirror, and a copy of the core feeds IBLNA, IBBB, IBCMP and the
-trim reference's tail, so their gates stay out of the core loop. While PD
+the band gap, divided by the gain to the comparator input. The
+reference's start-up lifts its pnp branch while the reference carries less
+than one core unit, so it starts from any state a power-down leaves. The
+bias core has a long mirror, and a copy of the core feeds IBLNA, IBBB,
+IBCMP and the trim reference's tail, so their gates stay out of the core
+loop. While PD
 is high, bw_pwr's PDBIAS empties the core's nbias and holds BIASOK low, so
 a power-down of any length resets the controller and every release starts
 the core from zero current. Besides the kick, a second injector pulls the
