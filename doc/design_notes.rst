@@ -942,9 +942,12 @@ The same 20 seeds drew 0.943 mV in the clean-clone CI run at commit
 of the trim bench at tt, commit d8e3433). No device of the chain moved.
 bw_pwr and bw_bias come first in the netlist, and their six new devices
 take mismatch draws of their own, so every later device of each seed
-draws a different value. The spread between the two sets of 20 draws is
-what a sigma taken from 20 samples carries, and row pretrim_sigma_aim
-(1.1 mV) is met by 0.009 mV in the second.
+draws a different value. The trim reference's start-up (section 1.3)
+added three more devices to bw_bias, and the third set drew 1.078 mV
+(`signoff sim` of the trim bench at tt, commit 6b8227e). The spread
+between the sets of 20 draws is what a sigma taken from 20 samples
+carries, and row pretrim_sigma_aim (1.1 mV) is met by 0.022 mV in the
+third.
 
 2. Series stabilising resistor
 ------------------------------

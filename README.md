@@ -173,7 +173,7 @@ CLK must run while PD is low.
 While it listens at tt, the macro spends 2.64 nJ for each bit at 500 kb/s,
 its active power with the controller's (1.32 mW) divided by the bit rate.
 At fast_hot it draws 1.97 mW, 3.94 nJ a bit (wake bench and flow, clean-clone
-CI run at commit 62d4d73, extracted core).
+CI run at commit 6b8227e, extracted core).
 
 ## 3. Layout
 
@@ -208,7 +208,7 @@ signoff/bw_envdet.toml, simulate Magic's netlist as written.
 
 ## 4. Results
 
-The figures below are from the clean-clone CI run at commit 62d4d73
+The figures below are from the clean-clone CI run at commit 6b8227e
 (`signoff run signoff/bleepwake.toml`), in which bw_lna and bw_envdet are
 their extracted layouts (capacitance only, fingers joined) and the other
 four cells their schematics. The worst column is the worst of the five
@@ -235,6 +235,10 @@ signoff/pending lists what stays open.
 | PD release to READY, CLK 4 MHz | wake | 16.25 us | 16.51 us (slow_hot) | at most 20 us |
 | PD release to READY, first release, no carrier | rewake | 16.25 us | 16.51 us (slow_hot) |  |
 | PD release to READY after power-downs of 50 ns to 150 us | rewake | 16.21 us | 16.46 us (slow_hot) | at most 20 us (project row) |
+| Trim code after power-downs of 1, 16 and 4 us, less the first release's, die offset 1 mV | retrim |  | 0 (fast_hot at 1.7 V, 60 and 85 C) | 0 (project row) |
+| ITRIM node after those power-downs, less the first release's | retrim |  | 0 mV (same runs) | at most 1 mV (project row) |
+| DOUT with no carrier after each READY of those runs | retrim |  | 0.24 uV (same runs) | at most 0.85 V (project row) |
+| Decode errors at -45 dBm after the last power-down, and WAKE | retrim |  | 0 errors, WAKE 1 (same runs) | 0 and 1 (project rows) |
 | Active power, controller included | wake, flow | 1.32 mW | 1.97 mW (fast_hot) | at most 1.5 mW at tt |
 | WAKE after the pattern and not before, -45 and -50 dBm | wake | 1 | 1 (all runs) | 1 (project rows) |
 | WAKE after the second carrier edge, -45 dBm | wake | 1.00 us | 1.01 us (slow_cold) |  |
@@ -242,9 +246,9 @@ signoff/pending lists what stays open.
 | Envelope at ENVP, -50 dBm | wake | 1.87 mV | 1.15 mV (slow_hot) |  |
 | Comparator fall less rise delay, -45 dBm | wake | 0.214 us | 0.262 us (slow_cold) |  |
 | Power-down current at fast_hot | pd |  | 0.014 uA | at most 1 uA |
-| Residual offset, 20 mismatch samples, trim bench's node | trim | 0.179 mV |  | at most 0.25 mV; 0.22 mV (project row) |
-| Offset before trim, sigma of 20 samples | trim | 1.091 mV |  | at most 1.1 mV (project row) |
-| Trim step, 20 mismatch samples | trim | 0.358 to 0.372 mV |  | 0.33 to 0.40 mV (project row) |
+| Residual offset, 20 mismatch samples, trim bench's node | trim | 0.162 mV |  | at most 0.25 mV; 0.22 mV (project row) |
+| Offset before trim, sigma of 20 samples | trim | 1.078 mV |  | at most 1.1 mV (project row) |
+| Trim step, 20 mismatch samples | trim | 0.357 to 0.370 mV |  | 0.33 to 0.40 mV (project row) |
 | Trim step | trim | 0.363 mV | 0.360 to 0.373 mV | 0.33 to 0.40 mV (project row) |
 | Trim half span | trim | 5.63 mV | 5.58 mV (slow_hot) | at least 5 mV |
 | Baseband loops' phase margin | loop | 68.2 deg | 62.5 deg (fast_hot) | at least 45 deg |
@@ -252,7 +256,7 @@ signoff/pending lists what stays open.
 | Bias start-up from supply and PD ramps and after 1 us of power-down | startup | started | started at all five | started |
 | BIASOK after PD release | startup | 0.40 us | 0.56 us (slow_cold) |  |
 | Controller bench and reset test | logic | 0 failures, 0 unknowns |  | 0 |
-| Model against transistors, ENVP to comparator input | model | 0.133 dB | 0.285 dB (slow_hot, -35 dBm) | at most 1.5 dB |
+| Model against transistors, ENVP to comparator input | model | 0.135 dB | 0.285 dB (slow_hot, -35 dBm) | at most 1.5 dB |
 | WAKE around the model, -45 and -35 dBm, CLK 3.6 and 4.4 MHz, five offsets | model | 1 | 1 (all five) | 1 (project row) |
 | Noise at the comparator input over the records' band, estimate | sens | 0.88 mV | 1.07 mV (fast_hot) |  |
 | The same referred to ENVP, estimate | sens | 59.2 uV | 71.5 uV (fast_hot) |  |
@@ -330,36 +334,37 @@ slow_cold),
 smallest and largest step) and `make shares` (the offset before trim with
 mismatch in one block at a time).
 
-The last clean-clone run of `.ci/run` (commit 62d4d73, empty HOME, 8 cores,
-nothing else running) took 1 h 33 min of wall time (5,584 s), over the 30
-minutes that CI aims at, for 596 CPU minutes. The receiver's configuration
-took 85 min 38 s for its benches and 6 min 8 s for its faults. The minutes
+The last clean-clone run of `.ci/run` (commit 6b8227e, empty HOME, 8 cores,
+nothing else running) took 37 min 11 s of wall time (2,231 s), over the 30
+minutes that CI aims at, for 218 CPU minutes. The receiver's configuration
+took 33 min 47 s for its benches and 2 min 31 s for its faults. The minutes
 below are taken from the times of each run's files (one thread a run) with
-the cores shared: on this machine a run among eight took 1.4 to 2.6
-times as long as alone (a wake run at tt 28 minutes alone, and the five at
--45 dBm 39 to 46 here; the model run at tt and -45 dBm 3 minutes alone, and
-the fifteen 4.6 to 7.8 here). The two wake runs at -50 dBm began 56 minutes into
-the run, after the runs of every row of the specification, and ended the
-benches 30 minutes later.
+the cores shared. The wake runs took 12.5 to 13.8 minutes each and the two
+retrim runs 13.2 and 14.9. The machine of this run was faster than that of
+the run at commit 62d4d73, which took 1 h 33 min and 596 CPU minutes for
+the same benches less retrim. The two wake runs at -50 dBm and the retrim
+runs were started 16 to 20 minutes into the run, after the runs of every
+row of the specification, and the retrim runs ended the benches.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| wake | 5 corners at -45 dBm, tt and slow_hot at -50 dBm | 278.0 |
-| trim | 5 corners and 20 mismatch samples | 115.2 |
-| model | 5 corners at 3 levels | 88.0 |
-| rewake | 5 corners | 61.3 |
-| sens | 5 corners | 14.2 |
-| search | 5 corners | 12.8 |
-| trim, fault trim_msb_eight_units | 5 corners | 10.4 |
-| flow | one | 4.5 |
-| startup | 5 corners | 3.9 |
-| model, fault baseband_inputs_doubled | tt at -45 dBm | 3.6 |
-| loop | 5 corners | 3.6 |
-| pd | fast_hot | 1.4 |
-| bw_lna and bw_envdet configurations | DRC, LVS, extraction, one bench each, one fault | about 1 |
-| sparam, sparam_2nh, match, match_2nh, match_box, match_box_2nh | 5 corners each | 0.9 |
+| wake | 5 corners at -45 dBm, tt and slow_hot at -50 dBm | 92.5 |
+| trim | 5 corners and 20 mismatch samples | 29.9 |
+| retrim | fast_hot at 1.7 V, 60 and 85 C | 28.1 |
+| model | 5 corners at 3 levels | 27.2 |
+| rewake | 5 corners | 22.9 |
+| search | 5 corners | 4.4 |
+| sens | 5 corners | 4.1 |
+| trim, fault trim_msb_eight_units | 5 corners | 2.5 |
+| flow | one | 1.8 |
+| startup | 5 corners | 1.5 |
+| model, fault baseband_inputs_doubled | tt at -45 dBm | 1.5 |
+| loop | 5 corners | 0.7 |
+| pd | fast_hot | 0.4 |
+| bw_lna and bw_envdet configurations | DRC, LVS, extraction, one bench each, one fault | under 1 |
+| sparam, sparam_2nh, match, match_2nh, match_box, match_box_2nh | 5 corners each | 0.2 |
 | logic, fault search_two_clocks | one | under 0.1 |
-| Total | | 596 |
+| Total | | 218 |
 
 ## 6. Documents
 
