@@ -12,8 +12,8 @@
 * ------------------------------------------------------------------------------
 
 * The leaves are wired as in the macro, with a source in series with ENVP at
-* the trim bench's node. Its 1 mV is about one sigma of the offset before
-* trim and puts the code well above the middle of the range.
+* the trim bench's node. Its 1 mV, about one sigma of the offset before
+* trim, puts the code about three steps above the middle of the range.
 .param v_offset = 1m
 
 XPWR  vdd 0 pd vdda vddd readyi douti wakei ready dout wake pdbias bw_pwr
