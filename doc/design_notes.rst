@@ -226,7 +226,8 @@ block runs made while designing (scratch decks), not from CI.
        1.7 V, 85 C, with a die offset of 1 mV, the trim ended at code 31
        against 19 at the first release, the ITRIM node sat at 0.51 V
        against 0.90 V, DOUT stayed high after READY and the pattern read
-       4 bit errors (retrim, fast_hot at 1.7 V and 85 C, extracted core).
+       4 bit errors (retrim, fast_hot at 1.7 V and 85 C, extracted core,
+       `signoff sim` at commit 7d85320).
        rewake and startup had run at the five corners only, whose fast
        corners are at 1.9 V.
      - The trim reference had a second operating point, qa at 0.146 V and
@@ -241,7 +242,8 @@ block runs made while designing (scratch decks), not from CI.
        gate in place of BIASOK, so M32 lifts qa while the reference
        carries less than M34. retrim then kept code 19 and the ITRIM node
        at 0.904 V after each power-down and decoded the pattern at 85 C,
-       and kept code 18 at 60 C (fast_hot at 1.7 V, extracted core).
+       and kept code 18 at 60 C (fast_hot at 1.7 V, extracted core,
+       clean-clone CI run at commit 6b8227e).
 
 Before M11B, the same scratch runs tried five other cells. Emptying nbias
 alone brought BIASOK within 0.37 to 0.93 us of a release after 0.3 us of

@@ -12,8 +12,9 @@ C4, a reading of the plan against the first transistor cut added R9 to
 R14, and a reading of the plan's margin budget against the built receiver
 added R15 to R22. Review runs on the receiver after the margin work and a
 reading of its search added R23 to R25, a run of repeated power-downs
-added R30, and the same at fast transistors, 1.7 V and 85 C added R31. The table gives each failing case, its severity, the fix
-or the reason for none, and the test or run that covers it.
+added R30, and the same at fast transistors, 1.7 V and 85 C added R31.
+The table gives each failing case, its severity, the fix or the reason
+for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
